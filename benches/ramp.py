@@ -1,0 +1,74 @@
+#!/usr/bin/env python3
+"""Ramp bench: trim search, then the whole converter through a full-scale ramp."""
+
+import os
+import resource
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from numpipetrim import converter, levels, spice, trim  # noqa: E402
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def main():
+    header_path = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    cosim = spice.project_root() / "build" / "cosim" / "correction"
+    if not cosim.is_file():
+        raise SystemExit(f"ramp: missing {cosim}; run make first")
+
+    # Choose the trim code at 1.2 V and 27 C of this process corner
+    result = trim.search(header_path, netlist, folder / "trim")
+    code = result["code"]
+    print(f"trim_code = {code}")
+
+    # Run the whole converter at the corner itself
+    header = spice.header_text(header_path)
+    deck = converter.converter_deck(header, netlist, code, vdd)
+    print(f"ramp: {converter.SAMPLES} samples at trim code {code}", flush=True)
+    text = spice.run(deck, folder, "ramp")
+    names = ["timepoints"] + [f"i_{name}" for name in converter.SOURCES] + \
+            [f"v_{name}" for name in converter.SOURCES]
+    values = spice.printed_values(text, names)
+    analog = spice.read_table(folder / "ramp.txt", converter.ANALOG_COLUMNS)
+
+    # Run the correction logic on the recorded decisions.
+    # It has no path back into the analog circuit, and an event-driven instance in the
+    # transistor run doubles its time steps, so the logic gets a run of its own.
+    print("ramp: correction logic through d_cosim", flush=True)
+    spice.run(converter.logic_deck(analog, cosim, vdd), folder, "logic")
+    logic = spice.read_table(folder / "logic.txt", converter.LOGIC_COLUMNS)
+    samples = converter.read_codes(analog, logic, vdd)
+
+    # Judge every code against an ideal converter
+    ideal = [converter.ideal_code(vin) for vin, _ in samples]
+    codes = [code for _, code in samples]
+    for index, ((vin, got), want) in enumerate(zip(samples, ideal)):
+        print(f"  sample {index:3d}: vin {vin * 1e3:8.2f} mV  code {got:3d}  ideal {want:3d}  "
+              f"error {got - want:+d}")
+    error, worst = converter.worst_error(codes, ideal)
+    cycles = converter.STARTUP_CYCLES + converter.SAMPLES + converter.LATENCY
+    count = converter.transistor_count(converter.netlist_texts(netlist), "numpipetrim_analog")
+    print(f"worst error at sample {worst}")
+    print(f"code_error_lsb = {error}")
+    print(f"power_mw = {converter.power_mw(values):.4f}")
+    print(f"transistors = {count}")
+    print(f"cycles = {cycles}")
+    print(f"timepoints_per_cycle = {values['timepoints'] / cycles:.1f}")
+    print(f"cpu_minutes = {cpu_seconds() / 60:.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, trim.TrimError, converter.RampError, KeyError) as error:
+        print(f"ramp: {error}", file=sys.stderr)
+        sys.exit(1)

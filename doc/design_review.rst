@@ -1,0 +1,66 @@
+Design review
+=============
+
+The plan of numpipetrim was reviewed before design work by reviewers who had no part in it and read only the requirements and the plan. Each finding below was worked through as a concrete case, and the plan was changed where the case held. A second reading of the plan and the specification gave cases S1 to S3, which are kept here with the state of each in this tree.
+
+A run or test named below exists in the project unless the table says that it is pending. Pending items are listed in ``signoff/pending`` and printed by CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - R1
+     - The flash comparators had the 50 mV offset budget of the sub-ADC comparators. One flash LSB is 200 mV at the flash input, so two adjacent thresholds 50 mV off in opposite directions leave a 100 mV bin (DNL of -0.5 LSB from the flash alone), and with the stage-1 and stage-2 gap errors on the same codes the converter DNL reaches about 0.65 LSB.
+     - serious
+     - The flash comparator is a larger instance of the same cell with a 20 mV (3 sigma) budget, the sub-ADC keeps 50 mV, and the DNL budget is split by stage to sum to 0.5 LSB.
+     - Comparator bench, rows ``comparator_offset_subadc`` and ``comparator_offset_flash`` with 20 mismatch samples. The model DNL row is pending until the model exists.
+   * - R2
+     - A 1.14 um square trim unit (1.2996 um2) is under the kit's MIM area rule MIM.f (1.30 um2), so the drawn core would fail DRC in every trim unit.
+     - serious
+     - Trim units are 1.15 um squares (1.3225 um2, about 2.17 fF), so one code is about 0.22 % and the range about -1.7 % to +1.5 %.
+     - The unit size is in the core_a schematic, and the trim step used by the trim procedure is computed from it (``tests/test_trim.py``). The DRC of the drawn core is pending until core_a is drawn.
+   * - R3
+     - With a loop crossover of 45 MHz and the allowed 55 degree phase margin, a two-pole loop reaches 0.1 % of a 0.8 V step only at 43 ns (0.31 % at 40 ns).
+     - serious
+     - OTA A must reach a loop crossover of at least 55 MHz at every corner with a design phase margin of 62 degrees.
+     - Loop bench prints ``ugf_beta_a_mhz`` and the phase margins at every corner; settle bench, row ``residue_settling``, at every corner.
+   * - R4
+     - At 45 % clock duty the second stage sampled 39.4 ns after p2 rose, before the 40 ns settling point.
+     - moderate
+     - Clock duty is held to 48 % to 52 % and non-overlap to 1.5 ns to 2.5 ns, so stage 2 samples no earlier than 42 ns after p2 rises.
+     - Clock generator bench at 48 % duty, rows ``nonoverlap_min``, ``nonoverlap_max`` and ``stage2_sample_delay``, at every corner.
+   * - R5
+     - The CPU budget did not close: about 890 transistors, a 22-minute ramp plus 4 minutes of model runs, a switched-capacitor CMFB that needs about 26 cycles to start, and a CI sum without the trim runs and fault reruns.
+     - serious
+     - At most 800 transistors, start-up within 10 cycles as a design requirement, a ramp budget of 25 minutes (bench limit 45), the model beside the ramp at typical only, and a CI table in core-minutes.
+     - The ramp bench prints ``transistors``, ``cycles``, ``timepoints_per_cycle`` and ``cpu_minutes``; every transistor bench starts from a supply ramp with discharged capacitors.
+   * - R6
+     - A planted circuit fault in OTA A stops working once core_a is drawn, because every bench then simulates the extraction.
+     - serious
+     - The circuit fault is planted in the ota cell of pairs B and C, which stays a schematic, and is aimed at ``pm_b_deg``.
+     - Fault entry ``ota_b_compensation`` in ``signoff/numpipetrim.toml``, run by the faults check.
+   * - R7
+     - The model rows would pass without comparator offset and capacitor mismatch, because model rows draw no random samples and both are near zero at typical.
+     - serious
+     - The model applies comparator offsets at their budgets and capacitor errors at 3 sigma of the kit's MIM matching, each with the worst sign.
+     - Pending with the model. The comparator bench shows that the circuits meet the offset budgets the model will use.
+   * - R8
+     - The trim procedure did not check on which side of the transition each point fell. A threshold 65 mV high makes the 0.16 V point decide 0, the upper line gets a slope of -11 and the code clamps to an end.
+     - moderate
+     - The procedure reads the stage-1 decision at all four points and fails, naming the point, unless the lower two decide 0 and the upper two +1.
+     - ``tests/test_trim.py``, cases with a point on the wrong side in each direction.
+   * - R9
+     - The AC loop deck had no defined operating point, because Cf and the CMFB capacitors are open at DC, so the output common mode could sit at a rail and show a false phase margin.
+     - moderate
+     - A DC path that exists only in the bench sets the operating point, and the deck fails when an output common mode is more than 20 mV from vcm.
+     - Loop bench.
+   * - R10
+     - The power figure leaves out the correction logic, which runs through d_cosim and draws no current in ngspice.
+     - moderate
+     - The flow prints the logic's power from the logic bench's activity and the datasheet adds it; the power budget keeps 2.5 mW of margin.
+     - Pending with the flow bench and the datasheet.

@@ -1,0 +1,1 @@
+"""numpipetrim bench and trim procedures."""

@@ -1,0 +1,252 @@
+"""Whole-converter ramp: deck, codes, error against an ideal converter, size and power."""
+
+import math
+import re
+from pathlib import Path
+
+from . import levels, spice
+from .trim import code_bits
+
+STARTUP_CYCLES = 10
+SAMPLES = 128
+LATENCY = 4
+READ_DELAY = 20e-9
+SOURCES = ("vdda", "vddd", "vrefp", "vrefn", "vcm", "vcmi")
+SOURCE_NODES = {"vdda": "vdda", "vddd": "vddd", "vrefp": "vrefp_src", "vrefn": "vrefn_src",
+                "vcm": "vcm_src", "vcmi": "vcmi_src"}
+ANALOG_COLUMNS = (["time", "v(vinp)", "v(vinn)", "v(clk)", "v(xdut.p1e)"]
+                  + [f"v(xdut.raw{bit})" for bit in range(15)])
+LOGIC_COLUMNS = ["time", "v(valid)"] + [f"v(d{bit})" for bit in range(8)]
+MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
+
+
+class RampError(RuntimeError):
+    """The ramp record can't be judged."""
+
+
+def ideal_code(vin, bits=levels.BITS, full_scale=levels.FULL_SCALE):
+    """Code of an ideal converter for a differential input, full scale centred on zero."""
+    codes = 2 ** bits
+    code = math.floor((vin + full_scale / 2) / full_scale * codes)
+    return max(0, min(codes - 1, code))
+
+
+def worst_error(codes, ideal):
+    """Largest |code - ideal| and the sample that has it."""
+    if len(codes) != len(ideal) or not codes:
+        raise RampError(f"{len(codes)} codes against {len(ideal)} ideal codes")
+    errors = [abs(code - want) for code, want in zip(codes, ideal)]
+    worst = max(range(len(errors)), key=lambda index: errors[index])
+    return errors[worst], worst
+
+
+def ramp_levels(period=levels.PERIOD):
+    """Start and stop of the input ramp: one full scale over the samples, centred on them."""
+    start = STARTUP_CYCLES * period
+    stop = (STARTUP_CYCLES + SAMPLES) * period
+    low = -levels.FULL_SCALE / 2
+    high = levels.FULL_SCALE / 2
+    return start, stop, low, high
+
+
+def converter_deck(header, netlist, code, vdd, period=levels.PERIOD):
+    """Deck of the whole analog converter through the ramp, recording the stage decisions."""
+    root = spice.project_root()
+    start, stop_ramp, low, high = ramp_levels(period)
+    cycles = STARTUP_CYCLES + SAMPLES + LATENCY
+    stop = cycles * period + 30e-9
+    bits = code_bits(code)
+    trim_sources = "\n".join(
+        f"vtrim{bit} trim{bit}_src 0 {{{'vdd' if value else '0'}}}\nrtrim{bit} trim{bit}_src trim{bit} 1k"
+        for bit, value in enumerate(bits))
+    raw = " ".join(f"raw{bit}" for bit in range(15))
+    half = period / 2
+    vinp = (f"0 {levels.VCM + low / 2:.6f} {start:.4e} {levels.VCM + low / 2:.6f} "
+            f"{stop_ramp:.4e} {levels.VCM + high / 2:.6f}")
+    vinn = (f"0 {levels.VCM - low / 2:.6f} {start:.4e} {levels.VCM - low / 2:.6f} "
+            f"{stop_ramp:.4e} {levels.VCM - high / 2:.6f}")
+    saves = " ".join(ANALOG_COLUMNS[1:])
+    measures = "\n".join(
+        [f"meas tran i_{name} avg i({name}) from={start:.4e} to={stop_ramp:.4e}" for name in SOURCES]
+        + [f"meas tran v_{name} avg v({SOURCE_NODES[name]}) from={start:.4e} to={stop_ramp:.4e}"
+           for name in SOURCES])
+    return f"""* numpipetrim converter ramp at trim code {code}
+{header}
+.include {netlist}
+.include {root}/spice/numpipetrim.spice
+.include {root}/spice/subadc.spice
+.include {root}/spice/flash.spice
+
+* supplies from a ramp with every capacitor discharged
+vdda vdda 0 pwl(0 0 20n {{vdd}})
+vddd vddd 0 pwl(0 0 20n {{vdd}})
+vrefp vrefp_src 0 {levels.VREFP}
+rrefp vrefp_src vrefp 10
+vrefn vrefn_src 0 {levels.VREFN}
+rrefn vrefn_src vrefn 10
+vcm vcm_src 0 {levels.VCM}
+rcm vcm_src vcm 10
+vcmi vcmi_src 0 {levels.VCMI}
+rcmi vcmi_src vcmi 10
+ibias vdda ibias {levels.IBIAS}
+rbias vdda ibias 1meg
+vclk clk_src 0 pulse(0 {{vdd}} 0 100p 100p {half - 100e-12:.4e} {period:.4e})
+rclk clk_src clk 50
+vinp vinp_src 0 pwl({vinp})
+rinp vinp_src vinp 50
+vinn vinn_src 0 pwl({vinn})
+rinn vinn_src vinn 50
+{trim_sources}
+
+xdut vinp vinn clk vrefp vrefn vcm vcmi ibias trim0 trim1 trim2 trim3 {raw} vdda vddd 0 numpipetrim_analog
+
+.option method=gear reltol=1e-3 trtol=10
+.control
+save {saves} i(vdda) i(vddd) i(vrefp) i(vrefn) i(vcm) i(vcmi)
+tran 1n {stop:.4e} 0 3n uic
+let npoints = length(time)
+echo "timepoints = $&npoints"
+{measures}
+set wr_singlescale
+set wr_vecnames
+wrdata ramp.txt {saves}
+.endc
+.end
+"""
+
+
+def digital_pwl(time, value, vdd, edge=50e-12):
+    """Rebuild a logic waveform from its crossings of half supply, with sharp edges."""
+    level = vdd if value[0] > vdd / 2 else 0.0
+    rows = [(0.0, level)]
+    rises = [(when, vdd) for when in spice.crossings(time, value, vdd / 2, "rise")]
+    falls = [(when, 0.0) for when in spice.crossings(time, value, vdd / 2, "fall")]
+    for when, new in sorted(rises + falls):
+        if new == level:
+            raise RampError(f"two {'rising' if new else 'falling'} crossings in a row at {when:.4e} s")
+        start = max(when - edge / 2, rows[-1][0] + edge / 10)
+        rows.append((start, level))
+        rows.append((start + edge, new))
+        level = new
+    return " ".join(f"{when:.6e} {volts:g}" for when, volts in rows)
+
+
+def logic_deck(table, cosim, vdd, period=levels.PERIOD):
+    """Deck that runs the correction logic in Icarus, fed with the recorded clock and decisions."""
+    stop = table["time"][-1]
+    reset = 2 * period + 10e-9
+    sources = [f"vrst rst_n 0 pwl(0 0 {reset:.4e} 0 {reset + 100e-12:.4e} {vdd:g})",
+               f"vclk clk 0 pwl({digital_pwl(table['time'], table['v(clk)'], vdd)})"]
+    for bit in range(15):
+        sources.append(f"vraw{bit} raw{bit} 0 pwl("
+                       f"{digital_pwl(table['time'], table[f'v(xdut.raw{bit})'], vdd)})")
+    raw_analog = " ".join(f"raw{bit}" for bit in reversed(range(15)))
+    raw_digital = " ".join(f"draw{bit}" for bit in reversed(range(15)))
+    outputs = " ".join(f"dd{bit}" for bit in reversed(range(8)))
+    outputs_analog = " ".join(f"d{bit}" for bit in reversed(range(8)))
+    saves = " ".join(LOGIC_COLUMNS[1:])
+    return f"""* numpipetrim correction logic on the recorded decisions
+{chr(10).join(sources)}
+
+* correction logic in Icarus through d_cosim
+aclkin [clk rst_n {raw_analog}] [dclk drst {raw_digital}] tologic
+.model tologic adc_bridge(in_low={vdd / 2:g} in_high={vdd / 2:g} rise_delay=10p fall_delay=10p)
+alogic [dclk drst {raw_digital}] [{outputs} dvalid] correction
+.model correction d_cosim simulation="ivlng" sim_args=["{cosim}"]
+aout [{outputs} dvalid] [{outputs_analog} valid] fromlogic
+.model fromlogic dac_bridge(out_low=0 out_high={vdd:g} t_rise=50p t_fall=50p)
+
+.control
+save {saves}
+tran 0.5n {stop:.4e} 0 5n
+set wr_singlescale
+set wr_vecnames
+wrdata logic.txt {saves}
+.endc
+.end
+"""
+
+
+def read_codes(analog, logic, vdd, period=levels.PERIOD):
+    """Input at each stage-1 sampling instant and the code that the logic gives for it."""
+    time = analog["time"]
+    instants = spice.crossings(time, analog["v(xdut.p1e)"], vdd / 2, "fall")
+    samples = []
+    for index in range(SAMPLES):
+        cycle = STARTUP_CYCLES + index
+        window = [t for t in instants if (cycle + 0.3) * period < t < (cycle + 0.8) * period]
+        if len(window) != 1:
+            raise RampError(f"sample {index}: found {len(window)} falls of p1e in cycle {cycle}")
+        vin = (spice.value_at(time, analog["v(vinp)"], window[0])
+               - spice.value_at(time, analog["v(vinn)"], window[0]))
+        when = (cycle + LATENCY) * period + READ_DELAY
+        if spice.value_at(logic["time"], logic["v(valid)"], when) < vdd / 2:
+            raise RampError(f"sample {index}: valid is low when its code is read")
+        code = 0
+        for bit in range(8):
+            level = spice.value_at(logic["time"], logic[f"v(d{bit})"], when)
+            if 0.2 * vdd < level < 0.8 * vdd:
+                raise RampError(f"sample {index}: output bit {bit} is at {level:.2f} V")
+            code |= int(level > vdd / 2) << bit
+        samples.append((vin, code))
+    return samples
+
+
+def power_mw(values):
+    """Power drawn from every supply and reference source, in mW."""
+    total = 0.0
+    for name in SOURCES:
+        total += abs(values[f"v_{name}"] * values[f"i_{name}"])
+    return total * 1e3
+
+
+def transistor_count(texts, top):
+    """Transistors under subcircuit TOP, with every instance expanded."""
+    definitions = {}
+    current = None
+    for text in texts:
+        lines = []
+        for line in text.splitlines():
+            if line.startswith("+") and lines:
+                lines[-1] += " " + line[1:]
+            else:
+                lines.append(line)
+        for line in lines:
+            words = line.split()
+            if not words or words[0].startswith("*"):
+                continue
+            keyword = words[0].lower()
+            if keyword == ".subckt":
+                current = words[1].lower()
+                definitions[current] = []
+            elif keyword.startswith(".ends"):
+                current = None
+            elif current is not None and keyword.startswith("x"):
+                names = [word for word in words[1:] if "=" not in word]
+                if names:
+                    definitions[current].append(names[-1].lower())
+    if top.lower() not in definitions:
+        raise RampError(f"no subcircuit {top} in the netlist")
+
+    def count(name, depth=0):
+        if depth > 20:
+            raise RampError(f"subcircuit {name} nests too deep")
+        total = 0
+        for child in definitions[name]:
+            if child in MOS_MODELS:
+                total += 1
+            elif child in definitions:
+                total += count(child, depth + 1)
+        return total
+
+    return count(top.lower())
+
+
+def netlist_texts(netlist):
+    root = spice.project_root()
+    paths = [Path(netlist)] + [root / "spice" / name
+                               for name in ("numpipetrim.spice", "subadc.spice", "flash.spice")]
+    for path in paths:
+        if not path.is_file():
+            raise RampError(f"missing netlist {path}")
+    return [path.read_text() for path in paths]

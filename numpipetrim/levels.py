@@ -1,0 +1,22 @@
+"""Signal levels of the converter."""
+
+VDD = 1.2
+VREFP = 0.8
+VREFN = 0.4
+VREF = VREFP - VREFN
+VCM = 0.6
+VCMI = 0.3
+IBIAS = 10e-6
+FULL_SCALE = 2 * VREF
+LSB = FULL_SCALE / 256
+PERIOD = 100e-9
+BITS = 8
+
+# Trim bank: 1.15 um MIM squares against Cf of 8 units of 9 um plus 8 small units.
+# Unit capacitance is 1.5 fF/um2 times area plus 0.04 fF/um of edge.
+SMALL_UNIT_F = (1.15 * 1.15 * 1.5 + 4 * 1.15 * 0.04) * 1e-15
+LARGE_UNIT_F = (9.0 * 9.0 * 1.5 + 4 * 9.0 * 0.04) * 1e-15
+CF_TOTAL_F = 8 * LARGE_UNIT_F + 8 * SMALL_UNIT_F
+TRIM_STEP = SMALL_UNIT_F / CF_TOTAL_F
+TRIM_NOMINAL = 8
+TRIM_MAX = 15

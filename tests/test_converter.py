@@ -1,0 +1,138 @@
+"""Ramp judgement: ideal codes, worst error, power and transistor count."""
+
+import pytest
+
+from numpipetrim import converter, levels
+
+
+def test_ideal_code_known_values():
+    lsb = levels.LSB
+    assert converter.ideal_code(0.0) == 128
+    assert converter.ideal_code(-lsb / 2) == 127
+    assert converter.ideal_code(-0.4 + 0.5 * lsb) == 0
+    assert converter.ideal_code(0.4 - 0.5 * lsb) == 255
+    assert converter.ideal_code(0.1) == 160
+    assert converter.ideal_code(-0.1) == 96
+
+
+def test_ideal_code_clips_both_ends():
+    assert converter.ideal_code(-0.5) == 0
+    assert converter.ideal_code(0.5) == 255
+
+
+def test_worst_error_in_both_orders():
+    assert converter.worst_error([10, 20, 33], [10, 21, 30]) == (3, 2)
+    assert converter.worst_error([33, 20, 10], [30, 21, 10]) == (3, 0)
+    assert converter.worst_error([5, 9], [7, 9]) == (2, 0)
+
+
+def test_worst_error_length_mismatch_fails():
+    with pytest.raises(converter.RampError):
+        converter.worst_error([1, 2], [1])
+    with pytest.raises(converter.RampError):
+        converter.worst_error([], [])
+
+
+def test_power_counts_every_source():
+    values = {f"v_{name}": 1.2 for name in converter.SOURCES}
+    values.update({f"i_{name}": 0.0 for name in converter.SOURCES})
+    values["i_vdda"] = -2e-3
+    values["i_vrefn"] = 1e-4
+    assert converter.power_mw(values) == pytest.approx(2.4 + 0.12)
+
+
+def test_power_missing_source_fails():
+    with pytest.raises(KeyError):
+        converter.power_mw({"v_vdda": 1.2, "i_vdda": -1e-3})
+
+
+def test_transistor_count_expands_hierarchy():
+    cells = """.subckt inv a y vdd vss
+XM1 y a vss vss sg13_lv_nmos w=1u l=0.13u
+XM2 y a vdd vdd sg13_lv_pmos w=2u l=0.13u
+XC1 y vss cap_cmim w=9u l=9u
+.ends
+.subckt buf a y vdd vss scale=1
+x1 a m vdd vss inv
+x2 m y vdd vss
++ inv
+.ends
+"""
+    top = """.subckt top a y vdd vss
+x1 a m vdd vss buf scale=2
+x2 m y vdd vss inv
+.ends top
+"""
+    assert converter.transistor_count([cells, top], "top") == 6
+    assert converter.transistor_count([cells, top], "buf") == 4
+    with pytest.raises(converter.RampError):
+        converter.transistor_count([cells], "top")
+
+
+def synthetic_record(code_of, vdd=1.2, valid_from=0.0, mid_bit=None):
+    """Records whose p1e falls at 0.475 of each cycle and whose output carries CODE_OF(sample)."""
+    period = levels.PERIOD
+    cycles = converter.STARTUP_CYCLES + converter.SAMPLES + converter.LATENCY + 1
+    step = period / 20
+    analog = {name: [] for name in ["time", "v(vinp)", "v(vinn)", "v(xdut.p1e)"]}
+    logic = {name: [] for name in converter.LOGIC_COLUMNS}
+    for index in range(cycles * 20):
+        time = index * step
+        cycle, phase = divmod(index, 20)
+        sample = cycle - converter.STARTUP_CYCLES - converter.LATENCY
+        code = code_of(sample) if 0 <= sample < converter.SAMPLES else 0
+        vin = -0.4 + 0.8 * time / (cycles * period)
+        analog["time"].append(time)
+        analog["v(vinp)"].append(0.6 + vin / 2)
+        analog["v(vinn)"].append(0.6 - vin / 2)
+        analog["v(xdut.p1e)"].append(vdd if phase < 10 else 0.0)
+        logic["time"].append(time)
+        logic["v(valid)"].append(vdd if time >= valid_from else 0.0)
+        for bit in range(8):
+            level = vdd * ((code >> bit) & 1)
+            if mid_bit == bit and sample == 5:
+                level = vdd / 2
+            logic[f"v(d{bit})"].append(level)
+    return analog, logic
+
+
+def test_read_codes_known_answer():
+    analog, logic = synthetic_record(lambda sample: (3 * sample + 1) % 256)
+    samples = converter.read_codes(analog, logic, 1.2)
+    assert len(samples) == converter.SAMPLES
+    assert [code for _, code in samples] == [(3 * n + 1) % 256 for n in range(converter.SAMPLES)]
+    cycles = converter.STARTUP_CYCLES + converter.SAMPLES + converter.LATENCY + 1
+    # p1e falls between the points at 0.45 and 0.50 of the cycle
+    instant = (converter.STARTUP_CYCLES + 0.475) * levels.PERIOD
+    assert samples[0][0] == pytest.approx(-0.4 + 0.8 * instant / (cycles * levels.PERIOD), abs=1e-6)
+
+
+def test_read_codes_half_level_bit_fails():
+    analog, logic = synthetic_record(lambda sample: 255, mid_bit=3)
+    with pytest.raises(converter.RampError, match="sample 5: output bit 3"):
+        converter.read_codes(analog, logic, 1.2)
+
+
+def test_read_codes_invalid_output_fails():
+    analog, logic = synthetic_record(lambda sample: 7, valid_from=1e-3)
+    with pytest.raises(converter.RampError, match="valid is low"):
+        converter.read_codes(analog, logic, 1.2)
+
+
+def test_digital_pwl_edges_in_order():
+    time = [0.0, 1e-9, 2e-9, 3e-9, 4e-9]
+    value = [0.0, 1.2, 1.2, 0.0, 0.0]
+    rows = [float(word) for word in converter.digital_pwl(time, value, 1.2, edge=1e-10).split()]
+    pairs = list(zip(rows[0::2], rows[1::2]))
+    # rises through 0.6 V at 0.5 ns and falls at 2.5 ns
+    assert pairs[0] == (0.0, 0.0)
+    assert pairs[1] == pytest.approx((0.45e-9, 0.0))
+    assert pairs[2] == pytest.approx((0.55e-9, 1.2))
+    assert pairs[3] == pytest.approx((2.45e-9, 1.2))
+    assert pairs[4] == pytest.approx((2.55e-9, 0.0))
+    assert len(pairs) == 5
+
+
+def test_digital_pwl_starts_high():
+    rows = converter.digital_pwl([0.0, 1e-9], [1.2, 1.2], 1.2).split()
+    assert rows == ["0.000000e+00", "1.2"]

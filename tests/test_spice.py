@@ -1,0 +1,61 @@
+"""Waveform reading: crossings, interpolation and garbled input."""
+
+import pytest
+
+from numpipetrim import spice
+
+
+def test_crossings_rise_and_fall_are_not_swapped():
+    time = [0.0, 1.0, 2.0, 3.0, 4.0]
+    value = [0.0, 1.0, 0.0, 1.0, 0.0]
+    assert spice.crossings(time, value, 0.5, "rise") == pytest.approx([0.5, 2.5])
+    assert spice.crossings(time, value, 0.5, "fall") == pytest.approx([1.5, 3.5])
+
+
+def test_crossings_bad_edge():
+    with pytest.raises(ValueError):
+        spice.crossings([0, 1], [0, 1], 0.5, "both")
+
+
+def test_value_at_interpolates_and_bounds():
+    time = [0.0, 1.0, 3.0]
+    value = [0.0, 2.0, 6.0]
+    assert spice.value_at(time, value, 2.0) == pytest.approx(4.0)
+    with pytest.raises(spice.SimulationError):
+        spice.value_at(time, value, 3.5)
+
+
+def test_printed_values():
+    text = "timepoints = 1200\n  i_vdda = -1.5e-03\n"
+    values = spice.printed_values(text, ["timepoints", "i_vdda"])
+    assert values == {"timepoints": 1200.0, "i_vdda": -1.5e-3}
+
+
+def test_printed_value_missing_or_twice_fails():
+    with pytest.raises(spice.SimulationError, match="found 0"):
+        spice.printed_values("a = 1\n", ["b"])
+    with pytest.raises(spice.SimulationError, match="found 2"):
+        spice.printed_values("a = 1\na = 2\n", ["a"])
+    with pytest.raises(spice.SimulationError):
+        spice.printed_values("a = nan\n", ["a"])
+
+
+def test_read_table(tmp_path):
+    path = tmp_path / "t.txt"
+    path.write_text("time v(a) v(b)\n0 1 2\n1e-9 3 4\n")
+    table = spice.read_table(path, ["time", "v(b)"])
+    assert table["v(b)"] == [2.0, 4.0]
+
+
+def test_read_table_garbled(tmp_path):
+    path = tmp_path / "t.txt"
+    path.write_text("time v(a)\n0 1\n1e-9 x\n")
+    with pytest.raises(spice.SimulationError, match="unreadable"):
+        spice.read_table(path, ["time", "v(a)"])
+    path.write_text("time v(a)\n0 1\n1e-9\n")
+    with pytest.raises(spice.SimulationError, match="fields"):
+        spice.read_table(path, ["time", "v(a)"])
+    with pytest.raises(spice.SimulationError, match="lacks"):
+        spice.read_table(path, ["time", "v(c)"])
+    with pytest.raises(spice.SimulationError, match="no waveform"):
+        spice.read_table(tmp_path / "none.txt", ["time"])
