@@ -9,8 +9,8 @@ xfront vinp vinn cs1p cs1n cf1p cf1n p1 p1b vdda vss front
 xpaira cs1p cs1n cf1p cf1n outp outn up1 mid1 down1 up2 mid2 down2
 + p1 p1b p1e p1eb p2 p2b p2e p2eb trim0 trim1 trim2 trim3
 + vrefp vrefn vcm vcmi nbias_a vdda vddd vss pair_a
-xsub1 vinp vinn r650 r550 p1eb p2 up1 mid1 down1 qh ql vddd vss subadc
-xsub2 outp outn r650 r550 p2eb p1 up2 mid2 down2 q2h q2l vddd vss subadc
+xsub1 vinp vinn r650 r550 p1eb p2 p2b up1 mid1 down1 qh ql vddd vss subadc
+xsub2 outp outn r650 r550 p2eb p1 p1b up2 mid2 down2 q2h q2l vddd vss subadc
 
 * Stage 3 samples OTA A in p1; its DAC holds mid so its plates stay in range
 xload3 outp outn sum3p sum3n cf3p cf3n p1 p1b p1e p1eb vss p2 vss

@@ -64,3 +64,18 @@ A run or test named below exists in the project unless the table says that it is
      - moderate
      - The flow prints the logic's power from the logic bench's activity and the datasheet adds it; the power budget keeps 2.5 mW of margin.
      - Pending with the flow bench and the datasheet.
+   * - S1
+     - The DNL row of the model takes comparator offsets at their budgets, and the comparator bench drew its samples at typical only. At ss_cold the thresholds can move, for example an outer flash threshold by 60 mV (0.3 LSB), which with the 0.30 LSB budgeted for the stages gives 0.6 LSB of DNL while the model still prints 0.5 and the ramp, with its 1.5 LSB limit, still passes.
+     - serious
+     - The comparator thresholds come from a ladder of kit resistors, so the threshold pair sees taps between 0.5 V and 0.7 V rather than vrefn. The offset and threshold error of both comparator sizes are measured with 20 mismatch samples at every corner. The model must take those figures at its corner once it exists.
+     - Comparator bench, rows ``comparator_offset_subadc`` and ``comparator_offset_flash`` at all four corners. Feeding the model is pending with the model.
+   * - S2
+     - No bench measured the memory of the shared OTA, and the settling bench cancels it, because it reads the same stored charge at 40 ns and at the end of the long phase. Two femtofarads of coupling from the OTA output to the floating stage-1 summing node would move the residue by 1.6 mV (0.26 LSB of that stage) after a full-scale change of the previous residue.
+     - serious
+     - A memory bench holds one stage-1 input after previous samples at both ends of the range and compares the settled residues. The first cut missed the 0.1 LSB budget (0.159 LSB at tt), and the OTA and its sharing switches were changed at the cause (see the notes).
+     - Memory bench, row ``memory_stage1``, at every corner. Stage 2 has no such bench, because its previous state is its own input sample.
+   * - S3
+     - Odd stages and the flash decide just after one clock edge and even stages just after the other. Capturing all of raw[14:0] on one edge races the group that changes just after it, and a flop that takes the next sample's bit gives an error of up to 64 codes.
+     - serious
+     - p1 is high while clk is high. The correction logic takes odd stages and the flash on the rising edge and even stages on the falling edge, each half a cycle after its decision. The input delays of raw[14:0] in the flow must come from arrival times measured at the corners.
+     - Icarus bench of the correction logic, with each group driven just after its own edge; the logic deck test on recorded decisions. The flow's constraints are pending with the flow.

@@ -15,7 +15,7 @@ SOURCES = ("vdda", "vddd", "vrefp", "vrefn", "vcm", "vcmi")
 SOURCE_NODES = {"vdda": "vdda", "vddd": "vddd", "vrefp": "vrefp_src", "vrefn": "vrefn_src",
                 "vcm": "vcm_src", "vcmi": "vcmi_src"}
 ANALOG_COLUMNS = (["time", "v(vinp)", "v(vinn)", "v(clk)", "v(xdut.p1e)"]
-                  + [f"v(xdut.raw{bit})" for bit in range(15)])
+                  + [f"v(raw{bit})" for bit in range(15)])
 LOGIC_COLUMNS = ["time", "v(valid)"] + [f"v(d{bit})" for bit in range(8)]
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
 
@@ -100,9 +100,12 @@ rinn vinn_src vinn 50
 
 xdut vinp vinn clk vrefp vrefn vcm vcmi ibias trim0 trim1 trim2 trim3 {raw} vdda vddd 0 numpipetrim_analog
 
-.option method=gear reltol=1e-3 trtol=10
+* A 1 Gohm shunt on every node lets the solver through clock edges where floating
+* switched-capacitor nodes stopped it with "timestep too small". It leaks 0.3 nA
+* from a summing node, under 10 uV over a phase.
+.option method=gear reltol=1e-3 rshunt=1e9
 .control
-save {saves} i(vdda) i(vddd) i(vrefp) i(vrefn) i(vcm) i(vcmi)
+save {saves} {" ".join(f"v({node})" for node in SOURCE_NODES.values())} {" ".join(f"i({name})" for name in SOURCES)}
 tran 1n {stop:.4e} 0 3n uic
 let npoints = length(time)
 echo "timepoints = $&npoints"
@@ -139,7 +142,7 @@ def logic_deck(table, cosim, vdd, period=levels.PERIOD):
                f"vclk clk 0 pwl({digital_pwl(table['time'], table['v(clk)'], vdd)})"]
     for bit in range(15):
         sources.append(f"vraw{bit} raw{bit} 0 pwl("
-                       f"{digital_pwl(table['time'], table[f'v(xdut.raw{bit})'], vdd)})")
+                       f"{digital_pwl(table['time'], table[f'v(raw{bit})'], vdd)})")
     raw_analog = " ".join(f"raw{bit}" for bit in reversed(range(15)))
     raw_digital = " ".join(f"draw{bit}" for bit in reversed(range(15)))
     outputs = " ".join(f"dd{bit}" for bit in reversed(range(8)))

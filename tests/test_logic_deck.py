@@ -57,7 +57,7 @@ def recorded_decisions(vins, delay=2e-9):
                 high, low = stages[stage - 1]
                 bits = {2 * stage - 1: high, 2 * stage - 2: low}
             for bit, level in bits.items():
-                table[f"v(xdut.raw{bit})"][index] = VDD if level else 0.0
+                table[f"v(raw{bit})"][index] = VDD if level else 0.0
     return table
 
 

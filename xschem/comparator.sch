@@ -110,67 +110,47 @@ C {lab_pin.sym} 1620 230 0 1 {name=l100 sig_type=std_logic lab=xb}
 C {lab_pin.sym} 1580 200 0 0 {name=l101 sig_type=std_logic lab=strobe}
 C {lab_pin.sym} 1620 200 0 1 {name=l102 sig_type=std_logic lab=vddd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 0 0 0 {name=M16 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2020 -30 0 1 {name=l104 sig_type=std_logic lab=vddd}
-C {lab_pin.sym} 2020 30 0 1 {name=l105 sig_type=std_logic lab=ia}
-C {lab_pin.sym} 1980 0 0 0 {name=l106 sig_type=std_logic lab=outa}
-C {lab_pin.sym} 2020 0 0 1 {name=l107 sig_type=std_logic lab=vddd}
-T {buffers trip near 0.5 V, below the common-mode dip of the latch, and keep the SR latch off its nodes} 2090 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 200 0 0 {name=M17 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 170 0 1 {name=l110 sig_type=std_logic lab=ia}
-C {lab_pin.sym} 2020 230 0 1 {name=l111 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1980 200 0 0 {name=l112 sig_type=std_logic lab=outa}
-C {lab_pin.sym} 2020 200 0 1 {name=l113 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2200 0 0 0 {name=M18 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2220 -30 0 1 {name=l115 sig_type=std_logic lab=vddd}
-C {lab_pin.sym} 2220 30 0 1 {name=l116 sig_type=std_logic lab=ib}
-C {lab_pin.sym} 2180 0 0 0 {name=l117 sig_type=std_logic lab=outb}
-C {lab_pin.sym} 2220 0 0 1 {name=l118 sig_type=std_logic lab=vddd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 200 0 0 {name=M19 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2220 170 0 1 {name=l120 sig_type=std_logic lab=ib}
-C {lab_pin.sym} 2220 230 0 1 {name=l121 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2180 200 0 0 {name=l122 sig_type=std_logic lab=outb}
-C {lab_pin.sym} 2220 200 0 1 {name=l123 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2600 -200 0 0 {name=M20 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2620 -230 0 1 {name=l125 sig_type=std_logic lab=vddd}
-C {lab_pin.sym} 2620 -170 0 1 {name=l126 sig_type=std_logic lab=nq}
-C {lab_pin.sym} 2580 -200 0 0 {name=l127 sig_type=std_logic lab=ib}
-C {lab_pin.sym} 2620 -200 0 1 {name=l128 sig_type=std_logic lab=vddd}
-T {SR NOR latch: holds q for the cycle} 2690 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2600 0 0 0 {name=M21 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2620 -30 0 1 {name=l131 sig_type=std_logic lab=nq}
-C {lab_pin.sym} 2620 30 0 1 {name=l132 sig_type=std_logic lab=q}
-C {lab_pin.sym} 2580 0 0 0 {name=l133 sig_type=std_logic lab=qb}
-C {lab_pin.sym} 2620 0 0 1 {name=l134 sig_type=std_logic lab=vddd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2600 200 0 0 {name=M22 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2620 170 0 1 {name=l136 sig_type=std_logic lab=q}
-C {lab_pin.sym} 2620 230 0 1 {name=l137 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2580 200 0 0 {name=l138 sig_type=std_logic lab=ib}
-C {lab_pin.sym} 2620 200 0 1 {name=l139 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 200 0 0 {name=M23 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2820 170 0 1 {name=l141 sig_type=std_logic lab=q}
-C {lab_pin.sym} 2820 230 0 1 {name=l142 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2780 200 0 0 {name=l143 sig_type=std_logic lab=qb}
-C {lab_pin.sym} 2820 200 0 1 {name=l144 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3200 -200 0 0 {name=M24 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3220 -230 0 1 {name=l146 sig_type=std_logic lab=vddd}
-C {lab_pin.sym} 3220 -170 0 1 {name=l147 sig_type=std_logic lab=nqb}
-C {lab_pin.sym} 3180 -200 0 0 {name=l148 sig_type=std_logic lab=ia}
-C {lab_pin.sym} 3220 -200 0 1 {name=l149 sig_type=std_logic lab=vddd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3200 0 0 0 {name=M25 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3220 -30 0 1 {name=l151 sig_type=std_logic lab=nqb}
-C {lab_pin.sym} 3220 30 0 1 {name=l152 sig_type=std_logic lab=qb}
-C {lab_pin.sym} 3180 0 0 0 {name=l153 sig_type=std_logic lab=q}
-C {lab_pin.sym} 3220 0 0 1 {name=l154 sig_type=std_logic lab=vddd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3200 200 0 0 {name=M26 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3220 170 0 1 {name=l156 sig_type=std_logic lab=qb}
-C {lab_pin.sym} 3220 230 0 1 {name=l157 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 3180 200 0 0 {name=l158 sig_type=std_logic lab=ia}
-C {lab_pin.sym} 3220 200 0 1 {name=l159 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3400 200 0 0 {name=M27 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3420 170 0 1 {name=l161 sig_type=std_logic lab=qb}
-C {lab_pin.sym} 3420 230 0 1 {name=l162 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 3380 200 0 0 {name=l163 sig_type=std_logic lab=q}
-C {lab_pin.sym} 3420 200 0 1 {name=l164 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2020 -30 0 1 {name=l201 sig_type=std_logic lab=vddd}
+C {lab_pin.sym} 2020 30 0 1 {name=l202 sig_type=std_logic lab=q}
+C {lab_pin.sym} 1980 0 0 0 {name=l203 sig_type=std_logic lab=outa}
+C {lab_pin.sym} 2020 0 0 1 {name=l204 sig_type=std_logic lab=vddd}
+T {NAND SR latch set by outa: the weak set PMOS against the 1u stack puts the trip near 0.5 V, below the common-mode dip of the latch} 2090 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 0 0 0 {name=M17 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2220 -30 0 1 {name=l205 sig_type=std_logic lab=vddd}
+C {lab_pin.sym} 2220 30 0 1 {name=l206 sig_type=std_logic lab=q}
+C {lab_pin.sym} 2180 0 0 0 {name=l207 sig_type=std_logic lab=qb}
+C {lab_pin.sym} 2220 0 0 1 {name=l208 sig_type=std_logic lab=vddd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 200 0 0 {name=M18 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2220 170 0 1 {name=l209 sig_type=std_logic lab=q}
+C {lab_pin.sym} 2220 230 0 1 {name=l210 sig_type=std_logic lab=sq}
+C {lab_pin.sym} 2180 200 0 0 {name=l211 sig_type=std_logic lab=qb}
+C {lab_pin.sym} 2220 200 0 1 {name=l212 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 400 0 0 {name=M19 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2220 370 0 1 {name=l213 sig_type=std_logic lab=sq}
+C {lab_pin.sym} 2220 430 0 1 {name=l214 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2180 400 0 0 {name=l215 sig_type=std_logic lab=outa}
+C {lab_pin.sym} 2220 400 0 1 {name=l216 sig_type=std_logic lab=vss}
+T {outa device at the bottom: its source and drain sit at vss in reset whatever the state, so the latch output load does not depend on the last decision} 2290 390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 0 0 0 {name=M20 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2820 -30 0 1 {name=l217 sig_type=std_logic lab=vddd}
+C {lab_pin.sym} 2820 30 0 1 {name=l218 sig_type=std_logic lab=qb}
+C {lab_pin.sym} 2780 0 0 0 {name=l219 sig_type=std_logic lab=outb}
+C {lab_pin.sym} 2820 0 0 1 {name=l220 sig_type=std_logic lab=vddd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 0 0 0 {name=M21 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3020 -30 0 1 {name=l221 sig_type=std_logic lab=vddd}
+C {lab_pin.sym} 3020 30 0 1 {name=l222 sig_type=std_logic lab=qb}
+C {lab_pin.sym} 2980 0 0 0 {name=l223 sig_type=std_logic lab=q}
+C {lab_pin.sym} 3020 0 0 1 {name=l224 sig_type=std_logic lab=vddd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 200 0 0 {name=M22 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3020 170 0 1 {name=l225 sig_type=std_logic lab=qb}
+C {lab_pin.sym} 3020 230 0 1 {name=l226 sig_type=std_logic lab=sqb}
+C {lab_pin.sym} 2980 200 0 0 {name=l227 sig_type=std_logic lab=q}
+C {lab_pin.sym} 3020 200 0 1 {name=l228 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 400 0 0 {name=M23 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3020 370 0 1 {name=l229 sig_type=std_logic lab=sqb}
+C {lab_pin.sym} 3020 430 0 1 {name=l230 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2980 400 0 0 {name=l231 sig_type=std_logic lab=outb}
+C {lab_pin.sym} 3020 400 0 1 {name=l232 sig_type=std_logic lab=vss}
 C {capa.sym} 2600 500 0 0 {name=Cwire_q m=1 value=2f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 2600 470 0 1 {name=l166 sig_type=std_logic lab=q}
 C {lab_pin.sym} 2600 530 0 1 {name=l167 sig_type=std_logic lab=vss}

@@ -1,8 +1,10 @@
 # Comparators, decoder and reference ladder
 
-Every comparator of the converter is the same cell. A static differential-difference preamplifier compares inp - inn with refp - refn, and a StrongARM latch behind it decides on the preamplifier output when strobe rises. Two low-threshold inverters pass the decision to an SR latch of two NOR gates, which holds q and qb until the next evaluation. The preamplifier pairs never switch, so the strobe edge pulls no channel charge from the inputs or the ladder taps, and the threshold does not depend on the impedance that drives them.
+Every comparator of the converter is the same cell. A static differential-difference preamplifier compares inp - inn with refp - refn, and a StrongARM latch behind it decides on the preamplifier output when strobe rises. A NAND SR latch, driven straight from the StrongARM outputs, holds q and qb until the next evaluation. The preamplifier pairs never switch, so the strobe edge pulls no channel charge from the inputs or the ladder taps, and the threshold does not depend on the impedance that drives them.
 
-The preamplifier has four NMOS devices of 1.2 um times scale by 1 um on a common source node, a 39 kohm rppd tail and two 99 kohm rppd loads. Its current, 7 uA to 10 uA at tt, is set by the tail resistor and the highest input whatever the scale, and its outputs sit near 0.87 V (0.71 V in the flash), which suits the NMOS pair of the latch down to ss_cold. Only the preamplifier pairs grow with scale, because their mismatch sets the offset. The latch, inverters and SR latch have fixed sizes, and the preamplifier gain divides their offset.
+The preamplifier has four NMOS devices of 1.2 um times scale by 1 um on a common source node, a 39 kohm rppd tail and two 99 kohm rppd loads. Its current, 7 uA to 10 uA at tt, is set by the tail resistor and the highest input whatever the scale, and its outputs sit near 0.87 V (0.71 V in the flash), which suits the NMOS pair of the latch down to ss_cold. Only the preamplifier pairs grow with scale, because their mismatch sets the offset. The latch and SR latch have fixed sizes, and the preamplifier gain divides their offset.
+
+Each side of the SR latch is a NAND gate whose input from the StrongARM drives a 0.15 um set PMOS and the lower 1 um NMOS of the stack. The gate trips between 0.45 V and 0.57 V over the corners, as the low-threshold inverters of the earlier cell did, so it stays below the common-mode dip of the StrongARM outputs (see the SR latch note). The NMOS driven by the StrongARM sits at the bottom of the stack. In reset it is on with its source and drain at vss, whatever state the SR latch holds, so the load on outa and outb does not depend on the last decision.
 
 | Use | Instance | scale | Thresholds (refp, refn) |
 |---|---|---|---|
@@ -10,45 +12,67 @@ The preamplifier has four NMOS devices of 1.2 um times scale by 1 um on a common
 | sub-ADC, lower | subadc xlow | 1 | r550, r650 |
 | flash f2, f1, f0 | flash xtop, xmid, xbottom | 6 | r700 and r500, r600 and r600, r500 and r700 |
 
-The decoder makes the one-hot DAC controls with NOR gates fed by inverted inputs, so that each output is pulled up by a PMOS stack of 2 um (NOR2) or 3 um (NOR3) devices. The pab input sits next to the output in each stack because it arrives last. If qh = 1 and ql = 0, which needs a comparator error above 100 mV, up and down are both asserted, as the decoding equations give.
+## Decoder
+
+The decoder forms the one-hot DAC controls as NOR gates of complements that already exist: qhb and qlb from the SR latches of the two comparators, and pab from the clock generator (p2b for stages 1, 3 and 5, p1b for stages 2, 4 and 6).
+
+| Output | Function | Gate |
+|---|---|---|
+| up | qh & pa | NOR(qhb, pab) |
+| mid | ql & !qh & pa | NOR(qlb, qh, pab) |
+| down | !ql & pa | NOR(ql, pab) |
+
+The three pull-up stacks share one 3 um PMOS on pab at the top, because only one output conducts at a time. Below it, up and down each have a 2 um device and mid two 3 um devices in series. Every output has its own 0.5 um NMOS on pab, which holds it low while pa is low. The pa port is kept in the port list, but no device uses it. If qh = 1 and ql = 0, which needs a comparator error above 100 mV, up and down are both asserted, as the decoding equations give, and share the top device. Each output carries an estimated 5 fF of wire to the DAC switches.
+
+## Reference ladder
 
 The reference ladder has eight rppd units of 1 um by 11 um (2.93 kohm) between vrefp and vrefn and draws 17 uA. Each of the five taps has 1 pF of MIM capacitance to vss.
 
 ## Results
 
-The comparator bench runs one sub-ADC and one flash on a ladder, with the inputs through 1 kohm and 500 fF and the strobe through 50 ohm with 100 ps edges. It finds each threshold by a binary search over DC inputs, nine short transients that test both comparators at once, to 0.5 mV for the sub-ADC and 0.25 mV for the flash. The offsets include the ladder. A last transient over one clock cycle, with 2 mV of overdrive and every SR latch starting at q = 0, gives the decision time (strobe at half supply to q at 90 % of the supply) and the power. The figures below come from `signoff sim signoff/numpipetrim.toml comparator` on the schematic with 20 mismatch samples at each corner.
+The comparator bench runs two sub-ADCs and one flash on a ladder, with the inputs through 1 kohm and 500 fF and the strobe through 50 ohm with 100 ps edges. One sub-ADC is searched at its upper threshold and the other at its lower threshold. A binary search over DC inputs, nine short transients that test all three comparators at once, finds each threshold to 0.5 mV for the sub-ADC and 0.25 mV for the flash. The offsets include the ladder. A last transient over one clock cycle and one more strobe, with every SR latch starting at q = 0, decides 2 mV above each threshold and then, after a 50 ns reset, 2 mV below it. A decision time runs from the strobe at half supply until q and qb are both within 10 % of the supply of their rails. decision_ns is the slowest of the four sub-ADC decisions (two comparators, two directions), and decision_flash_ns the slower of the two flash decisions. The power is taken over the first clock cycle.
 
-| Corner | offset_subadc_mv, 3 sigma | offset_flash_mv, 3 sigma | decision_ns | decision_flash_ns | Power per sub-ADC comparator (uW) | Power per flash comparator (uW) |
-|---|---|---|---|---|---|---|
-| tt | 33.6 | 13.6 | 0.70 to 0.77 | 0.60 to 0.66 | 8.7 | 11.8 |
-| ss_cold | 34.1 | 13.2 | 1.08 to 1.20 | 0.97 to 1.08 | 5.7 | 8.2 |
-| ss_hot | 33.7 | 14.1 | 1.18 to 1.29 | 1.08 to 1.20 | 6.7 | 9.2 |
-| ff_cold | 32.6 | 13.2 | 0.45 to 0.46 | 0.38 to 0.40 | 11.1 | 14.9 |
+The figures below come from `signoff sim signoff/numpipetrim.toml comparator` on the schematic with 20 mismatch samples at each corner. Offsets are given as mean and standard deviation, followed by the 3 sigma bounds.
 
-The limits are 50 mV for the sub-ADC and 20 mV for the flash, and the decision must come within 2 ns at ss_cold. The standard deviation is about 10 mV for the sub-ADC and 4.5 mV for the flash at every corner, and the mean stays within 2.5 mV of zero. A run of the bench takes 7 s of CPU at tt and 10 s at ff_cold. At tt the 15 comparators of the converter draw 140 uW, and the ladder 17 uA from the references.
+| Corner | offset_subadc_mv | offset_flash_mv | offset_subadc_low_mv, standard deviation | decision_ns | decision_flash_ns |
+|---|---|---|---|---|---|
+| tt | 2.4, 10.5 (-29.0 to 33.8) | -1.5, 5.3 (-17.4 to 14.4) | 6.4 | 0.67 to 0.72 | 0.59 to 0.65 |
+| ss_cold | 2.5, 10.5 (-29.0 to 34.0) | -1.3, 5.0 (-16.2 to 13.7) | 6.9 | 1.08 to 1.20 | 0.98 to 1.02 |
+| ss_hot | 2.3, 10.5 (-29.0 to 33.7) | -1.4, 5.2 (-16.9 to 14.2) | 6.3 | 1.15 to 1.26 | 1.13 to 1.17 |
+| ff_cold | 2.4, 10.2 (-28.3 to 33.0) | -1.6, 5.2 (-17.2 to 14.1) | 6.6 | 0.45 to 0.49 | 0.37 to 0.40 |
+
+The limits are 50 mV for the sub-ADC and 20 mV for the flash at 3 sigma, and a decision within 2 ns. Without mismatch the thresholds are within 0.25 mV of ideal (one search step) at every corner. A stand-alone run of mismatch seeds 21 to 60 at tt gave a standard deviation of 11.0 mV for the sub-ADC and 5.5 mV for the flash, and the earlier cell with inverters and a NOR SR latch gave 11.4 mV and 5.3 mV on the same seeds. The flash bound is therefore closer to its limit than the 20-sample figure suggests, at about 17 mV. The limit applies to both signs of the threshold error, but the row of the limits file reads only the upper bound (mean plus 3 sigma), so you must check the lower bound in the bench output.
+
+| Corner | Power per sub-ADC comparator (uW) | Power per flash comparator (uW) | CPU per run (s) |
+|---|---|---|---|
+| tt | 8.5 | 11.7 | 8.7 |
+| ss_cold | 5.6 | 8.2 | 8.2 |
+| ss_hot | 6.6 | 9.2 | 7.3 |
+| ff_cold | 10.9 | 14.9 | 10.1 |
+
+The CPU time is the mean of 21 runs at two at a time. At tt the 15 comparators of the converter draw 140 uW, and the ladder 17 uA from the references.
 
 The following checks were run once in stand-alone ngspice decks, which are not part of the project's benches:
 
 | Check | Result |
 |---|---|
-| Threshold error without mismatch at tt, source of 300 ohm with 200 fF, 1 ohm with 200 fF, and 1 kohm with 500 fF | within 0.25 mV for both sizes (0.5 mV search step) |
-| Same, 1 kohm with 500 fF, at ss_cold, ss_hot and ff_cold | within 0.25 mV |
-| Input capacitance at 10 MHz, tt, strobe low | 14.5 fF per side for a sub-ADC, 89 fF per side for the flash |
-| Ladder taps with six sub-ADCs (three on each strobe phase) and the flash, tt | r650 - r550 within 15 uV and r700 - r500 within 75 uV of their static values just before every decision, with peaks of 0.15 mV and 0.26 mV |
-| Decoder into 100 fF, pa rise to output at half supply | 0.43 ns at tt, 0.66 ns at ss_cold, 0.68 ns at ss_hot, 0.28 ns at ff_cold |
-| Decoder into 100 fF, pa fall to output at half supply | 0.45 ns at tt, 0.71 ns at ss_cold, 0.72 ns at ss_hot, 0.31 ns at ff_cold |
-| Sub-ADC with decoder, differential inputs of +-0.2 V, +-0.12 V, +-0.08 V and 0 V | up, down and mid as expected |
+| Sub-ADC with decoder through 14 clock cycles (strobe, pa and pab as in stage 1, 100 fF on each output), differential inputs of +-0.2 V, +-0.12 V, +-0.08 V and 0 V, every corner without mismatch | up, mid and down as expected in every cycle, one-hot, and all three below 10 % of the supply while pa is low |
+| Decoder into 100 fF, pab fall to output rise at half supply | 0.33 ns to 0.42 ns at tt, 0.50 ns to 0.65 ns at ss_cold, 0.52 ns to 0.66 ns at ss_hot, 0.22 ns to 0.27 ns at ff_cold |
+| Decoder into 100 fF, pab rise to output fall at half supply | 0.42 ns to 0.45 ns at tt, 0.66 ns to 0.70 ns at ss_cold, 0.68 ns to 0.72 ns at ss_hot, 0.29 ns to 0.30 ns at ff_cold |
+| Input swept through the threshold in 0.1 mV steps, up and back down, with a 20 ns strobe period, ss_cold without mismatch | one band of 0.3 mV where a decision may follow the opposite of the last one, monotonic outside it |
+| Threshold after a decision 30 mV above it, against one 30 mV below it, 100 ns strobe period, seeds 1 to 4 at ss_cold and ff_cold | differences of 0 mV to 0.4 mV in search steps of 0.19 mV (0 mV to 0.2 mV for the earlier cell) |
+| Threshold error without mismatch for other input sources than 1 kohm with 500 fF | not run for this cell; the preamplifier that sets it is unchanged |
 
-The flash input capacitance loads the outputs of OTA C, so the benches of that OTA must include it. The crossing corners (fast and hot at low supply, passives against transistors) have not been run for these cells.
+The decoder delays were taken with pa and pab as ideal complementary pulses with 100 ps edges. In the converter they depend on the edge of p2b or p1b from the clock generator. The flash input capacitance loads the outputs of OTA C, so the benches of that OTA must include it. The crossing corners (fast and hot at low supply, passives against transistors) have not been run for these cells.
 
 ## Transistor count
 
 | Cell | MOS | rppd | MIM |
 |---|---|---|---|
-| comparator | 27 | 3 | 0 |
-| decoder | 20 | 0 | 0 |
+| comparator | 23 | 3 | 0 |
+| decoder | 12 | 0 | 0 |
 | refladder | 0 | 8 | 5 |
-| subadc (two comparators and a decoder) | 74 | 6 | 0 |
-| flash (three comparators) | 81 | 9 | 0 |
+| subadc (two comparators and a decoder) | 58 | 6 | 0 |
+| flash (three comparators) | 69 | 9 | 0 |
 
-The converter holds 15 comparators and 6 decoders, which gives 525 MOS and 45 rppd, against the 430 devices that the simulation-time budget allowed.
+The converter holds 15 comparators and 6 decoders, which gives 417 MOS and 45 rppd. The earlier cells (27 MOS a comparator, 20 a decoder) gave 525 MOS.

@@ -9,6 +9,6 @@ The flash has no redundancy, so its comparators must stay within 20 mV at 3 sigm
 
 ## Fix
 
-The preamplifier pairs are 1 um long, and the flash uses scale 6 (7.2 um by 1 um, 7.2 um2 a device). The tail and load resistors do not scale, so the flash comparator draws about the same current as the sub-ADC one (11.8 uW against 8.7 uW at tt, because its wider pairs need less gate-source voltage, which lifts the tail node from 0.26 V to 0.39 V), and the fixed-size latch behind the preamplifier gain adds little. Over 20 samples the flash standard deviation is 4.3 mV to 4.6 mV and its 3 sigma figure 13.2 mV to 14.1 mV at every corner.
+The preamplifier pairs are 1 um long, and the flash uses scale 6 (7.2 um by 1 um, 7.2 um2 a device). The tail and load resistors do not scale, so the flash comparator draws about the same current as the sub-ADC one (11.7 uW against 8.5 uW at tt, because its wider pairs need less gate-source voltage, which lifts the tail node from 0.26 V to 0.39 V), and the fixed-size latch behind the preamplifier gain adds little. Over the 20 samples of the bench the flash standard deviation is 5.0 mV to 5.3 mV and the mean -1.3 mV to -1.6 mV, so the 3 sigma bounds lie between -17.4 mV and +14.4 mV at every corner. Seeds 21 to 60 at tt gave 5.5 mV, so the margin to 20 mV is about 3 mV.
 
 The larger pairs load each flash input with 89 fF at tt.

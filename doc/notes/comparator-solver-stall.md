@@ -11,6 +11,6 @@ Both stops stayed at the same instant when reltol, abstol, vntol, pivtol or itl4
 
 ## Fix
 
-The search transients now run 3.5 ns with steps of at most 50 ps, and the one-cycle run for timing and power with steps of at most 100 ps. The bench also sets `.ic` on every q output to 0. Without uic, ngspice holds those nodes during the operating point only, so every SR latch starts in a stable state, as it is in the converter. All 80 runs (20 samples at each of four corners, the two failing seeds among them) then completed.
+The search transients now run 3 ns (2.5 ns after the strobe) with steps of at most 50 ps, and the run for timing and power, one clock cycle and one more strobe, with steps of at most 100 ps. The bench also sets `.ic` on every q output to 0. Without uic, ngspice holds those nodes during the operating point only, so every SR latch starts in a stable state, as it is in the converter. All 80 runs (20 samples at each of four corners, the two failing seeds among them) then completed, and so did the 80 runs of the present cell, with two sub-ADCs in the bench.
 
 Benches that include comparators should start their SR latches the same way, or from a supply ramp, and keep the time step short across the decisions.

@@ -13,4 +13,10 @@ A switched-capacitor CMFB of this kind leaves an error equal to the gate offset 
 | the top-plate switch was off at vbp = 0.47 V (ss_cold) in OTA C | 0.5 um long NMOS switches, whose low threshold still conducts |
 | charge injection of that switch into cmc | the switch is scaled with the OTA |
 
-The worst error is now 16 mV (OTA C at ss_cold). From discharged capacitors the CMFB comes within 1 mV of its final value in five cycles.
+With 60 fF sense capacitors the worst error was 16 mV (OTA C at ss_cold), and from discharged capacitors the CMFB came within 1 mV of its final value in five cycles.
+
+## Sense capacitors against the load gates
+
+In the phase without update (p1) the output common mode is held only through the sense capacitors, which divide against the gates of the second-stage loads on cmc. When the loads grew to 0.8 um by 150 um for gain, that divider fell from about 0.3 to 0.07, and the common-mode loop of every OTA in the even configuration had no unity-gain crossover at all, so pm_cm_deg could not be measured. The sense capacitors are now 250 fF, as large as the update capacitors. The even-configuration loops cross over near 20 MHz with at least 124 degrees, and the odd-configuration loops near 25 MHz with at least 102 degrees. The larger sense capacitors load each output differentially, which costs OTA A about 3 degrees of phase margin.
+
+The load width is centred for the output common mode across corners. The error now runs from -15 mV (OTA C, stage 6, ss_cold) to +13 mV (OTA C, stage 5, ss_hot). It spreads by about 28 mV between ss_cold and ss_hot because the output device, a copy of the fold sinks, and the load, a copy of the PMOS diode, drift apart with temperature.

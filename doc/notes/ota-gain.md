@@ -2,4 +2,18 @@
 
 A plain two-stage Miller OTA (PMOS pair, NMOS loads, NMOS common source) came out near 58 dB when its gain was estimated from device sweeps. The sg13_lv NMOS has an intrinsic gain (gm/gds) of 15 to 30 between 0.3 V and 0.6 V of drain voltage at every length, so each NMOS-loaded stage stops near 25. No NMOS cascode fits in the output stage, because the output must reach 0.4 V at ss_cold with 50 mV of margin on every device.
 
-The first stage was therefore folded. The input pair drains into NMOS sinks at about 0.27 V, and NMOS cascodes carry the signal to the first-stage output, which long PMOS sources load. The output resistance there is about 56 kohm, so the first stage gains about 100 and the whole OTA 65 dB at tt. The fold source current is 0.6 of the tail current, enough to keep the cascodes on during slewing.
+The first stage was therefore folded. The input pair drains into NMOS sinks at about 0.25 V, and NMOS cascodes carry the signal to the first-stage output, which long PMOS sources load. The fold source current is 0.6 of the tail current, enough to keep the cascodes on during slewing.
+
+## Raising the gain to 70 dB
+
+The first folded version reached 65.4 dB at tt and 61.6 dB at ss_hot, against the 66 dB that the stage-1 configuration needs at every corner. Three changes, in this order, brought OTA A to 70.5 dB at tt and 67.3 dB at ss_hot:
+
+| Change | Effect |
+|---|---|
+| fold-node bias from a resistor instead of a triode device (see the fold-bias note) | cascodes keep 26 mV or more at ss_hot instead of 7 mV |
+| fold sources 3 um long (was 1 um), sinks and second stage 0.75 um (was 0.5 um), second-stage loads and their bias diode 0.8 um (was 0.3 um), widths scaled to keep the currents | first-stage output resistance about 1.3 times, second-stage gain about 1.35 times |
+| nulling resistor 1.4 kohm (was 0.9 kohm) | the left-half-plane zero moves from about 310 MHz to 160 MHz and returns the phase margin that the larger gate capacitance on xp took |
+
+Longer sinks and output devices (1 um) gave only 0.5 dB more and cost 7 degrees of phase margin, because their gates load xp, the Miller node. A wider input pair gave 1 dB and cost 4 degrees. Neither was kept.
+
+At ss_cold every device stays at least 104 mV beyond saturation with the outputs at 0.4 V and 0.8 V (the fold cascodes are the closest).

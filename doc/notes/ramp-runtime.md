@@ -20,8 +20,10 @@ Two causes were found, each by timing the same deck with one change.
 
 Looser settings were tried and dropped: `vntol=1e-5 abstol=1e-10` stopped with "timestep too small" at 1.70 us, KLU stopped the same way at 2.10 us at tt with singular-matrix warnings on the inner node of an rppd resistor, and trapezoidal integration halved the time but moved one residue by 0.21 mV and the gain error by 0.12 %, which is most of the trim tolerance.
 
+A third try without the event-driven instance stopped with "timestep too small" at 0.90 us (node vcm) with `trtol=10`, and at 1.50 us (node vinp) without it, each on a clock edge. Nodes that float while their switches are open (summing nodes, capacitor bottom plates, the bootstrap capacitor) left the solver without a DC path there.
+
 ## Fix
 
-The trim and ramp decks use gear integration with `reltol=1e-3 trtol=10` and a largest step of 3 ns. The ramp records the clock and the 15 stage decisions of the transistor run, and a second ngspice run feeds them, as sharp-edged sources, through `adc_bridge` into the correction logic in Icarus through d_cosim. The correction logic has no path back into the analog circuit, so its codes are the ones it would give inside the transistor run. A pytest case runs the second deck on decisions of ideal stages and checks every code of the 128-sample ramp against an ideal converter.
+The trim and ramp decks use gear integration with `reltol=1e-3`, a largest step of 3 ns and `rshunt=1e9`, a 1 Gohm shunt from every node to ground. The shunt leaks 0.3 nA from a summing node at 0.3 V, which is 7.5 uV on its 2 pF over a 50 ns phase, against 312 uV for 0.1 LSB. With it the run passed both failing edges, and 18 cycles took 102 s (110 timepoints a cycle) where the same deck without it took 135 s for 12 cycles. The ramp records the clock and the 15 stage decisions of the transistor run, and a second ngspice run feeds them, as sharp-edged sources, through `adc_bridge` into the correction logic in Icarus through d_cosim. The correction logic has no path back into the analog circuit, so its codes are the ones it would give inside the transistor run. A pytest case runs the second deck on decisions of ideal stages and checks every code of the 128-sample ramp against an ideal converter.
 
 The transistor count must also come down to the 800 of the plan, which shortens every iteration.

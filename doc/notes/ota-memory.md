@@ -1,0 +1,23 @@
+# Memory of the shared OTA
+
+Between its two stages the OTA keeps the charge on its own input node, that is the input-pair gates and the sharing-switch junctions. At the end of the even stage's phase that node holds the even residue divided by the OTA gain. When the odd stage's summing node is switched on in the next phase, the charge joins it and moves the odd residue by about C_in / C_f times that voltage. With the sign of the previous residue, the figure is therefore proportional to C_in / (A C_f).
+
+benches/memory.sp holds the stage-1 input at +50 mV after samples at -390 mV and +390 mV in turn, so OTA A serves stage 2 with a residue of -0.36 V or +0.36 V just before each +50 mV sample is amplified. A copy of the bench also printed the OTA A input difference at the end of that phase.
+
+| Cells | Output common mode at end of p1 (V) | Input difference at end of p1 (uV) | Stage-1 residue difference (mV) | memory_shift_lsb |
+|---|---|---|---|---|
+| CMFB with fixed top plates | 0.44 | -1116 and +1091 | 0.99 | 0.159 |
+| present design | 0.61 | -107 and +107 | 0.107 | 0.017 |
+
+In both rows the residue moves by 0.45 to 0.5 of the input difference, as C_in / C_f predicts for about 450 fF on each input. The large figure came from the earlier CMFB, whose update capacitors kept their top plates on cmc. It held the output common mode near 0.44 V. The stage-2 residue then reached 0.75 V instead of 0.36 V, its low output left the second stage in triode, and OTA A's gain fell to about 57 dB. The switched-top-plate CMFB (see the CMFB note) holds the common mode within 16 mV of vcm, and the higher DC gain of the present OTA lowers the figure further.
+
+| Corner | memory_shift_lsb |
+|---|---|
+| tt | 0.017 |
+| ss_cold | 0.026 |
+| ss_hot | 0.024 |
+| ff_cold | 0.010 |
+
+The specification's budget is 0.1 LSB. If the figure must fall further, the OTA gain or a smaller input pair (C_in) are the levers, since there is no reset phase between the stages.
+
+The tables come from the memory bench, run outside CI on the schematic cells with a copy of the level above whose even-stage Cf is wired to the OTA output. The row of the earlier cells reran that design's stored deck with the same probe.
