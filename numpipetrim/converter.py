@@ -100,10 +100,9 @@ rinn vinn_src vinn 50
 
 xdut vinp vinn clk vrefp vrefn vcm vcmi ibias trim0 trim1 trim2 trim3 {raw} vdda vddd 0 numpipetrim_analog
 
-* A 1 Gohm shunt on every node lets the solver through clock edges where floating
-* switched-capacitor nodes stopped it with "timestep too small". It leaks 0.3 nA
-* from a summing node, under 10 uV over a phase.
-.option method=gear reltol=1e-3 rshunt=1e9
+* Allow 100 iterations a timepoint: with the default 10 the solver stopped with
+* "timestep too small" on the clock edges where the DAC switches turn on.
+.option method=gear reltol=1e-3 itl4=100
 .control
 save {saves} {" ".join(f"v({node})" for node in SOURCE_NODES.values())} {" ".join(f"i({name})" for name in SOURCES)}
 tran 1n {stop:.4e} 0 3n uic

@@ -115,10 +115,9 @@ rinn vinn_src vinn 50
 xdut vinp vinn clk vrefp vrefn vcm vcmi ibias trim0 trim1 trim2 trim3 outp outn qh ql
 + vdda vddd 0 stage1_fixture
 
-* A 1 Gohm shunt on every node lets the solver through clock edges where floating
-* switched-capacitor nodes stopped it with "timestep too small". It leaks 0.3 nA
-* from a summing node, under 10 uV over a phase.
-.option method=gear reltol=1e-3 rshunt=1e9
+* Allow 100 iterations a timepoint: with the default 10 the solver stopped with
+* "timestep too small" on the clock edges where the DAC switches turn on.
+.option method=gear reltol=1e-3 itl4=100
 .control
 save v(outp) v(outn) v(qh) v(ql) v(xdut.p2e)
 tran 1n {stop:.4e} 0 3n uic

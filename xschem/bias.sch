@@ -14,8 +14,8 @@ C {iopin.sym} -600 120 0 0 {name=p5 lab=vdda}
 C {iopin.sym} -600 150 0 0 {name=p6 lab=vss}
 T {Reference: nbias is a cascode gate voltage that also mirrors ibias} -60 -60 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M_ref
-l=0.5u
-w=10.7u
+l=0.6u
+w=11.5u
 ng=2
 m=1
 model=sg13_lv_nmos

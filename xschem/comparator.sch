@@ -114,7 +114,7 @@ C {lab_pin.sym} 2020 -30 0 1 {name=l201 sig_type=std_logic lab=vddd}
 C {lab_pin.sym} 2020 30 0 1 {name=l202 sig_type=std_logic lab=q}
 C {lab_pin.sym} 1980 0 0 0 {name=l203 sig_type=std_logic lab=outa}
 C {lab_pin.sym} 2020 0 0 1 {name=l204 sig_type=std_logic lab=vddd}
-T {NAND SR latch set by outa: the weak set PMOS against the 1u stack puts the trip near 0.5 V, below the common-mode dip of the latch} 2090 -10 0 0 0.2 0.2 {}
+T {NAND SR latch set by outa: the weak set PMOS against the 1u stack puts the trip near 0.5 V, below the common-mode dip of the latch} 1980 -160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2200 0 0 0 {name=M17 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2220 -30 0 1 {name=l205 sig_type=std_logic lab=vddd}
 C {lab_pin.sym} 2220 30 0 1 {name=l206 sig_type=std_logic lab=q}
@@ -130,7 +130,7 @@ C {lab_pin.sym} 2220 370 0 1 {name=l213 sig_type=std_logic lab=sq}
 C {lab_pin.sym} 2220 430 0 1 {name=l214 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2180 400 0 0 {name=l215 sig_type=std_logic lab=outa}
 C {lab_pin.sym} 2220 400 0 1 {name=l216 sig_type=std_logic lab=vss}
-T {outa device at the bottom: its source and drain sit at vss in reset whatever the state, so the latch output load does not depend on the last decision} 2290 390 0 0 0.2 0.2 {}
+T {outa device at the bottom: its source and drain sit at vss in reset whatever the state, so the latch output load does not depend on the last decision} 2180 480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2800 0 0 0 {name=M20 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2820 -30 0 1 {name=l217 sig_type=std_logic lab=vddd}
 C {lab_pin.sym} 2820 30 0 1 {name=l218 sig_type=std_logic lab=qb}
@@ -163,4 +163,5 @@ C {lab_pin.sym} 3000 530 0 1 {name=l173 sig_type=std_logic lab=vss}
 C {capa.sym} 3200 500 0 0 {name=Cwire_db m=1 value=1f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 3200 470 0 1 {name=l175 sig_type=std_logic lab=db}
 C {lab_pin.sym} 3200 530 0 1 {name=l176 sig_type=std_logic lab=vss}
+T {devices on q and qb only hold the state: 0.3u PMOS, and a 1u NMOS like the bottom device} 2780 -160 0 0 0.2 0.2 {}
 T {q = 1 when inp - inn > refp - refn} -800 -500 0 0 0.3 0.3 {}

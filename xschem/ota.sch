@@ -26,9 +26,9 @@ C {iopin.sym} -600 480 0 0 {name=p17 lab=vdda}
 C {iopin.sym} -600 510 0 0 {name=p18 lab=vss}
 T {Bias: PMOS gate voltage from nbias} -60 -60 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M_bias_n
-l=0.5u
-w=21.4u
-ng=4
+l=0.6u
+w=46u
+ng=8
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -37,9 +37,9 @@ C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=vbp}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=nbias}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=biasmid}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
-T {copy of the bias cell diode at twice its width: 20 uA at every scale, so narrow devices never set the ratios} -60 45 0 0 0.2 0.2 {}
+T {copy of the bias cell diode at 4 times its width: 40 uA at every scale, so narrow devices never set the ratios} -60 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 260 0 0 0 {name=R_bias
-w=1.0u
+w=2u
 l=48u
 model=rppd
 body=vss
@@ -49,11 +49,11 @@ m=1
 }
 C {lab_pin.sym} 260 -30 0 1 {name=l5 lab=biasmid}
 C {lab_pin.sym} 260 30 0 1 {name=l6 lab=vss}
-T {copy of the bias cell resistor at twice its width} 200 45 0 0 0.2 0.2 {}
+T {copy of the bias cell resistor at 4 times its width} 200 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 0 0 0 {name=M_bias_p
-l=0.8u
-w=10u
-ng=1
+l=0.5u
+w=12.5u
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -76,7 +76,7 @@ C {lab_pin.sym} 20 230 0 1 {name=l11 lab=tail}
 C {lab_pin.sym} -20 200 0 0 {name=l12 lab=vbp}
 C {lab_pin.sym} 20 170 0 1 {name=l13 lab=vdda}
 C {lab_pin.sym} 20 200 0 1 {name=l14 lab=vdda}
-T {tail about 185 uA at scale 1: differential slew about 185 V/us with Cc} -60 245 0 0 0.2 0.2 {}
+T {tail about 200 uA at scale 1: differential slew about 200 V/us with Cc} -60 245 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 260 200 0 0 {name=M_in_p
 l=0.3u
 w='90u*scale'
@@ -156,9 +156,9 @@ C {lab_pin.sym} 1580 230 0 1 {name=l37 lab=vss}
 C {lab_pin.sym} 1580 200 0 1 {name=l38 lab=vss}
 T {fold sink half, gate on the other side} 1500 245 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1820 200 0 0 {name=M_casc_p
-l=0.5u
-w='120u*scale'
-ng=12
+l=0.6u
+w='144u*scale'
+ng=15
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -167,11 +167,11 @@ C {lab_pin.sym} 1840 170 0 1 {name=l39 lab=xp}
 C {lab_pin.sym} 1800 200 0 0 {name=l40 lab=nbias}
 C {lab_pin.sym} 1840 230 0 1 {name=l41 lab=foldp}
 C {lab_pin.sym} 1840 200 0 1 {name=l42 lab=vss}
-T {cascode on nbias: holds the fold sinks near 0.25 V at every corner; wide, so its saturation voltage is low} 1760 245 0 0 0.2 0.2 {}
+T {cascode on nbias: holds the fold sinks near 0.25 V at every corner; wide, so its saturation voltage is low, and 0.6 um for output resistance} 1760 245 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=M_casc_n
-l=0.5u
-w='120u*scale'
-ng=12
+l=0.6u
+w='144u*scale'
+ng=15
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -182,9 +182,9 @@ C {lab_pin.sym} 20 430 0 1 {name=l45 lab=foldn}
 C {lab_pin.sym} 20 400 0 1 {name=l46 lab=vss}
 T {cascode, as M_casc_p} -60 445 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 260 400 0 0 {name=M_src_p
-l=3.0u
-w='195u*scale'
-ng=20
+l=4u
+w='260u*scale'
+ng=26
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -193,11 +193,11 @@ C {lab_pin.sym} 280 430 0 1 {name=l47 lab=xp}
 C {lab_pin.sym} 240 400 0 0 {name=l48 lab=vbp}
 C {lab_pin.sym} 280 370 0 1 {name=l49 lab=vdda}
 C {lab_pin.sym} 280 400 0 1 {name=l50 lab=vdda}
-T {fold source 116 uA, 3 um long: about 350 kohm for first-stage gain} 200 445 0 0 0.2 0.2 {}
+T {fold source 125 uA, 4 um long: about 390 kohm for first-stage gain} 200 445 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 400 0 0 {name=M_src_n
-l=3.0u
-w='195u*scale'
-ng=20
+l=4u
+w='260u*scale'
+ng=26
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -220,7 +220,7 @@ C {lab_pin.sym} 20 570 0 1 {name=l55 lab=outp}
 C {lab_pin.sym} -20 600 0 0 {name=l56 lab=xp}
 C {lab_pin.sym} 20 630 0 1 {name=l57 lab=vss}
 C {lab_pin.sym} 20 600 0 1 {name=l58 lab=vss}
-T {second stage 265 uA, same length and density as the sinks so it mirrors them; 0.75 um for output resistance} -60 645 0 0 0.2 0.2 {}
+T {second stage 285 uA, same length and density as the sinks so it mirrors them; 0.75 um for output resistance} -60 645 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 600 0 0 {name=M_out_n
 l=0.75u
 w='32.4u*scale'
@@ -235,9 +235,9 @@ C {lab_pin.sym} 280 630 0 1 {name=l61 lab=vss}
 C {lab_pin.sym} 280 600 0 1 {name=l62 lab=vss}
 T {second stage, as M_out_p} 200 645 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 600 0 0 {name=M_load_p
-l=0.8u
-w='150u*scale'
-ng=15
+l=0.5u
+w='93u*scale'
+ng=10
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -248,9 +248,9 @@ C {lab_pin.sym} 540 570 0 1 {name=l65 lab=vdda}
 C {lab_pin.sym} 540 600 0 1 {name=l66 lab=vdda}
 T {second-stage source on the CMFB node; same length as M_bias_p, so its nominal gate voltage is vbp; width centred for the output common mode across corners} 460 645 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 780 600 0 0 {name=M_load_n
-l=0.8u
-w='150u*scale'
-ng=15
+l=0.5u
+w='93u*scale'
+ng=10
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -292,7 +292,7 @@ m=1
 spiceprefix=X}
 C {lab_pin.sym} 1560 570 0 1 {name=l75 lab=zp}
 C {lab_pin.sym} 1560 630 0 1 {name=l76 lab=outp}
-T {Miller 1 pF at scale 1: loop crossover about 94 MHz at tt and 70 MHz at ss_hot} 1500 645 0 0 0.2 0.2 {}
+T {Miller 1 pF at scale 1: loop crossover about 100 MHz at tt and 75 MHz at ss_hot} 1500 645 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1820 600 0 0 {name=C_c_n
 model=cap_cmim
 w='25.77u*sqrt(scale)'
@@ -305,17 +305,17 @@ T {Miller, as C_c_p} 1760 645 0 0 0.2 0.2 {}
 T {Switched-capacitor CMFB: in p1 the update capacitors take vcm - vbp, in p2 they sit between the outputs and cmc} -60 740 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 0 800 0 0 {name=C_sense_p
 model=cap_cmim
-w='12.86u*sqrt(scale)'
-l='12.86u*sqrt(scale)'
+w='8.891u*sqrt(scale)'
+l='8.891u*sqrt(scale)'
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 0 770 0 1 {name=l79 lab=cmc}
 C {lab_pin.sym} 0 830 0 1 {name=l80 lab=fbp}
-T {sense 250 fF: large against the load gates on cmc, so the common-mode loop keeps its gain between updates} -60 845 0 0 0.2 0.2 {}
+T {sense 120 fF: against the load gates on cmc, keeps a common-mode loop with a crossover in the phase without update} -60 845 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 260 800 0 0 {name=C_sense_n
 model=cap_cmim
-w='12.86u*sqrt(scale)'
-l='12.86u*sqrt(scale)'
+w='8.891u*sqrt(scale)'
+l='8.891u*sqrt(scale)'
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 260 770 0 1 {name=l81 lab=cmc}
@@ -323,17 +323,17 @@ C {lab_pin.sym} 260 830 0 1 {name=l82 lab=fbn}
 T {sense, as C_sense_p} 200 845 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 520 800 0 0 {name=C_step_p
 model=cap_cmim
-w='12.86u*sqrt(scale)'
-l='12.86u*sqrt(scale)'
+w='16.28u*sqrt(scale)'
+l='16.28u*sqrt(scale)'
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 520 770 0 1 {name=l83 lab=cmb}
 C {lab_pin.sym} 520 830 0 1 {name=l84 lab=cmp}
-T {update 250 fF: at least C_sense, so that the CMFB starts in a few cycles} 460 845 0 0 0.2 0.2 {}
+T {update 400 fF, over three times C_sense, so that the CMFB settles within about six cycles} 460 845 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 780 800 0 0 {name=C_step_n
 model=cap_cmim
-w='12.86u*sqrt(scale)'
-l='12.86u*sqrt(scale)'
+w='16.28u*sqrt(scale)'
+l='16.28u*sqrt(scale)'
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 780 770 0 1 {name=l85 lab=cmb}
@@ -419,7 +419,7 @@ C {lab_pin.sym} 280 1000 0 1 {name=l110 lab=vdda}
 T {as M_cm_ref_p} 200 1045 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 1000 0 0 {name=M_cm_ctl
 l=0.5u
-w='0.6u*scale'
+w='2u*scale'
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -429,10 +429,10 @@ C {lab_pin.sym} 540 970 0 1 {name=l111 lab=cmb}
 C {lab_pin.sym} 500 1000 0 0 {name=l112 lab=p2}
 C {lab_pin.sym} 540 1030 0 1 {name=l113 lab=cmc}
 C {lab_pin.sym} 540 1000 0 1 {name=l114 lab=vss}
-T {shared top plates onto cmc in p2; long NMOS, whose low threshold still conducts at vbp = 0.48 V (ss_cold)} 460 1045 0 0 0.2 0.2 {}
+T {shared top plates onto cmc in p2; long NMOS, whose low threshold still conducts at vbp = 0.47 V (ss_cold)} 460 1045 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 780 1000 0 0 {name=M_cm_bias
 l=0.5u
-w='0.6u*scale'
+w='2u*scale'
 ng=1
 m=1
 model=sg13_lv_nmos

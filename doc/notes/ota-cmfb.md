@@ -15,8 +15,10 @@ A switched-capacitor CMFB of this kind leaves an error equal to the gate offset 
 
 With 60 fF sense capacitors the worst error was 16 mV (OTA C at ss_cold), and from discharged capacitors the CMFB came within 1 mV of its final value in five cycles.
 
-## Sense capacitors against the load gates
+## Sense and update capacitors
 
-In the phase without update (p1) the output common mode is held only through the sense capacitors, which divide against the gates of the second-stage loads on cmc. When the loads grew to 0.8 um by 150 um for gain, that divider fell from about 0.3 to 0.07, and the common-mode loop of every OTA in the even configuration had no unity-gain crossover at all, so pm_cm_deg could not be measured. The sense capacitors are now 250 fF, as large as the update capacitors. The even-configuration loops cross over near 20 MHz with at least 124 degrees, and the odd-configuration loops near 25 MHz with at least 102 degrees. The larger sense capacitors load each output differentially, which costs OTA A about 3 degrees of phase margin.
+The sense capacitors set two figures that pull in opposite directions. In the phase without update (p1) the output common mode is held only through them, and they divide against the gates of the second-stage loads on cmc, so they must be large enough to leave that loop a crossover. In the update phase each cycle removes about C_sense / (C_sense + C_update) of the remaining error, so they must be small against the update capacitors.
 
-The load width is centred for the output common mode across corners. The error now runs from -15 mV (OTA C, stage 6, ss_cold) to +13 mV (OTA C, stage 5, ss_hot). It spreads by about 28 mV between ss_cold and ss_hot because the output device, a copy of the fold sinks, and the load, a copy of the PMOS diode, drift apart with temperature.
+With 0.8 um loads (1.5 pF of gate on cmc) the 60 fF sense capacitors left the even-configuration loops without any crossover, and pm_cm_deg could not be measured. Raising them to 250 fF restored the loops but slowed the start-up (see the start-up note). The loads are now 0.5 um long (about 0.9 pF on cmc in OTA A), the sense capacitors 120 fF and the update capacitors 400 fF. The even-configuration loops cross over near 21 MHz with at least 131 degrees, and the odd-configuration loops near 35 MHz to 60 MHz with at least 94 degrees.
+
+The load width is centred for the output common mode across corners. In the loop bench the error runs from -16 mV (OTA C, stage 5, ss_cold) to +16 mV (OTA A, stage 2, ss_hot). Most of the spread is between ss_cold and ss_hot, because the output device (a copy of the fold sinks) and the load (a copy of the PMOS diode) drift apart with temperature. OTA C sits about 15 mV below OTA A at ss_cold only. It is the one OTA that the bench drives with a large differential signal (320 mV), and this CMFB has no gain of its own: the extra load current that a large swing needs appears as a common-mode error of that current over the load's gm.
