@@ -32,9 +32,10 @@ def main():
 
     # Run the whole converter at the corner itself
     header = spice.header_text(header_path)
-    deck = converter.converter_deck(header, netlist, code, vdd)
     print(f"ramp: {converter.SAMPLES} samples at trim code {code}", flush=True)
-    text = spice.run(deck, folder, "ramp")
+    text, reltol = spice.run_with_retry(
+        lambda tolerance: converter.converter_deck(header, netlist, code, vdd, tolerance), folder, "ramp")
+    print(f"ramp_reltol = {reltol:g}")
     names = ["timepoints"] + [f"i_{name}" for name in converter.SOURCES] + \
             [f"v_{name}" for name in converter.SOURCES]
     values = spice.printed_values(text, names)

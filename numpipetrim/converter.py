@@ -49,7 +49,7 @@ def ramp_levels(period=levels.PERIOD):
     return start, stop, low, high
 
 
-def converter_deck(header, netlist, code, vdd, period=levels.PERIOD):
+def converter_deck(header, netlist, code, vdd, reltol=1e-3, period=levels.PERIOD):
     """Deck of the whole analog converter through the ramp, recording the stage decisions."""
     root = spice.project_root()
     start, stop_ramp, low, high = ramp_levels(period)
@@ -102,7 +102,7 @@ xdut vinp vinn clk vrefp vrefn vcm vcmi ibias trim0 trim1 trim2 trim3 {raw} vdda
 
 * Allow 100 iterations a timepoint: with the default 10 the solver stopped with
 * "timestep too small" on the clock edges where the DAC switches turn on.
-.option method=gear reltol=1e-3 itl4=100
+.option method=gear reltol={reltol:g} itl4=100
 .control
 save {saves} {" ".join(f"v({node})" for node in SOURCE_NODES.values())} {" ".join(f"i({name})" for name in SOURCES)}
 tran 1n {stop:.4e} 0 3n uic

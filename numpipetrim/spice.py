@@ -78,6 +78,26 @@ def run(deck, folder, name):
     return text
 
 
+RELTOLS = (1e-3, 5e-4, 2e-4)
+
+
+def run_with_retry(make_deck, folder, name, reltols=RELTOLS, runner=None):
+    """Run MAKE_DECK(reltol) at each tolerance in turn until the solver gets through.
+
+    Only a stop with "timestep too small" is retried, with the next tighter tolerance.
+    Returns the output and the tolerance that served.
+    """
+    runner = runner or run
+    for attempt, reltol in enumerate(reltols):
+        try:
+            return runner(make_deck(reltol), folder, name), reltol
+        except SimulationError as error:
+            if "timestep too small" not in str(error).lower() or attempt == len(reltols) - 1:
+                raise
+            print(f"{name}: timestep too small at reltol {reltol:g}, trying again tighter", flush=True)
+    raise SimulationError(f"{name}: no tolerance given")
+
+
 def printed_values(text, names):
     """Read 'name = number' lines; every name asked for must be there exactly once."""
     values = {}

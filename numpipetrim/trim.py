@@ -72,7 +72,7 @@ def input_pwl(sign, edge, period=levels.PERIOD):
     return " ".join(f"{time:.4e} {value:.6f}" for time, value in rows)
 
 
-def stage1_deck(header, netlist, code):
+def stage1_deck(header, netlist, code, reltol=1e-3):
     """Deck of the stage-1 bench, loaded by stage 2, stepping through the four DC points."""
     root = spice.project_root()
     period = levels.PERIOD
@@ -117,7 +117,7 @@ xdut vinp vinn clk vrefp vrefn vcm vcmi ibias trim0 trim1 trim2 trim3 outp outn 
 
 * Allow 100 iterations a timepoint: with the default 10 the solver stopped with
 * "timestep too small" on the clock edges where the DAC switches turn on.
-.option method=gear reltol=1e-3 itl4=100
+.option method=gear reltol={reltol:g} itl4=100
 .control
 save v(outp) v(outn) v(qh) v(ql) v(xdut.p2e)
 tran 1n {stop:.4e} 0 3n uic
@@ -152,15 +152,16 @@ def read_points(table, vdd, period=levels.PERIOD):
 
 
 def measure(header, netlist, code, folder, vdd):
-    deck = stage1_deck(header, netlist, code)
     name = f"stage1_code{code}"
-    spice.run(deck, folder, name)
+    _, reltol = spice.run_with_retry(lambda tolerance: stage1_deck(header, netlist, code, tolerance),
+                                     folder, name)
     table = spice.read_table(f"{folder}/stage1.txt",
                              ["time", "v(outp)", "v(outn)", "v(qh)", "v(ql)", "v(xdut.p2e)"])
     points = read_points(table, vdd)
     for index, point in enumerate(points):
         print(f"  code {code} point {index}: vin {point.vin * 1e3:7.1f} mV, "
-              f"residue {point.residue * 1e3:8.2f} mV, decision {point.decision:+d}", flush=True)
+              f"residue {point.residue * 1e3:8.2f} mV, decision {point.decision:+d}, reltol {reltol:g}",
+              flush=True)
     return points
 
 

@@ -59,3 +59,36 @@ def test_read_table_garbled(tmp_path):
         spice.read_table(path, ["time", "v(c)"])
     with pytest.raises(spice.SimulationError, match="no waveform"):
         spice.read_table(tmp_path / "none.txt", ["time"])
+
+
+def test_retry_tightens_only_on_timestep_stop():
+    tried = []
+
+    def runner(deck, folder, name):
+        tried.append(deck)
+        if deck != "deck 0.0002":
+            raise spice.SimulationError("ngspice reported 'doAnalyses: TRAN:  Timestep too small; ...'")
+        return "done"
+
+    text, reltol = spice.run_with_retry(lambda tolerance: f"deck {tolerance:g}", "x", "ramp",
+                                        runner=runner)
+    assert (text, reltol) == ("done", 2e-4)
+    assert tried == ["deck 0.001", "deck 0.0005", "deck 0.0002"]
+
+
+def test_retry_gives_up_and_passes_other_errors():
+    def stuck(deck, folder, name):
+        raise spice.SimulationError("Timestep too small")
+
+    with pytest.raises(spice.SimulationError, match="Timestep too small"):
+        spice.run_with_retry(lambda tolerance: "deck", "x", "ramp", runner=stuck)
+
+    tried = []
+
+    def broken(deck, folder, name):
+        tried.append(deck)
+        raise spice.SimulationError("ngspice exited 1")
+
+    with pytest.raises(spice.SimulationError, match="exited"):
+        spice.run_with_retry(lambda tolerance: "deck", "x", "ramp", runner=broken)
+    assert len(tried) == 1
