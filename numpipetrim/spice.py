@@ -67,14 +67,15 @@ def run(deck, folder, name):
     with open(log_path, "w") as log:
         result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder,
                                 stdout=log, stderr=subprocess.STDOUT)
-    text = log_path.read_text(errors="replace")
-    if result.returncode != 0:
-        raise SimulationError(f"ngspice exited {result.returncode} on {deck_path}; see {log_path}")
+    text = log_path.read_text(errors="replace").replace("\r", "\n")
     fatal = [line for line in text.splitlines()
              if re.search(r"\b(error|fatal|aborted|singular|timestep too small)\b", line, re.I)
              and "warning" not in line.lower()]
-    if fatal:
-        raise SimulationError(f"ngspice reported '{fatal[0].strip()}' on {deck_path}; see {log_path}")
+    if result.returncode != 0 or fatal:
+        first = next((line for line in fatal if "timestep too small" in line.lower()),
+                     fatal[0] if fatal else "no error line")
+        raise SimulationError(f"ngspice exited {result.returncode} on {deck_path} "
+                              f"reporting '{first.strip()}'; see {log_path}")
     return text
 
 

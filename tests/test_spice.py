@@ -92,3 +92,19 @@ def test_retry_gives_up_and_passes_other_errors():
     with pytest.raises(spice.SimulationError, match="exited"):
         spice.run_with_retry(lambda tolerance: "deck", "x", "ramp", runner=broken)
     assert len(tried) == 1
+
+
+def test_run_reports_the_timestep_stop(tmp_path, monkeypatch):
+    # a deck that stops with "timestep too small" must raise an error that names it
+    class Result:
+        returncode = 1
+
+    def fake_run(command, cwd, stdout, stderr):
+        stdout.write("Reference value :  1e-9\\rdoAnalyses: TRAN:  Timestep too small; time = 1e-9\n"
+                     "tran simulation(s) aborted\n")
+        return Result()
+
+    monkeypatch.setattr(spice.subprocess, "run", fake_run)
+    monkeypatch.setattr(spice.shutil, "which", lambda name: "/bin/true")
+    with pytest.raises(spice.SimulationError, match="Timestep too small"):
+        spice.run("* deck\n.end\n", tmp_path, "stop")
