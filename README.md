@@ -14,7 +14,27 @@ One fully differential two-stage Miller OTA serves two consecutive stages. It am
 
 ## Results
 
-RESULTS_TABLE
+The figures below are from the schematic (leaf cells with estimated wire loads). No layout is drawn yet, so none is extracted. Each row names the run that made it. Rows of the model, the logic bench and the flow have no figure yet and are listed in `signoff/pending`.
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold | Run |
+|---|---|---|---|---|---|---|
+| ramp_typical, code error (LSB) | at most 1 | not yet measured | | | | see below |
+| ota_a_pm_stage1 (deg) | at least 55 | 69.4 | 79.2 | 70.5 | 66.8 | A |
+| ota_a_pm_stage2 (deg) | at least 55 | 87.9 | 100.6 | 86.7 | 89.2 | A |
+| ota_b_pm (deg) | at least 55 | 76.8 | 87.5 | 76.8 | 76.0 | A |
+| ota_c_pm (deg) | at least 55 | 68.7 | 77.5 | 69.1 | 66.9 | A |
+| cmfb_pm (deg) | at least 55 | 94.7 | 98.7 | 96.0 | 94.7 | A |
+| residue_settling, error at 40 ns (%) | at most 0.1 | 0.00008 | 0.0003 | 0.0005 | below 0.00001 | A |
+| memory_stage1 (LSB) | at most 0.1 | 0.017 | | | | B |
+| OTA A loop crossover (MHz), DC gain (dB) | at least 55, at least 66 | 98.0, 70.6 | | | | C |
+| Stage-1 gain error at code 8, then at the chosen code (%) | at most 0.15 after trim | -0.131 at code 8, code 9 chosen | | | | D |
+
+- A: `signoff run signoff/numpipetrim.toml` on a clean clone of commit f875860, loop and settle benches, read from their run logs before the run was stopped.
+- B: `signoff sim signoff/numpipetrim.toml memory --corner tt`, run in the work tree shortly before commit f875860; the OTA notes give the same figure for the cells of that commit and the other corners.
+- C: `signoff sim signoff/numpipetrim.toml loop --corner tt` on the cells of commit f875860.
+- D: trim search of the ramp bench at tt in `signoff run` on a clean clone of commit 3eaaf72, before its confirming run stopped on the solver (see `doc/notes/ramp-runtime.md`).
+
+The whole converter holds 762 transistors (count of the netlists by the ramp bench's own counter). The ramp at tt, with the trim search, the 128-sample ramp and the correction logic, has not yet completed a run in this tree: every attempt so far stopped on run time or on "timestep too small", and the notes give each attempt. The comparator, clock generator and trim rows were run with `signoff sim` while each block was designed, and are in `doc/notes/`; their figures are repeated here once a whole sign-off run has them.
 
 ## Set-up and use
 

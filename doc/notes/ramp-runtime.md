@@ -20,10 +20,14 @@ Two causes were found, each by timing the same deck with one change.
 
 Looser settings were tried and dropped: `vntol=1e-5 abstol=1e-10` stopped with "timestep too small" at 1.70 us, KLU stopped the same way at 2.10 us at tt with singular-matrix warnings on the inner node of an rppd resistor, and trapezoidal integration halved the time but moved one residue by 0.21 mV and the gain error by 0.12 %, which is most of the trim tolerance.
 
-A third try without the event-driven instance stopped with "timestep too small" at 0.90 us (node vcm) with `trtol=10`, and at 1.50 us (node vinp) without it, each on a clock edge. Nodes that float while their switches are open (summing nodes, capacitor bottom plates, the bootstrap capacitor) left the solver without a DC path there.
+A third try without the event-driven instance stopped with "timestep too small" at 0.90 us (node vcm) with `trtol=10`, and at 1.50 us (node vinp) without it, each on a clock edge where p1 rises and the DAC switches of the even stages turn on. A 1 Gohm shunt on every node (`rshunt=1e9`) did not help: the same deck stopped at 0.902 us on node vrefp. Raising the iteration limit to `itl4=100` got that deck past 1.0 us, but a confirming trim run at tt, code 9, still stopped at 1.40 us on vrefp. The same trim run passed with `reltol=5e-4`, and also passed with ideal resistors in place of the rppd units of the reference ladder, so the ladder resistor model at the vrefp node is involved. That was not taken further.
 
 ## Fix
 
-The trim and ramp decks use gear integration with `reltol=1e-3`, a largest step of 3 ns and `rshunt=1e9`, a 1 Gohm shunt from every node to ground. The shunt leaks 0.3 nA from a summing node at 0.3 V, which is 7.5 uV on its 2 pF over a 50 ns phase, against 312 uV for 0.1 LSB. With it the run passed both failing edges, and 18 cycles took 102 s (110 timepoints a cycle) where the same deck without it took 135 s for 12 cycles. The ramp records the clock and the 15 stage decisions of the transistor run, and a second ngspice run feeds them, as sharp-edged sources, through `adc_bridge` into the correction logic in Icarus through d_cosim. The correction logic has no path back into the analog circuit, so its codes are the ones it would give inside the transistor run. A pytest case runs the second deck on decisions of ideal stages and checks every code of the 128-sample ramp against an ideal converter.
+The trim and ramp decks use gear integration with `reltol=1e-3`, `itl4=100` and a largest step of 3 ns. A run that stops with "timestep too small" is run again at `reltol=5e-4` and then `2e-4`, and the bench prints the tolerance that served. Any other failure is not retried. The ramp records the clock and the 15 stage decisions of the transistor run, and a second ngspice run feeds them, as sharp-edged sources, through `adc_bridge` into the correction logic in Icarus through d_cosim. The correction logic has no path back into the analog circuit, so its codes are the ones it would give inside the transistor run. A pytest case runs the second deck on decisions of ideal stages and checks every code of the 128-sample ramp against an ideal converter.
 
-The transistor count must also come down to the 800 of the plan, which shortens every iteration.
+The transistor count was brought from 892 to 762 (comparator, decoder, OTA and even-stage cuts), which shortens every iteration.
+
+## State
+
+No ramp at tt has yet completed with these settings, so the run time of the whole bench and its figure are still open. The last estimate, from 12 cycles of the whole converter at `reltol=1e-3`, is about 11 s a cycle, 27 minutes for the 142 cycles plus about 4 minutes for the trim search, against the 25-minute budget and the 45-minute limit of the bench.
