@@ -11,9 +11,9 @@
 * node that feeds the feedback capacitors and the CMFB (fbp, fbn) by a 0 V source, with
 * a 0 A source into fbp and fbn. The return ratio follows Middlebrook's double
 * injection, T = (Tv Ti - 1) / (Tv + Ti + 2), which is exact for a single loop.
-* The Cf of an even stage is wired to its OTA output in both phases, and that stage
-* samples the same node, so the whole even stage hangs on the fb side of the break;
-* on the output side its sampling switch would bypass the break.
+* The Cf of an even stage sits on its OTA output in both phases and that stage samples
+* the same node, so the whole even stage hangs on the fb side of the break. On the
+* output side its Cf would feed the summing node around the break.
 *
 * Feedback and CMFB capacitors are open at DC, so the AC runs need DC paths of their own:
 * - a 1 GH inductor from each output to vcm holds the output common mode where the CMFB
@@ -93,8 +93,8 @@ xmb_fn vinn p1b cf1n vdda sg13_lv_pmos w=20u l=0.13u ng=3
 xdac1 cs1p cs1n lo p2 lo vrefp vrefn vcm vddd vss dac1
 xcore cs1p cs1n cf1p cf1n sum2p sum2n outap outan fbap fban
 + p1 p1b p1e p1eb p2 p2b lo lo lo vddd vcmi vcm nbias_a vdda vss core_a
-xstage2 fbap fban sum2p sum2n fbap fban p2 p2b p2e p2eb lo p1 lo
-+ vrefp vrefn vcm vcmi vddd vss stage scale=1
+xstage2 fbap fban sum2p sum2n p2 p2b p2e p2eb lo p1 lo
++ vrefp vrefn vcm vcmi vddd vss stage_even scale=1
 vbrkap outap fbap dc 0 ac {vi*0.5}
 vbrkan outan fban dc 0 ac {vi*0.5*(cm-dm)}
 iinjap 0 fbap dc 0 ac {ii*0.5}
@@ -107,8 +107,8 @@ ccompan outan vss 12f
 * Stages 3 and 4 around OTA B
 xstage3 outap outan sum3p sum3n cf3p cf3n p1 p1b p1e p1eb lo p2 lo
 + vrefp vrefn vcm vcmi vddd vss stage scale=0.6
-xstage4 fbbp fbbn sum4p sum4n fbbp fbbn p2 p2b p2e p2eb lo p1 lo
-+ vrefp vrefn vcm vcmi vddd vss stage scale=0.6
+xstage4 fbbp fbbn sum4p sum4n p2 p2b p2e p2eb lo p1 lo
++ vrefp vrefn vcm vcmi vddd vss stage_even scale=0.6
 xotab sum3p sum3n cf3p cf3n sum4p sum4n outbp outbn fbbp fbbn
 + p1 p1b p2 p2b vcm nbias_b vdda vss ota scale=0.5
 vbrkbp outbp fbbp dc 0 ac {vi*0.5}
@@ -123,8 +123,8 @@ ccompbn outbn vss 12f
 * Stages 5 and 6 around OTA C; the flash reads its output
 xstage5 outbp outbn sum5p sum5n cf5p cf5n p1 p1b p1e p1eb lo p2 lo
 + vrefp vrefn vcm vcmi vddd vss stage scale=0.4
-xstage6 fbcp fbcn sum6p sum6n fbcp fbcn p2 p2b p2e p2eb lo p1 lo
-+ vrefp vrefn vcm vcmi vddd vss stage scale=0.4
+xstage6 fbcp fbcn sum6p sum6n p2 p2b p2e p2eb lo p1 lo
++ vrefp vrefn vcm vcmi vddd vss stage_even scale=0.4
 xotac sum5p sum5n cf5p cf5n sum6p sum6n outcp outcn fbcp fbcn
 + p1 p1b p2 p2b vcm nbias_c vdda vss ota scale=0.25
 vbrkcp outcp fbcp dc 0 ac {vi*0.5}

@@ -19,6 +19,12 @@ With 60 fF sense capacitors the worst error was 16 mV (OTA C at ss_cold), and fr
 
 The sense capacitors set two figures that pull in opposite directions. In the phase without update (p1) the output common mode is held only through them, and they divide against the gates of the second-stage loads on cmc, so they must be large enough to leave that loop a crossover. In the update phase each cycle removes about C_sense / (C_sense + C_update) of the remaining error, so they must be small against the update capacitors.
 
-With 0.8 um loads (1.5 pF of gate on cmc) the 60 fF sense capacitors left the even-configuration loops without any crossover, and pm_cm_deg could not be measured. Raising them to 250 fF restored the loops but slowed the start-up (see the start-up note). The loads are now 0.5 um long (about 0.9 pF on cmc in OTA A), the sense capacitors 120 fF and the update capacitors 400 fF. The even-configuration loops cross over near 21 MHz with at least 131 degrees, and the odd-configuration loops near 35 MHz to 60 MHz with at least 94 degrees.
+With 0.8 um loads (1.5 pF of gate on cmc) the 60 fF sense capacitors left the even-configuration loops without any crossover, and pm_cm_deg could not be measured. Raising them to 250 fF restored the loops but slowed the start-up (see the start-up note). The loads are now 0.5 um long (about 0.9 pF on cmc in OTA A), the sense capacitors 120 fF and the update capacitors 400 fF. The even-configuration loops cross over at 19 MHz to 28 MHz with at least 131 degrees, and the odd-configuration loops near 39 MHz to 62 MHz with at least 95 degrees.
 
-The load width is centred for the output common mode across corners. In the loop bench the error runs from -16 mV (OTA C, stage 5, ss_cold) to +16 mV (OTA A, stage 2, ss_hot). Most of the spread is between ss_cold and ss_hot, because the output device (a copy of the fold sinks) and the load (a copy of the PMOS diode) drift apart with temperature. OTA C sits about 15 mV below OTA A at ss_cold only. It is the one OTA that the bench drives with a large differential signal (320 mV), and this CMFB has no gain of its own: the extra load current that a large swing needs appears as a common-mode error of that current over the load's gm.
+## Update gates
+
+The transmission gates that put the update capacitors on the outputs must finish the transfer within p2 at both ends of the swing. With the 400 fF update capacitors and the earlier 1 um NMOS and 3 um PMOS, the stage-1 bench at ss_cold showed OTA A's output common mode 25 mV to 37 mV below vcm while it carried full-scale residues, and the memory figure rose to 0.055 LSB. The gates and the precharge PMOS are now twice as wide (2 um and 6 um at scale 1), and the common mode in the same run stays within 1 mV of vcm.
+
+## Common-mode error
+
+The load width sets the output common mode at cmc = vbp. In the loop bench the error runs from -2 mV (OTA C, stage 5, ss_cold) to +16 mV (OTA A, stage 2, ss_hot), and every OTA's even-configuration figure sits about 6 mV above its odd one. Most of the spread is between ss_cold and ss_hot, because the output device (a copy of the fold sinks) and the load (a copy of the PMOS diode) drift apart with temperature. The spread is not centred yet. A load about 5 % narrower would move it down by about 7 mV.

@@ -22,29 +22,31 @@ From benches/loop.sp (schematic, estimated wire loads). The crossover is that of
 
 | Figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| pm_a_stage1_deg | PMA1_TT | PMA1_SC | PMA1_SH | PMA1_FC |
-| pm_a_stage2_deg | PMA2_TT | PMA2_SC | PMA2_SH | PMA2_FC |
-| pm_b_deg | PMB_TT | PMB_SC | PMB_SH | PMB_FC |
-| pm_c_deg | PMC_TT | PMC_SC | PMC_SH | PMC_FC |
-| pm_cm_deg | PMCM_TT | PMCM_SC | PMCM_SH | PMCM_FC |
-| ugf_beta_a_mhz | UGF_TT | UGF_SC | UGF_SH | UGF_FC |
-| dc_gain_a_db, stage 1 and stage 2 | DCG_TT | DCG_SC | DCG_SH | DCG_FC |
-| output common-mode error (mV) | CM_TT | CM_SC | CM_SH | CM_FC |
+| pm_a_stage1_deg | 67.6 | 80.0 | 69.2 | 65.1 |
+| pm_a_stage2_deg | 88.3 | 101.0 | 87.0 | 89.6 |
+| pm_b_deg | 75.3 | 88.0 | 75.4 | 75.1 |
+| pm_c_deg | 67.6 | 78.5 | 68.1 | 66.2 |
+| pm_cm_deg | 96.4 | 98.4 | 97.9 | 95.9 |
+| ugf_beta_a_mhz | 98.0 | 118.3 | 71.3 | 141.7 |
+| dc_gain_a_db, stage 1 and stage 2 | 70.6 | 71.5 | 67.4 | 73.5 |
+| output common-mode error (mV) | +5 to +12 | -2 to +7 | +9 to +16 | 0 to +9 |
 
-From benches/settle.sp and benches/memory.sp, run outside CI on the same cells:
+The common-mode error spans -2 mV to +16 mV against the bench's 20 mV limit and is not centred. A load about 5 % narrower would centre it, which was not run.
+
+From benches/settle.sp and benches/memory.sp, run outside CI on the same cells with the project's level above:
 
 | Figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| error_pct after 40 ns | 7.9e-5 | 3.4e-4 | 5.0e-4 | below 1e-5 |
-| memory_shift_lsb | MEM_TT | MEM_SC | MEM_SH | MEM_FC |
+| error_pct after 40 ns | 7.9e-5 | 1.6e-4 | 6.8e-4 | 2.6e-5 |
+| memory_shift_lsb | 0.017 | 0.024 | 0.025 | 0.008 |
 
 | Cell | Transistors | Supply current at tt | Power at 1.2 V |
 |---|---|---|---|
-| ota at scale 0.5 (OTA B) | 34 | 0.55 mA | 0.66 mW |
-| ota at scale 0.25 (OTA C) | 34 | 0.30 mA | 0.36 mW |
-| core_a (OTA A, trim bank, summing switches) | 68 | 1.08 mA | 1.30 mW |
+| ota at scale 0.5 (OTA B) | 34 | 0.57 mA | 0.69 mW |
+| ota at scale 0.25 (OTA C) | 34 | 0.32 mA | 0.38 mW |
+| core_a (OTA A, trim bank, summing switches) | 68 | 1.08 mA | 1.29 mW |
 | bias | 1 | 10 uA from ibias | |
 
-Every device stays at least 110 mV beyond saturation at ss_cold with the outputs at 0.4 V and 0.8 V (the fold sinks and the tail are the closest).
+Every device stays at least 95 mV beyond saturation at ss_cold with the outputs at 0.4 V and 0.8 V (the tail is the closest). The supply currents come from an operating point of each OTA with its outputs held at vcm, and include its 40 uA bias copy.
 
 Not run: mismatch, the crossing corners outside CI, and a slew-rate measurement of its own (the tail current over Cc gives about 200 V/us).

@@ -7,17 +7,19 @@ benches/memory.sp holds the stage-1 input at +50 mV after samples at -390 mV and
 | Cells | Output common mode at end of p1 (V) | Input difference at end of p1 (uV) | Stage-1 residue difference (mV) | memory_shift_lsb |
 |---|---|---|---|---|
 | CMFB with fixed top plates | 0.44 | -1116 and +1091 | 0.99 | 0.159 |
-| present design | 0.61 | -107 and +107 | 0.107 | 0.017 |
+| present design | 0.61 | -107 and +107 | 0.105 | 0.017 |
 
 In both rows the residue moves by 0.45 to 0.5 of the input difference, as C_in / C_f predicts for about 450 fF on each input. The large figure came from the earlier CMFB, whose update capacitors kept their top plates on cmc. It held the output common mode near 0.44 V. The stage-2 residue then reached 0.75 V instead of 0.36 V, its low output left the second stage in triode, and OTA A's gain fell to about 57 dB. The switched-top-plate CMFB (see the CMFB note) holds the common mode within 16 mV of vcm, and the higher DC gain of the present OTA lowers the figure further.
 
-| Corner | memory_shift_lsb |
-|---|---|
-| tt | 0.017 |
-| ss_cold | 0.026 |
-| ss_hot | 0.024 |
-| ff_cold | 0.010 |
+A second path showed at ss_cold while the OTA was being redesigned for gain. With 400 fF update capacitors behind the earlier CMFB gates, the update did not finish in p2 at one end of a full-scale swing, the output common mode fell 25 mV to 37 mV below vcm during large residues, and the figure reached 0.055 LSB at ss_cold. Doubling the gates (see the CMFB note) removed both.
+
+| Corner | before (earlier OTA, even-stage Cf wired to the output) | present design |
+|---|---|---|
+| tt | 0.025 | 0.017 |
+| ss_cold | 0.044 | 0.024 |
+| ss_hot | 0.039 | 0.025 |
+| ff_cold | 0.014 | 0.008 |
 
 The specification's budget is 0.1 LSB. If the figure must fall further, the OTA gain or a smaller input pair (C_in) are the levers, since there is no reset phase between the stages.
 
-The tables come from the memory bench, run outside CI on the schematic cells with a copy of the level above whose even-stage Cf is wired to the OTA output. The row of the earlier cells reran that design's stored deck with the same probe.
+The figures come from the memory bench, run outside CI on the schematic cells with the project's level above. The first table's row for the earlier cells reran that design's stored deck, with the earlier level above, and the same probe.

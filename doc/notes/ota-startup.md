@@ -14,6 +14,6 @@ With 4 um fold sources the gates on vbp grew again, to about 20 pF, and the 40 u
 | Corner | OTA A within 1 mV of its final common mode | OTA C within 1 mV |
 |---|---|---|
 | tt | cycle 8 | cycle 7 |
-| ss_cold | cycle 8 | cycle 8 |
+| ss_cold | cycle 8 | cycle 7 |
 
 Not run: ss_hot and ff_cold, where the devices are faster or the bias current higher.
