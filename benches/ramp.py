@@ -36,8 +36,8 @@ def main():
     text, reltol = spice.run_with_retry(
         lambda tolerance: converter.converter_deck(header, netlist, code, vdd, tolerance), folder, "ramp")
     print(f"ramp_reltol = {reltol:g}")
-    names = ["timepoints"] + [f"i_{name}" for name in converter.SOURCES] + \
-            [f"v_{name}" for name in converter.SOURCES]
+    names = ["timepoints", "Total iterations", "Accepted timepoints", "Rejected timepoints"] + \
+            [f"i_{name}" for name in converter.SOURCES] + [f"v_{name}" for name in converter.SOURCES]
     values = spice.printed_values(text, names)
     analog = spice.read_table(folder / "ramp.txt", converter.ANALOG_COLUMNS)
 
@@ -49,12 +49,13 @@ def main():
     logic = spice.read_table(folder / "logic.txt", converter.LOGIC_COLUMNS)
     samples = converter.read_codes(analog, logic, vdd)
 
-    # Judge every code against an ideal converter
+    # Judge every code against an ideal converter, with each input at its code centre
     ideal = [converter.ideal_code(vin) for vin, _ in samples]
     codes = [code for _, code in samples]
     for index, ((vin, got), want) in enumerate(zip(samples, ideal)):
-        print(f"  sample {index:3d}: vin {vin * 1e3:8.2f} mV  code {got:3d}  ideal {want:3d}  "
+        print(f"  sample {index:3d}: vin {vin * 1e3:8.3f} mV  code {got:3d}  ideal {want:3d}  "
               f"error {got - want:+d}")
+    converter.check_centred(samples)
     error, worst = converter.worst_error(codes, ideal)
     cycles = converter.STARTUP_CYCLES + converter.SAMPLES + converter.LATENCY
     count = converter.transistor_count(converter.netlist_texts(netlist), "numpipetrim_analog")
@@ -64,6 +65,9 @@ def main():
     print(f"transistors = {count}")
     print(f"cycles = {cycles}")
     print(f"timepoints_per_cycle = {values['timepoints'] / cycles:.1f}")
+    print(f"iterations_per_cycle = {values['Total iterations'] / cycles:.0f}")
+    attempted = values["Accepted timepoints"] + values["Rejected timepoints"]
+    print(f"rejected_pct = {100 * values['Rejected timepoints'] / attempted:.1f}")
     print(f"cpu_minutes = {cpu_seconds() / 60:.2f}")
 
 

@@ -11,6 +11,8 @@ STARTUP_CYCLES = 10
 SAMPLES = 128
 LATENCY = 4
 READ_DELAY = 20e-9
+STEP_AT = 0.75
+CENTRE_TOLERANCE_LSB = 0.05
 SOURCES = ("vdda", "vddd", "vrefp", "vrefn", "vcm", "vcmi")
 SOURCE_NODES = {"vdda": "vdda", "vddd": "vddd", "vrefp": "vrefp_src", "vrefn": "vrefn_src",
                 "vcm": "vcm_src", "vcmi": "vcmi_src"}
@@ -40,19 +42,53 @@ def worst_error(codes, ideal):
     return errors[worst], worst
 
 
-def ramp_levels(period=levels.PERIOD):
-    """Start and stop of the input ramp: one full scale over the samples, centred on them."""
-    start = STARTUP_CYCLES * period
-    stop = (STARTUP_CYCLES + SAMPLES) * period
-    low = -levels.FULL_SCALE / 2
-    high = levels.FULL_SCALE / 2
-    return start, stop, low, high
+def sample_code(index):
+    """Ideal code whose centre sample INDEX of the ramp sits on: every other code, 1 to 255."""
+    return 2 * index + 1
+
+
+def code_centre(code, full_scale=levels.FULL_SCALE, bits=levels.BITS):
+    """Differential input at the centre of CODE of an ideal converter."""
+    lsb = full_scale / 2 ** bits
+    return -full_scale / 2 + (code + 0.5) * lsb
+
+
+def sample_levels():
+    """Input of each ramp sample: the centre of its code."""
+    return [code_centre(sample_code(index)) for index in range(SAMPLES)]
+
+
+def input_pwl(sign, period=levels.PERIOD, edge=1e-9):
+    """One input side as a staircase ramp, one step a cycle.
+
+    Each step lands in the middle of the amplifying phase, while the input switches are
+    open, so the input is flat through the whole sampling phase of its cycle.
+    """
+    steps = sample_levels()
+    rows = [(0.0, levels.VCM + sign * steps[0] / 2)]
+    for index in range(1, SAMPLES):
+        start = (STARTUP_CYCLES + index - 1) * period + STEP_AT * period
+        rows.append((start, levels.VCM + sign * steps[index - 1] / 2))
+        rows.append((start + edge, levels.VCM + sign * steps[index] / 2))
+    return " ".join(f"{time:.6e} {value:.6f}" for time, value in rows)
+
+
+def check_centred(samples, tolerance=CENTRE_TOLERANCE_LSB):
+    """Fail unless each sampled input lies at the centre of its own code within TOLERANCE."""
+    if len(samples) != SAMPLES:
+        raise RampError(f"{len(samples)} samples, expected {SAMPLES}")
+    for index, (vin, _) in enumerate(samples):
+        offset = (vin - code_centre(sample_code(index))) / levels.LSB
+        if abs(offset) > tolerance:
+            raise RampError(f"sample {index}: input {vin * 1e3:.3f} mV lies {offset:+.3f} LSB "
+                            f"from the centre of code {sample_code(index)}")
 
 
 def converter_deck(header, netlist, code, vdd, reltol=1e-3, period=levels.PERIOD):
     """Deck of the whole analog converter through the ramp, recording the stage decisions."""
     root = spice.project_root()
-    start, stop_ramp, low, high = ramp_levels(period)
+    start = STARTUP_CYCLES * period
+    stop_ramp = (STARTUP_CYCLES + SAMPLES) * period
     cycles = STARTUP_CYCLES + SAMPLES + LATENCY
     stop = cycles * period + 30e-9
     bits = code_bits(code)
@@ -61,10 +97,7 @@ def converter_deck(header, netlist, code, vdd, reltol=1e-3, period=levels.PERIOD
         for bit, value in enumerate(bits))
     raw = " ".join(f"raw{bit}" for bit in range(15))
     half = period / 2
-    vinp = (f"0 {levels.VCM + low / 2:.6f} {start:.4e} {levels.VCM + low / 2:.6f} "
-            f"{stop_ramp:.4e} {levels.VCM + high / 2:.6f}")
-    vinn = (f"0 {levels.VCM - low / 2:.6f} {start:.4e} {levels.VCM - low / 2:.6f} "
-            f"{stop_ramp:.4e} {levels.VCM - high / 2:.6f}")
+    vinp, vinn = input_pwl(1, period), input_pwl(-1, period)
     saves = " ".join(ANALOG_COLUMNS[1:])
     measures = "\n".join(
         [f"meas tran i_{name} avg i({name}) from={start:.4e} to={stop_ramp:.4e}" for name in SOURCES]
@@ -105,7 +138,8 @@ xdut vinp vinn clk vrefp vrefn vcm vcmi ibias trim0 trim1 trim2 trim3 {raw} vdda
 .option method=gear reltol={reltol:g} itl4=100
 .control
 save {saves} {" ".join(f"v({node})" for node in SOURCE_NODES.values())} {" ".join(f"i({name})" for name in SOURCES)}
-tran 1n {stop:.4e} 0 3n uic
+tran 1n {stop:.4e} 0 {spice.MAX_STEP} uic
+rusage totiter accept rejected
 let npoints = length(time)
 echo "timepoints = $&npoints"
 {measures}

@@ -81,6 +81,9 @@ def run(deck, folder, name):
 
 RELTOLS = (1e-3, 5e-4, 2e-4)
 
+# Largest time step of the trim and ramp transients
+MAX_STEP = "1n"
+
 
 def run_with_retry(make_deck, folder, name, reltols=RELTOLS, runner=None):
     """Run MAKE_DECK(reltol) at each tolerance in turn until the solver gets through.
@@ -100,10 +103,15 @@ def run_with_retry(make_deck, folder, name, reltols=RELTOLS, runner=None):
 
 
 def printed_values(text, names):
-    """Read 'name = number' lines; every name asked for must be there exactly once."""
+    """Read 'name = number' lines; every name asked for must be there exactly once.
+
+    A measure line may go on with the window that ngspice prints after the value
+    ("i_vdda = -1.88e-03 from= 1.0e-06 to= 1.38e-05", or "at= ..."), and nothing else.
+    """
+    window = rf"(?:\s+(?:from|to|at)=\s*{NUMBER})*"
     values = {}
     for name in names:
-        matches = re.findall(rf"^\s*{re.escape(name)}\s*=\s*({NUMBER})\s*$", text, re.M)
+        matches = re.findall(rf"^\s*{re.escape(name)}\s*=\s*({NUMBER}){window}\s*$", text, re.M)
         if len(matches) != 1:
             raise SimulationError(f"expected one value of {name}, found {len(matches)}")
         values[name] = float(matches[0])

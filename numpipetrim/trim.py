@@ -120,7 +120,7 @@ xdut vinp vinn clk vrefp vrefn vcm vcmi ibias trim0 trim1 trim2 trim3 outp outn 
 .option method=gear reltol={reltol:g} itl4=100
 .control
 save v(outp) v(outn) v(qh) v(ql) v(xdut.p2e)
-tran 1n {stop:.4e} 0 3n uic
+tran 1n {stop:.4e} 0 {spice.MAX_STEP} uic
 set wr_singlescale
 set wr_vecnames
 wrdata stage1.txt v(outp) v(outn) v(qh) v(ql) v(xdut.p2e)

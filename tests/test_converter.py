@@ -136,3 +136,46 @@ def test_digital_pwl_edges_in_order():
 def test_digital_pwl_starts_high():
     rows = converter.digital_pwl([0.0, 1e-9], [1.2, 1.2], 1.2).split()
     assert rows == ["0.000000e+00", "1.2"]
+
+
+def test_sample_levels_sit_at_code_centres():
+    lsb = levels.LSB
+    steps = converter.sample_levels()
+    assert len(steps) == converter.SAMPLES
+    assert steps[0] == pytest.approx(-0.4 + 1.5 * lsb, abs=1e-9)
+    assert steps[-1] == pytest.approx(0.4 - 0.5 * lsb, abs=1e-9)
+    for index, vin in enumerate(steps):
+        assert converter.ideal_code(vin) == 2 * index + 1
+        position = (vin + 0.4) / lsb - converter.ideal_code(vin)
+        assert position == pytest.approx(0.5, abs=0.05)
+
+
+def test_input_staircase_is_flat_through_each_sampling_phase():
+    rows = [float(word) for word in converter.input_pwl(1).split()]
+    times, values = rows[0::2], rows[1::2]
+    steps = converter.sample_levels()
+    for index in (0, 1, 64, converter.SAMPLES - 1):
+        # stage 1 samples at the fall of p1e, half a period into the cycle
+        when = (converter.STARTUP_CYCLES + index + 0.5) * levels.PERIOD
+        level = next(value for time, value in zip(reversed(times), reversed(values)) if time <= when)
+        assert level == pytest.approx(levels.VCM + steps[index] / 2, abs=1e-6)
+    # each step lands in the amplifying phase, well away from the sampling instant
+    for time in times[1:]:
+        assert 0.6 < (time / levels.PERIOD) % 1 < 0.9
+
+
+def test_centred_samples_pass_and_half_lsb_shift_fails():
+    samples = [(vin, 0) for vin in converter.sample_levels()]
+    converter.check_centred(samples)
+    converter.check_centred([(vin + 0.04 * levels.LSB, code) for vin, code in samples])
+    for shift in (0.5, -0.5):
+        shifted = list(samples)
+        shifted[7] = (samples[7][0] + shift * levels.LSB, 0)
+        with pytest.raises(converter.RampError, match="sample 7"):
+            converter.check_centred(shifted)
+
+
+def test_centred_check_needs_every_sample():
+    samples = [(vin, 0) for vin in converter.sample_levels()]
+    with pytest.raises(converter.RampError, match="127 samples"):
+        converter.check_centred(samples[:-1])

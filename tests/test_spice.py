@@ -108,3 +108,25 @@ def test_run_reports_the_timestep_stop(tmp_path, monkeypatch):
     monkeypatch.setattr(spice.shutil, "which", lambda name: "/bin/true")
     with pytest.raises(spice.SimulationError, match="Timestep too small"):
         spice.run("* deck\n.end\n", tmp_path, "stop")
+
+
+def test_printed_values_read_measure_lines_of_a_ramp_log():
+    text = (spice.project_root() / "tests" / "cases" / "ramp_measures.log").read_text()
+    names = ["timepoints", "Total iterations", "Rejected timepoints", "i_vdda", "i_vrefn", "v_vdda"]
+    values = spice.printed_values(text, names)
+    assert values["i_vdda"] == pytest.approx(-2.048388e-03)
+    assert values["i_vrefn"] == pytest.approx(1.863288e-05)
+    assert values["v_vdda"] == pytest.approx(1.2)
+    assert values["Total iterations"] == 251923
+    assert values["Rejected timepoints"] == 15512
+
+
+def test_printed_values_garbled_measure_line_fails():
+    good = "i_vdda              =  -2.048388e-03 from=  1.000000e-06 to=  1.380001e-05\n"
+    assert spice.printed_values(good, ["i_vdda"]) == {"i_vdda": pytest.approx(-2.048388e-03)}
+    for bad in ("i_vdda              =  -2.048388e-03 from=  1.000000e-06 to= junk\n",
+                "i_vdda              =  failed\n",
+                "i_vdda              =  -2.048388e-03 volts\n",
+                "i_vdda              =  -2.04.8388e-03 from=  1.000000e-06 to=  1.380001e-05\n"):
+        with pytest.raises(spice.SimulationError, match="i_vdda"):
+            spice.printed_values(bad, ["i_vdda"])
