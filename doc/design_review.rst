@@ -79,3 +79,63 @@ A run or test named below exists in the project unless the table says that it is
      - serious
      - p1 is high while clk is high. The correction logic takes odd stages and the flash on the rising edge and even stages on the falling edge, each half a cycle after its decision. The input delays of raw[14:0] in the flow must come from arrival times measured at the corners.
      - Icarus bench of the correction logic, with each group driven just after its own edge; the logic deck test on recorded decisions. The flow's constraints are pending with the flow.
+
+Review of the first converter
+-----------------------------
+
+The first converter was reviewed by reading its cells, levels and benches, by a clean-clone CI run and by a profile of the converter deck. The table gives each finding and its state in this tree.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - F1
+     - The ramp started at 1 us and stage 1 sampled about 50 ns into each cycle, so every sample lay within 0.01 LSB of an ideal code edge. A converter reading up to 1.99 LSB high passed the 1 LSB row.
+     - serious
+     - The ramp input is a staircase that steps in the amplifying phase, so each sample sits at the centre of every other code from 1 to 255. The ramp bench fails unless each sampled input is within 0.05 LSB of its centre.
+     - ``tests/test_converter.py`` (levels at the code centres, a flat input through each sampling phase, a half-LSB shift that fails); the ramp bench's own check.
+   * - F2
+     - The comparator rows judge only the upper bound, and only one comparator of each kind.
+     - serious
+     - Open. The rows and the bench are unchanged in this tree.
+     - None yet. The comparator bench prints the lower bound and the lower sub-ADC comparator, which are read by hand.
+   * - F3
+     - The loop bench loads OTA C with 60 fF a side, while the flash and sub-ADC 6 present about 95 fF.
+     - moderate
+     - Open. The even stages of the loop bench are now the converter's stage_even cell, but the comparator loads are unchanged.
+     - None yet.
+   * - F4
+     - The clock phases are measured on ideal loads that the converter doesn't have.
+     - moderate
+     - Open.
+     - None yet.
+   * - F5
+     - A results document held template placeholders.
+     - serious
+     - The placeholders in the OTA design note are replaced by figures of the loop bench on the present cells. Naming the run of every figure in the notes is not finished.
+     - Reading of ``doc/``.
+   * - F6
+     - The settling bench reads the OTA output, not the plate that stage 2 samples.
+     - moderate
+     - Open.
+     - None yet.
+   * - F7
+     - The whole converter did not complete its ramp: 1404 Newton iterations and 26 % rejected timepoints a cycle, and "timestep too small" at every corner.
+     - serious
+     - The stop was traced to a Newton iteration that diverged across the phase edges after a 0.3 ns to 0.4 ns step, and to the NaN that the PSP model then returned (see the ramp run-time note). The ramp and trim decks pace the solver across each clock edge with a bench-only source, and the latch, decoder, bootstrap and clock-generator nets carry estimated wiring. The iteration and rejection budgets are not met yet.
+     - The ramp bench prints ``iterations_per_cycle``, ``rejected_pct``, ``cpu_minutes`` and ``transistors`` at every corner.
+   * - F8
+     - core_a holds a second copy of the OTA, which can drift from the ota cell.
+     - minor
+     - Open. The two copies were changed together in this tree.
+     - None yet.
+   * - F9
+     - The ramp bench could not read ngspice's measure lines, which go on with ``from=`` and ``to=`` after the value.
+     - serious
+     - The reader accepts the window after the value and nothing else.
+     - ``tests/test_spice.py`` on measure lines copied from a ramp log into ``tests/cases/``, and garbled lines that must fail.

@@ -133,8 +133,11 @@ rinn vinn_src vinn 50
 
 xdut vinp vinn clk vrefp vrefn vcm vcmi ibias trim0 trim1 trim2 trim3 {raw} vdda vddd 0 numpipetrim_analog
 
-* Allow 100 iterations a timepoint: with the default 10 the solver stopped with
-* "timestep too small" on the clock edges where the DAC switches turn on.
+* Pace the solver across the clock edges. A step of 0.3 ns to 0.4 ns into the phase
+* edges let the Newton iteration diverge in the sub-ADC latches and decoders, and the
+* kit's PSP model then returned NaN, from which ngspice can't recover. Allow 100
+* iterations a timepoint, since the default 10 also stopped on those edges.
+{spice.pacer_source(stop, period)}
 .option method=gear reltol={reltol:g} itl4=100
 .control
 save {saves} {" ".join(f"v({node})" for node in SOURCE_NODES.values())} {" ".join(f"i({name})" for name in SOURCES)}

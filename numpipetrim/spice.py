@@ -82,7 +82,48 @@ def run(deck, folder, name):
 RELTOLS = (1e-3, 5e-4, 2e-4)
 
 # Largest time step of the trim and ramp transients
-MAX_STEP = "1n"
+MAX_STEP = "3n"
+
+# Step pacing across the clock edges: breakpoints from PACE_START to PACE_STOP after
+# every edge, and through the supply ramp
+PACE_START = 0.5e-9
+PACE_STOP = 5.0e-9
+PACE_SPACING = 0.5e-9
+PACE_STARTUP = 25e-9
+
+
+def pacer_times(stop, period):
+    """Breakpoint times of the pacing source, in order."""
+    times = []
+    when = PACE_SPACING
+    while when < PACE_STARTUP:
+        times.append(when)
+        when += PACE_SPACING
+    edge = 0.0
+    while edge < stop:
+        offset = PACE_START
+        while offset <= PACE_STOP + 1e-15:
+            if edge + offset < stop and edge + offset > times[-1] + 1e-12:
+                times.append(edge + offset)
+            offset += PACE_SPACING
+        edge += period / 2
+    return times
+
+
+def pacer_source(stop, period):
+    """Deck lines of a bench-only source that paces the solver across every clock edge.
+
+    Its breakpoints keep the time step at most about 0.2 ns through the few nanoseconds after each
+    edge, where the phases, comparators and decoders switch. The source drives only its
+    own resistor.
+    """
+    pairs = [f"{when:.5e} 0" for when in pacer_times(stop, period)]
+    lines = ["vpace pace 0 pwl(0 0"]
+    for index in range(0, len(pairs), 8):
+        lines.append("+ " + " ".join(pairs[index:index + 8]))
+    lines[-1] += ")"
+    lines.append("rpace pace 0 1meg")
+    return "\n".join(lines)
 
 
 def run_with_retry(make_deck, folder, name, reltols=RELTOLS, runner=None):

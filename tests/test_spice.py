@@ -130,3 +130,32 @@ def test_printed_values_garbled_measure_line_fails():
                 "i_vdda              =  -2.04.8388e-03 from=  1.000000e-06 to=  1.380001e-05\n"):
         with pytest.raises(spice.SimulationError, match="i_vdda"):
             spice.printed_values(bad, ["i_vdda"])
+
+
+def test_pacer_times_cover_each_edge_and_the_supply_ramp():
+    period = 100e-9
+    times = spice.pacer_times(2 * period, period)
+    assert times == sorted(times)
+    assert len(set(round(when * 1e15) for when in times)) == len(times)
+    # the supply ramp is paced from the start
+    assert times[0] == pytest.approx(spice.PACE_SPACING)
+    assert any(abs(when - 20e-9) < spice.PACE_SPACING for when in times)
+    # every clock edge gets breakpoints from PACE_START to PACE_STOP after it, none later
+    for edge in (period / 2, period, 1.5 * period):
+        near = [when - edge for when in times if edge <= when < edge + period / 2]
+        assert near[0] == pytest.approx(spice.PACE_START)
+        assert max(near) <= spice.PACE_STOP + 1e-15
+        steps = [b - a for a, b in zip(near, near[1:])]
+        assert steps == pytest.approx([spice.PACE_SPACING] * len(steps))
+    assert max(times) < 2 * period
+
+
+def test_pacer_source_is_one_pwl_on_its_own_node():
+    text = spice.pacer_source(period := 100e-9, period)
+    lines = text.splitlines()
+    assert lines[0] == "vpace pace 0 pwl(0 0"
+    assert lines[-1] == "rpace pace 0 1meg"
+    assert lines[-2].endswith(")")
+    values = [float(word) for line in lines[1:-1] for word in line.lstrip("+ ").rstrip(")").split()]
+    assert values[1::2] == [0.0] * (len(values) // 2)
+    assert values[0::2] == pytest.approx(spice.pacer_times(period, period))

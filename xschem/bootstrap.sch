@@ -177,3 +177,19 @@ value=3f}
 C {lab_pin.sym} 260 490 0 1 {name=l82 lab=top}
 C {lab_pin.sym} 260 550 0 1 {name=l83 lab=vss}
 T {boot capacitor routing} 200 565 0 0 0.2 0.2 {}
+C {capa.sym} 520 520 0 0 {name=Cwire_hold
+m=1
+value=1f}
+C {lab_pin.sym} 520 490 0 1 {name=l84 lab=hold}
+C {lab_pin.sym} 520 550 0 1 {name=l85 lab=vss}
+C {capa.sym} 780 520 0 0 {name=Cwire_bot
+m=1
+value=2f}
+C {lab_pin.sym} 780 490 0 1 {name=l86 lab=bot}
+C {lab_pin.sym} 780 550 0 1 {name=l87 lab=vss}
+C {capa.sym} 1040 520 0 0 {name=Cwire_gate_mid
+m=1
+value=1f}
+C {lab_pin.sym} 1040 490 0 1 {name=l88 lab=gate_mid}
+C {lab_pin.sym} 1040 550 0 1 {name=l89 lab=vss}
+T {estimated wiring of the inner nets} 460 565 0 0 0.2 0.2 {}

@@ -903,3 +903,114 @@ C {lab_pin.sym} 1320 2050 0 1 {name=l403 lab=vddd}
 C {lab_pin.sym} 1280 2080 0 0 {name=l404 lab=fb2_rc}
 C {lab_pin.sym} 1320 2080 0 1 {name=l405 lab=vddd}
 T {feedback receiver} 1240 2125 0 0 0.2 0.2 {}
+C {capa.sym} -60 2400 0 0 {name=Cwire_ckb
+m=1
+value=1f}
+C {lab_pin.sym} -60 2370 0 1 {name=l406 lab=ckb}
+C {lab_pin.sym} -60 2430 0 1 {name=l407 lab=vss}
+C {capa.sym} 200 2400 0 0 {name=Cwire_ck
+m=1
+value=1f}
+C {lab_pin.sym} 200 2370 0 1 {name=l408 lab=ck}
+C {lab_pin.sym} 200 2430 0 1 {name=l409 lab=vss}
+C {capa.sym} 460 2400 0 0 {name=Cwire_n1b
+m=1
+value=1f}
+C {lab_pin.sym} 460 2370 0 1 {name=l410 lab=n1b}
+C {lab_pin.sym} 460 2430 0 1 {name=l411 lab=vss}
+C {capa.sym} 720 2400 0 0 {name=Cwire_n2b
+m=1
+value=1f}
+C {lab_pin.sym} 720 2370 0 1 {name=l412 lab=n2b}
+C {lab_pin.sym} 720 2430 0 1 {name=l413 lab=vss}
+C {capa.sym} 980 2400 0 0 {name=Cwire_n1
+m=1
+value=1f}
+C {lab_pin.sym} 980 2370 0 1 {name=l414 lab=n1}
+C {lab_pin.sym} 980 2430 0 1 {name=l415 lab=vss}
+C {capa.sym} 1240 2400 0 0 {name=Cwire_n2
+m=1
+value=1f}
+C {lab_pin.sym} 1240 2370 0 1 {name=l416 lab=n2}
+C {lab_pin.sym} 1240 2430 0 1 {name=l417 lab=vss}
+C {capa.sym} 1500 2400 0 0 {name=Cwire_gate1_mid
+m=1
+value=1f}
+C {lab_pin.sym} 1500 2370 0 1 {name=l418 lab=gate1_mid}
+C {lab_pin.sym} 1500 2430 0 1 {name=l419 lab=vss}
+C {capa.sym} 1760 2400 0 0 {name=Cwire_gate2_mid
+m=1
+value=1f}
+C {lab_pin.sym} 1760 2370 0 1 {name=l420 lab=gate2_mid}
+C {lab_pin.sym} 1760 2430 0 1 {name=l421 lab=vss}
+C {capa.sym} 2020 2400 0 0 {name=Cwire_main1_mid
+m=1
+value=1f}
+C {lab_pin.sym} 2020 2370 0 1 {name=l422 lab=main1_mid}
+C {lab_pin.sym} 2020 2430 0 1 {name=l423 lab=vss}
+C {capa.sym} 2280 2400 0 0 {name=Cwire_main2_mid
+m=1
+value=1f}
+C {lab_pin.sym} 2280 2370 0 1 {name=l424 lab=main2_mid}
+C {lab_pin.sym} 2280 2430 0 1 {name=l425 lab=vss}
+C {capa.sym} 2540 2400 0 0 {name=Cwire_late1b
+m=1
+value=1f}
+C {lab_pin.sym} 2540 2370 0 1 {name=l426 lab=late1b}
+C {lab_pin.sym} 2540 2430 0 1 {name=l427 lab=vss}
+C {capa.sym} 2800 2400 0 0 {name=Cwire_late2b
+m=1
+value=1f}
+C {lab_pin.sym} 2800 2370 0 1 {name=l428 lab=late2b}
+C {lab_pin.sym} 2800 2430 0 1 {name=l429 lab=vss}
+C {capa.sym} 3060 2400 0 0 {name=Cwire_p1i
+m=1
+value=1f}
+C {lab_pin.sym} 3060 2370 0 1 {name=l430 lab=p1i}
+C {lab_pin.sym} 3060 2430 0 1 {name=l431 lab=vss}
+C {capa.sym} 3320 2400 0 0 {name=Cwire_p2i
+m=1
+value=1f}
+C {lab_pin.sym} 3320 2370 0 1 {name=l432 lab=p2i}
+C {lab_pin.sym} 3320 2430 0 1 {name=l433 lab=vss}
+C {capa.sym} 3580 2400 0 0 {name=Cwire_p1_a
+m=1
+value=1f}
+C {lab_pin.sym} 3580 2370 0 1 {name=l434 lab=p1_a}
+C {lab_pin.sym} 3580 2430 0 1 {name=l435 lab=vss}
+C {capa.sym} 3840 2400 0 0 {name=Cwire_p2_a
+m=1
+value=1f}
+C {lab_pin.sym} 3840 2370 0 1 {name=l436 lab=p2_a}
+C {lab_pin.sym} 3840 2430 0 1 {name=l437 lab=vss}
+C {capa.sym} 4100 2400 0 0 {name=Cwire_p1b_a
+m=1
+value=1f}
+C {lab_pin.sym} 4100 2370 0 1 {name=l438 lab=p1b_a}
+C {lab_pin.sym} 4100 2430 0 1 {name=l439 lab=vss}
+C {capa.sym} 4360 2400 0 0 {name=Cwire_p2b_a
+m=1
+value=1f}
+C {lab_pin.sym} 4360 2370 0 1 {name=l440 lab=p2b_a}
+C {lab_pin.sym} 4360 2430 0 1 {name=l441 lab=vss}
+C {capa.sym} 4620 2400 0 0 {name=Cwire_p1b_b
+m=1
+value=1f}
+C {lab_pin.sym} 4620 2370 0 1 {name=l442 lab=p1b_b}
+C {lab_pin.sym} 4620 2430 0 1 {name=l443 lab=vss}
+C {capa.sym} 4880 2400 0 0 {name=Cwire_p2b_b
+m=1
+value=1f}
+C {lab_pin.sym} 4880 2370 0 1 {name=l444 lab=p2b_b}
+C {lab_pin.sym} 4880 2430 0 1 {name=l445 lab=vss}
+C {capa.sym} 5140 2400 0 0 {name=Cwire_free1
+m=1
+value=1f}
+C {lab_pin.sym} 5140 2370 0 1 {name=l446 lab=free1}
+C {lab_pin.sym} 5140 2430 0 1 {name=l447 lab=vss}
+C {capa.sym} 5400 2400 0 0 {name=Cwire_free2
+m=1
+value=1f}
+C {lab_pin.sym} 5400 2370 0 1 {name=l448 lab=free2}
+C {lab_pin.sym} 5400 2430 0 1 {name=l449 lab=vss}
+T {estimated wiring of the inner nets, 1 fF each} -120 2445 0 0 0.2 0.2 {}

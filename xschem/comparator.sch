@@ -165,3 +165,44 @@ C {lab_pin.sym} 3200 470 0 1 {name=l175 sig_type=std_logic lab=db}
 C {lab_pin.sym} 3200 530 0 1 {name=l176 sig_type=std_logic lab=vss}
 T {devices on q and qb only hold the state: 0.3u PMOS, and a 1u NMOS like the bottom device} 2780 -160 0 0 0.2 0.2 {}
 T {q = 1 when inp - inn > refp - refn} -800 -500 0 0 0.3 0.3 {}
+C {capa.sym} 3400 500 0 0 {name=Cwire_outa
+m=1
+value=2f}
+C {lab_pin.sym} 3400 470 0 1 {name=l233 lab=outa}
+C {lab_pin.sym} 3400 530 0 1 {name=l234 lab=vss}
+C {capa.sym} 3600 500 0 0 {name=Cwire_outb
+m=1
+value=2f}
+C {lab_pin.sym} 3600 470 0 1 {name=l235 lab=outb}
+C {lab_pin.sym} 3600 530 0 1 {name=l236 lab=vss}
+C {capa.sym} 3800 500 0 0 {name=Cwire_xa
+m=1
+value=1f}
+C {lab_pin.sym} 3800 470 0 1 {name=l237 lab=xa}
+C {lab_pin.sym} 3800 530 0 1 {name=l238 lab=vss}
+C {capa.sym} 4000 500 0 0 {name=Cwire_xb
+m=1
+value=1f}
+C {lab_pin.sym} 4000 470 0 1 {name=l239 lab=xb}
+C {lab_pin.sym} 4000 530 0 1 {name=l240 lab=vss}
+C {capa.sym} 4200 500 0 0 {name=Cwire_tail
+m=1
+value=1f}
+C {lab_pin.sym} 4200 470 0 1 {name=l241 lab=tail}
+C {lab_pin.sym} 4200 530 0 1 {name=l242 lab=vss}
+C {capa.sym} 4400 500 0 0 {name=Cwire_sq
+m=1
+value=0.5f}
+C {lab_pin.sym} 4400 470 0 1 {name=l243 lab=sq}
+C {lab_pin.sym} 4400 530 0 1 {name=l244 lab=vss}
+C {capa.sym} 4600 500 0 0 {name=Cwire_sqb
+m=1
+value=0.5f}
+C {lab_pin.sym} 4600 470 0 1 {name=l245 lab=sqb}
+C {lab_pin.sym} 4600 530 0 1 {name=l246 lab=vss}
+C {capa.sym} 4800 500 0 0 {name=Cwire_ptail
+m=1
+value=2f}
+C {lab_pin.sym} 4800 470 0 1 {name=l247 lab=ptail}
+C {lab_pin.sym} 4800 530 0 1 {name=l248 lab=vss}
+T {estimated wiring of the latch and preamplifier nets; without it these nets have only device capacitance and the solver diverged across decisions} 3340 545 0 0 0.2 0.2 {}

@@ -93,3 +93,14 @@ C {lab_pin.sym} 2300 370 0 1 {name=l304 sig_type=std_logic lab=down}
 C {lab_pin.sym} 2300 430 0 1 {name=l305 sig_type=std_logic lab=vss}
 T {route to the DAC switches of the stage, about 40 um each} 2500 390 0 0 0.2 0.2 {}
 T {up = qh & pa, mid = ql & !qh & pa, down = !ql & pa; only pab drives devices} -600 -540 0 0 0.3 0.3 {}
+C {capa.sym} 2500 400 0 0 {name=Cwire_npa
+m=1
+value=1f}
+C {lab_pin.sym} 2500 370 0 1 {name=l306 lab=npa}
+C {lab_pin.sym} 2500 430 0 1 {name=l307 lab=vss}
+C {capa.sym} 2700 400 0 0 {name=Cwire_nmid
+m=1
+value=1f}
+C {lab_pin.sym} 2700 370 0 1 {name=l308 lab=nmid}
+C {lab_pin.sym} 2700 430 0 1 {name=l309 lab=vss}
+T {estimated wiring of the stack nodes} 2440 445 0 0 0.2 0.2 {}

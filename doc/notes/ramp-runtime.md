@@ -1,33 +1,48 @@
-# Ramp run time over budget
+# Ramp stops and run time
 
 ## What was seen
 
-The first ramp at tt ran the correction logic through d_cosim inside the transistor run, with `reltol=1e-4`, gear integration and a largest step of 1 ns. It was stopped by the 45-minute limit of the bench at 13.5 us of its 14.2 us. A second try with the settings below reached 9.75 us in 30 minutes and was stopped too.
+The converter deck of the ramp stopped with "timestep too small" at every corner, each time on a clock edge where a phase rises (about 2.4 ns after an edge of clk), and always naming the node vrefp. Where the stop fell moved with any change to the deck, the circuit or the tolerances. The first converter also took about 1400 Newton iterations and 25 % rejected timepoints a cycle.
 
-## Causes
+## Cause of the stops
 
-Two causes were found, each by timing the same deck with one change.
+With `set ngdebug` in `.spiceinit`, ngspice reports at the stop that node vrefp is NaN. vrefp is only the first node that its convergence test reads, so its name says nothing about the cause.
 
-- The tolerance was tighter than the converter needs. On one stage-1 trim run (mismatch sample 1 at tt, code 8, no event-driven instance) the settings in the table cut the time from 3.0 to 1.15 minutes.
-- Any event-driven instance in the transistor run makes ngspice take far smaller steps on and after every clock edge. A 0.6 us run of the whole converter took 119 s and 2703 timepoints with the correction logic, 68 s and 1131 timepoints without it, and still 108 s and 2698 timepoints with a single `adc_bridge` whose input was a constant source. Slower bridge edges and a `trtol` set again before `tran` changed nothing.
+To find where the NaN comes from, ngspice was run under gdb with floating-point traps set in the thread that evaluates the devices, from the first device evaluation on. The first invalid operation of the whole run is a square root inside the PSP model of one transistor, in the Newton iteration of the step that failed. The node voltages that this iteration handed the model were megavolts (drain 9.7e6 V, source 5.9e5 V and gate 1.5e3 V on a decoder PMOS of sub-ADC 5), so the Newton iteration had diverged before the model returned NaN. After a failed iteration ngspice starts the next try from the last iterate, and a device model compiled through OSDI reads its voltages from it, so no smaller step recovers from a NaN.
 
-| Setting, stage-1 run | Minutes | Timepoints a cycle | Gain error at code 8 |
-|---|---|---|---|
-| reltol 1e-4, step 1 ns | 2.99 | 558 | -0.3044 % |
-| reltol 1e-3, step 1 ns | 1.58 | 275 | -0.3023 % |
-| reltol 1e-3, step 5 ns | 1.27 | 212 | -0.3024 % |
-| reltol 1e-3, trtol 10, step 3 ns | 1.15 | 186 | -0.3055 % |
+Four such stops were traced, each to another device: the decoder of sub-ADC 5, the input pair of the upper flash comparator, a reset PMOS of a StrongARM latch, the hold PMOS of a bootstrap switch and a DAC switch of stage 6. Each diverged iteration took a step of 0.3 ns to 0.4 ns. The clock generator's RC delays are slow ramps, so the solver lets its step grow on them, and the next step then crosses the phase edge and every latch, decoder and switch that it drives. The stops are therefore a property of the step sequence across those edges, not of one cell.
 
-Looser settings were tried and dropped: `vntol=1e-5 abstol=1e-10` stopped with "timestep too small" at 1.70 us, KLU stopped the same way at 2.10 us at tt with singular-matrix warnings on the inner node of an rppd resistor, and trapezoidal integration halved the time but moved one residue by 0.21 mV and the gain error by 0.12 %, which is most of the trim tolerance.
+## Attempts
 
-A third try without the event-driven instance stopped with "timestep too small" at 0.90 us (node vcm) with `trtol=10`, and at 1.50 us (node vinp) without it, each on a clock edge where p1 rises and the DAC switches of the even stages turn on. A 1 Gohm shunt on every node (`rshunt=1e9`) did not help: the same deck stopped at 0.902 us on node vrefp. Raising the iteration limit to `itl4=100` got that deck past 1.0 us, but a confirming trim run at tt, code 9, still stopped at 1.40 us on vrefp. The same trim run passed with `reltol=5e-4`, and also passed with ideal resistors in place of the rppd units of the reference ladder, so the ladder resistor model at the vrefp node is involved. That was not taken further.
+Each run is the converter deck at tt with trim code 8 (or the codes named), gear integration, reltol 1e-3 and `itl4=100`, started from a supply ramp. "Ramp input" is the first deck's linear ramp or the present staircase. The counts of a cycle come from `rusage`: "steady" rows are the difference between runs of 8 and 12 cycles, "whole run" rows the mean over the run. A run "stops" with "timestep too small".
+
+| Attempt | Input, largest step | Result |
+|---|---|---|
+| first converter deck | ramp, 3 ns | stops at 0.30 us |
+| kit rppd resistors replaced by ideal ones, as a probe | ramp, 3 ns | completes 20 cycles; steady 1334 iterations, 215 accepted and 69 rejected timepoints (24 %) a cycle |
+| the same probe | staircase, 1 ns | code 8 completes 20 cycles, codes 6 and 10 stop at 13 ns and 1.30 us |
+| 20 pF on vrefp, vrefn and vcm | ramp, 3 ns | stops at the same instant as the first deck |
+| bulk of the DAC mid-level PMOS on vddd instead of vcm | ramp, 3 ns | stops at the same instant |
+| ngbehavior without hsa | ramp, 3 ns | stops at the same instant |
+| ideal resistors and `vntol=1e-4` | ramp, 3 ns | steady 1294 iterations a cycle |
+| ideal resistors and `trtol=10` | ramp, 3 ns | stops at 0.15 us |
+| ideal resistors and 20 fF on every inner net of the clock generator, to slow its edges | ramp, 3 ns | steady 1374 iterations and 244 accepted timepoints a cycle |
+| step at most 1 ns | ramp, 1 ns | completes 20 cycles |
+| step at most 1 ns | staircase, 1 ns | code 6 completes 20 cycles; codes 8 and 10 stop at 0.40 us and 0.80 us |
+| reltol 5e-4 | staircase, 1 ns | completes 40 cycles at codes 6, 8 and 10, whole run 1770 iterations a cycle |
+| estimated wiring on the inner nets of the comparator, decoder, bootstrap and clock generator | staircase, 3 ns | completes 20 cycles at codes 6 and 10; whole runs of 142 cycles stop at 6.6 us (code 7) and 12.4 us (code 9) |
+| the same wiring, `itl4=10` | staircase, 3 ns | stops at 2.4 us and 2.6 us (codes 6 and 10) |
+| the same wiring, reltol 5e-4 | staircase, 3 ns | whole run at code 7 stops at 2.7 us |
+| the same wiring, breakpoints every 0.3 ns from 0.3 ns to 4.8 ns after each clock edge | staircase, 3 ns | completes 40 cycles at codes 6, 8 and 10, whole run 1420 iterations a cycle, 13 % rejected |
+| the same breakpoints without the wiring | staircase, 3 ns | completes 40 cycles at codes 6, 8 and 10, whole run 1430 iterations a cycle |
+| the wiring, breakpoints every 0.5 ns from 0.5 ns to 5 ns after each edge | staircase, 3 ns | completes 40 cycles at codes 6, 8 and 10, whole run 1318 iterations a cycle, 17 % rejected |
 
 ## Fix
 
-The trim and ramp decks use gear integration with `reltol=1e-3`, `itl4=100` and a largest step of 3 ns. A run that stops with "timestep too small" is run again at `reltol=5e-4` and then `2e-4`, and the bench prints the tolerance that served. Any other failure is not retried. The ramp records the clock and the 15 stage decisions of the transistor run, and a second ngspice run feeds them, as sharp-edged sources, through `adc_bridge` into the correction logic in Icarus through d_cosim. The correction logic has no path back into the analog circuit, so its codes are the ones it would give inside the transistor run. A pytest case runs the second deck on decisions of ideal stages and checks every code of the 128-sample ramp against an ideal converter.
+The ramp and trim decks carry a bench-only voltage source, `vpace`, that drives only its own resistor. Its breakpoints every 0.5 ns from 0.5 ns to 5 ns after each clock edge, and through the supply ramp, reset the solver's step at each of them, so no step across the phase edges is longer than about 0.2 ns. It changes no element of the converter, and a shorter step moves no figure. The inner nets of the comparator, decoder, bootstrap and clock generator carry estimated wiring of 0.5 fF to 2 fF, which they lacked. A run that still stops is run again at reltol 5e-4 and then 2e-4, and the bench prints the tolerance that served.
 
-The transistor count was brought from 892 to 762 (comparator, decoder, OTA and even-stage cuts), which shortens every iteration.
+The ramp's input is a staircase, so each sample sits at the centre of its code, and the correction logic runs in a second ngspice run on the recorded decisions, because an event-driven instance in the transistor run doubles its timepoints.
 
-## State
+## Budgets
 
-No ramp at tt has yet completed with these settings, so the run time of the whole bench and its figure are still open. The last estimate, from 12 cycles of the whole converter at `reltol=1e-3`, is about 11 s a cycle, 27 minutes for the 142 cycles plus about 4 minutes for the trim search, against the 25-minute budget and the 45-minute limit of the bench.
+The iteration and rejection budgets of the plan (800 iterations and 10 % rejected timepoints a cycle at tt) are not met: the paced deck takes about 1300 iterations a cycle with 17 % rejected. Most of the timepoints fall in the 5 ns after each clock edge, where the clock generator, the fifteen comparators, the decoders and the DAC switches switch one after another, each edge needing a few steps of 20 ps to 50 ps.
