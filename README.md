@@ -16,25 +16,27 @@ One fully differential two-stage Miller OTA serves two consecutive stages. It am
 
 The figures below are from the schematic (leaf cells with estimated wire loads). No layout is drawn yet, so none is extracted. Each row names the run that made it. Rows of the model, the logic bench and the flow have no figure yet and are listed in `signoff/pending`.
 
-| Row | Limit | tt | ss_cold | ss_hot | ff_cold | Run |
-|---|---|---|---|---|---|---|
-| ramp_typical, code error (LSB) | at most 1 | not yet measured | | | | see below |
-| ota_a_pm_stage1 (deg) | at least 55 | 69.4 | 79.2 | 70.5 | 66.8 | A |
-| ota_a_pm_stage2 (deg) | at least 55 | 87.9 | 100.6 | 86.7 | 89.2 | A |
-| ota_b_pm (deg) | at least 55 | 76.8 | 87.5 | 76.8 | 76.0 | A |
-| ota_c_pm (deg) | at least 55 | 68.7 | 77.5 | 69.1 | 66.9 | A |
-| cmfb_pm (deg) | at least 55 | 94.7 | 98.7 | 96.0 | 94.7 | A |
-| residue_settling, error at 40 ns (%) | at most 0.1 | 0.00008 | 0.0003 | 0.0005 | below 0.00001 | A |
-| memory_stage1 (LSB) | at most 0.1 | 0.017 | | | | B |
-| OTA A loop crossover (MHz), DC gain (dB) | at least 55, at least 66 | 98.0, 70.6 | | | | C |
-| Stage-1 gain error at code 8, then at the chosen code (%) | at most 0.15 after trim | -0.131 at code 8, code 9 chosen | | | | D |
+| Row | Limit | tt | Run |
+|---|---|---|---|
+| ramp_typical, worst code error over the 128-sample ramp (LSB) | at most 1 | 0 (every code exact) | E |
+| power, all supply and reference sources during the ramp (mW) | at most 7 | 2.654 | E |
+| Stage-1 gain error at code 8, then at the chosen code 9 (%) | at most 0.15 after trim | -0.131, then +0.086 | E |
+| ota_a_pm_stage1 (deg) | at least 55 | 67.6 | F |
+| ota_a_pm_stage2 (deg) | at least 55 | 88.3 | F |
+| ota_b_pm (deg) | at least 55 | 75.3 | F |
+| ota_c_pm (deg) | at least 55 | 67.6 | F |
+| cmfb_pm (deg) | at least 55 | 96.4 | F |
+| OTA A loop crossover in the stage-1 configuration (MHz) | at least 55 | 98.0 | F |
+| comparator_offset_subadc, comparator_offset_flash, 3 sigma of 20 samples (mV) | at most 50, at most 20 | 32.4, 14.0 | G |
+| comparator_decision (ns) | at most 2 | 0.78 | G |
+| nonoverlap_min, nonoverlap_max, stage2_sample_delay (ns) | 1.5 to 2.5, at least 42 | 1.886, 1.886, 45.17 | H |
 
-- A: `signoff run signoff/numpipetrim.toml` on a clean clone of commit f875860, loop and settle benches, read from their run logs before the run was stopped.
-- B: `signoff sim signoff/numpipetrim.toml memory --corner tt`, run in the work tree shortly before commit f875860; the OTA notes give the same figure for the cells of that commit and the other corners.
-- C: `signoff sim signoff/numpipetrim.toml loop --corner tt` on the cells of commit f875860.
-- D: trim search of the ramp bench at tt in `signoff run` on a clean clone of commit 3eaaf72, before its confirming run stopped on the solver (see `doc/notes/ramp-runtime.md`).
+- E: `signoff sim signoff/numpipetrim.toml ramp --corner tt` on the cells and benches of commit 0d46a04: trim search at 1.2 V and 27 C, then the whole converter from a supply ramp through 10 start-up cycles, 128 samples and 4 latency cycles, with the correction logic. The run completed at reltol 1e-3 and took 1321 Newton iterations and 288 timepoints a cycle, 17.1 % of the attempted timepoints rejected, and 15.7 CPU minutes with nine other simulations on the eight cores.
+- F: `signoff sim signoff/numpipetrim.toml loop --corner tt` on the cells of commit d9395a2, whose loop-bench cells are those of 0d46a04.
+- G: `signoff sim signoff/numpipetrim.toml comparator --corner tt` on the cells of commit 0d46a04.
+- H: `signoff sim signoff/numpipetrim.toml clkgen --corner tt` on the cells of commit 0d46a04.
 
-The whole converter holds 762 transistors (count of the netlists by the ramp bench's own counter). The ramp at tt, with the trim search, the 128-sample ramp and the correction logic, has not yet completed a run in this tree: every attempt so far stopped on run time or on "timestep too small", and the notes give each attempt. The comparator, clock generator and trim rows were run with `signoff sim` while each block was designed, and are in `doc/notes/`; their figures are repeated here once a whole sign-off run has them.
+The whole converter holds 762 transistors (count of the netlists by the ramp bench's own counter). Every transistor bench also runs at ss_cold, ss_hot and ff_cold in `signoff run`. The run cost of the ramp is over the plan's budget of 800 iterations and 10 % rejected timepoints a cycle and stays in `signoff/pending` (see `doc/notes/ramp-runtime.md`).
 
 ## Set-up and use
 
