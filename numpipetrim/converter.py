@@ -16,7 +16,7 @@ CENTRE_TOLERANCE_LSB = 0.05
 SOURCES = ("vdda", "vddd", "vrefp", "vrefn", "vcm", "vcmi")
 SOURCE_NODES = {"vdda": "vdda", "vddd": "vddd", "vrefp": "vrefp_src", "vrefn": "vrefn_src",
                 "vcm": "vcm_src", "vcmi": "vcmi_src"}
-ANALOG_COLUMNS = (["time", "v(vinp)", "v(vinn)", "v(clk)", "v(xdut.p1e)"]
+ANALOG_COLUMNS = (["time", "v(vinp_src)", "v(vinn_src)", "v(clk)", "v(xdut.p1e)"]
                   + [f"v(raw{bit})" for bit in range(15)])
 LOGIC_COLUMNS = ["time", "v(valid)"] + [f"v(d{bit})" for bit in range(8)]
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
@@ -207,7 +207,11 @@ wrdata logic.txt {saves}
 
 
 def read_codes(analog, logic, vdd, period=levels.PERIOD):
-    """Input at each stage-1 sampling instant and the code that the logic gives for it."""
+    """Source input at each stage-1 sampling instant and the code that the logic gives for it.
+
+    The input is read at the sources, ahead of their 50 ohm, because the node behind them
+    carries the sampler's own kick at the instant it opens (up to 0.06 LSB at ff_cold).
+    """
     time = analog["time"]
     instants = spice.crossings(time, analog["v(xdut.p1e)"], vdd / 2, "fall")
     samples = []
@@ -216,8 +220,8 @@ def read_codes(analog, logic, vdd, period=levels.PERIOD):
         window = [t for t in instants if (cycle + 0.3) * period < t < (cycle + 0.8) * period]
         if len(window) != 1:
             raise RampError(f"sample {index}: found {len(window)} falls of p1e in cycle {cycle}")
-        vin = (spice.value_at(time, analog["v(vinp)"], window[0])
-               - spice.value_at(time, analog["v(vinn)"], window[0]))
+        vin = (spice.value_at(time, analog["v(vinp_src)"], window[0])
+               - spice.value_at(time, analog["v(vinn_src)"], window[0]))
         when = (cycle + LATENCY) * period + READ_DELAY
         if spice.value_at(logic["time"], logic["v(valid)"], when) < vdd / 2:
             raise RampError(f"sample {index}: valid is low when its code is read")

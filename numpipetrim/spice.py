@@ -113,9 +113,9 @@ def pacer_times(stop, period):
 def pacer_source(stop, period):
     """Deck lines of a bench-only source that paces the solver across every clock edge.
 
-    Its breakpoints keep the time step at most about 0.2 ns through the few nanoseconds after each
-    edge, where the phases, comparators and decoders switch. The source drives only its
-    own resistor.
+    Its breakpoints hold the time step to at most about 0.2 ns through the few nanoseconds
+    after each edge, where the phases, comparators and decoders switch. The source drives
+    only its own resistor.
     """
     pairs = [f"{when:.5e} 0" for when in pacer_times(stop, period)]
     lines = ["vpace pace 0 pwl(0 0"]

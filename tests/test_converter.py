@@ -74,7 +74,7 @@ def synthetic_record(code_of, vdd=1.2, valid_from=0.0, mid_bit=None):
     period = levels.PERIOD
     cycles = converter.STARTUP_CYCLES + converter.SAMPLES + converter.LATENCY + 1
     step = period / 20
-    analog = {name: [] for name in ["time", "v(vinp)", "v(vinn)", "v(xdut.p1e)"]}
+    analog = {name: [] for name in ["time", "v(vinp_src)", "v(vinn_src)", "v(xdut.p1e)"]}
     logic = {name: [] for name in converter.LOGIC_COLUMNS}
     for index in range(cycles * 20):
         time = index * step
@@ -83,8 +83,8 @@ def synthetic_record(code_of, vdd=1.2, valid_from=0.0, mid_bit=None):
         code = code_of(sample) if 0 <= sample < converter.SAMPLES else 0
         vin = -0.4 + 0.8 * time / (cycles * period)
         analog["time"].append(time)
-        analog["v(vinp)"].append(0.6 + vin / 2)
-        analog["v(vinn)"].append(0.6 - vin / 2)
+        analog["v(vinp_src)"].append(0.6 + vin / 2)
+        analog["v(vinn_src)"].append(0.6 - vin / 2)
         analog["v(xdut.p1e)"].append(vdd if phase < 10 else 0.0)
         logic["time"].append(time)
         logic["v(valid)"].append(vdd if time >= valid_from else 0.0)

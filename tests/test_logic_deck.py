@@ -39,8 +39,8 @@ def recorded_decisions(vins, delay=2e-9):
         table["v(xdut.p1e)"][index] = VDD if 2e-9 < in_cycle < period / 2 - 1e-9 else 0.0
         sample_now = int(time // period) - converter.STARTUP_CYCLES
         vin = vins[min(max(sample_now, 0), len(vins) - 1)]
-        table["v(vinp)"][index] = levels.VCM + vin / 2
-        table["v(vinn)"][index] = levels.VCM - vin / 2
+        table["v(vinp_src)"][index] = levels.VCM + vin / 2
+        table["v(vinn_src)"][index] = levels.VCM - vin / 2
         # stage k of sample n decides at the end of half-cycle 2(c)+k, c its sampling cycle
         for stage in range(1, 8):
             half = math.floor((time - delay) / (period / 2))
