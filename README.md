@@ -14,29 +14,47 @@ One fully differential two-stage Miller OTA serves two consecutive stages. It am
 
 ## Results
 
-The figures below are from the schematic (leaf cells with estimated wire loads). No layout is drawn yet, so none is extracted. Each row names the run that made it. Rows of the model, the logic bench and the flow have no figure yet and are listed in `signoff/pending`.
+The figures below are from the schematic (leaf cells with estimated wire loads). No layout is drawn yet, so none is extracted. Rows of the model, the logic bench and the flow have no figure yet and are listed in `signoff/pending`. Every figure comes from run R, `.ci/run` on a clean clone of commit 1859191 (`signoff run signoff/numpipetrim.toml`), read from its report and run logs.
 
-| Row | Limit | tt | Run |
-|---|---|---|---|
-| ramp_typical, worst code error over the 128-sample ramp (LSB) | at most 1 | 0 (every code exact) | E |
-| power, all supply and reference sources during the ramp (mW) | at most 7 | 2.654 | E |
-| Stage-1 gain error at code 8, then at the chosen code 9 (%) | at most 0.15 after trim | -0.131, then +0.086 | E |
-| ota_a_pm_stage1 (deg) | at least 55 | 67.6 | F |
-| ota_a_pm_stage2 (deg) | at least 55 | 88.3 | F |
-| ota_b_pm (deg) | at least 55 | 75.3 | F |
-| ota_c_pm (deg) | at least 55 | 67.6 | F |
-| cmfb_pm (deg) | at least 55 | 96.4 | F |
-| OTA A loop crossover in the stage-1 configuration (MHz) | at least 55 | 98.0 | F |
-| comparator_offset_subadc, comparator_offset_flash, 3 sigma of 20 samples (mV) | at most 50, at most 20 | 32.4, 14.0 | G |
-| comparator_decision (ns) | at most 2 | 0.78 | G |
-| nonoverlap_min, nonoverlap_max, stage2_sample_delay (ns) | 1.5 to 2.5, at least 42 | 1.886, 1.886, 45.17 | H |
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|---|
+| ramp_typical at tt, ramp_corners at every corner: worst code error over the 128-sample ramp (LSB) | at most 1 at tt, 1.5 extracted | 0 | 0 | 0 | 0 |
+| power, all supply and reference sources during the ramp (mW) | at most 7 at tt | 2.654 | 2.227 | 2.188 | 3.202 |
+| ota_a_pm_stage1 (deg) | at least 55 | 67.6 | 80.0 | 69.2 | 65.1 |
+| ota_a_pm_stage2 (deg) | at least 55 | 88.3 | 101.0 | 87.0 | 89.6 |
+| ota_b_pm (deg) | at least 55 | 75.3 | 88.0 | 75.4 | 75.1 |
+| ota_c_pm (deg) | at least 55 | 67.6 | 78.5 | 68.1 | 66.2 |
+| cmfb_pm (deg) | at least 55 | 96.4 | 98.4 | 97.9 | 95.9 |
+| residue_settling, error at 40 ns (%) | at most 0.1 | 0.00003 | 0.0003 | 0.0007 | below 0.00001 |
+| memory_stage1 (LSB) | at most 0.1 | 0.017 | 0.024 | 0.025 | 0.008 |
+| comparator_offset_subadc, mean minus and plus 3 sigma of 20 samples (mV) | within 50 | -27.7, 32.4 | -28.7, 33.5 | -28.1, 32.5 | -27.9, 32.8 |
+| comparator_offset_flash, mean minus and plus 3 sigma of 20 samples (mV) | within 20 | -16.7, 14.0 | -15.9, 13.5 | -16.5, 14.1 | -16.9, 14.1 |
+| comparator_decision (ns) | at most 2 | 0.78 | 1.30 | 1.37 | 0.50 |
+| nonoverlap_min and nonoverlap_max (ns) | 1.5 to 2.5 | 1.886 | 2.416 | 2.264 | 1.658 |
+| stage2_sample_delay (ns) | at least 42 | 45.17 | 44.11 | 44.33 | 45.66 |
+| trim code chosen at 1.2 V and 27 C, gain error at code 8 and at that code (%) | | 9: -0.131, +0.086 | 9: -0.118, +0.097 | 9: -0.118, +0.097 | 9: -0.146, +0.072 |
 
-- E: `signoff sim signoff/numpipetrim.toml ramp --corner tt` on the cells and benches of commit 0d46a04: trim search at 1.2 V and 27 C, then the whole converter from a supply ramp through 10 start-up cycles, 128 samples and 4 latency cycles, with the correction logic. The run completed at reltol 1e-3 and took 1321 Newton iterations and 288 timepoints a cycle, 17.1 % of the attempted timepoints rejected, and 15.7 CPU minutes with nine other simulations on the eight cores.
-- F: `signoff sim signoff/numpipetrim.toml loop --corner tt` on the cells of commit d9395a2, whose loop-bench cells are those of 0d46a04.
-- G: `signoff sim signoff/numpipetrim.toml comparator --corner tt` on the cells of commit 0d46a04.
-- H: `signoff sim signoff/numpipetrim.toml clkgen --corner tt` on the cells of commit 0d46a04.
+The comparator rows of the specification read only the upper bound; the lower bounds above are read from the same runs. The twenty mismatch samples of trim_mc at tt give a stage-1 gain error of 0.006 % to 0.226 % at code 8 and 0.006 % to 0.099 % after trim (row gain_error_trimmed, at most 0.15 %).
 
-The whole converter holds 762 transistors (count of the netlists by the ramp bench's own counter). Every transistor bench also runs at ss_cold, ss_hot and ff_cold in `signoff run`. The run cost of the ramp is over the plan's budget of 800 iterations and 10 % rejected timepoints a cycle and stays in `signoff/pending` (see `doc/notes/ramp-runtime.md`).
+| Sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| untrimmed (%) | 0.121 | 0.096 | 0.221 | 0.179 | 0.080 | 0.152 | 0.167 | 0.160 | 0.192 | 0.076 |
+| trimmed (%) | 0.093 | 0.096 | 0.007 | 0.038 | 0.080 | 0.064 | 0.048 | 0.055 | 0.023 | 0.076 |
+
+| Sample | 11 | 12 | 13 | 14 | 15 | 16 | 17 | 18 | 19 | 20 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| untrimmed (%) | 0.226 | 0.163 | 0.006 | 0.133 | 0.202 | 0.128 | 0.117 | 0.179 | 0.146 | 0.053 |
+| trimmed (%) | 0.010 | 0.052 | 0.006 | 0.084 | 0.015 | 0.089 | 0.099 | 0.036 | 0.070 | 0.053 |
+
+The whole converter holds 762 transistors (count of the netlists by the ramp bench's own counter). The ramp of each corner runs the trim search at 1.2 V and 27 C of its process, then the whole converter from a supply ramp through 10 start-up cycles, 128 samples and 4 latency cycles, with the correction logic, and it completed at reltol 1e-3 at every corner.
+
+| Ramp run cost in run R | tt | ss_cold | ss_hot | ff_cold | Plan's budget |
+|---|---|---|---|---|---|
+| Newton iterations a cycle | 1321 | 1334 | 1260 | 1434 | 800 |
+| rejected timepoints (%) | 17.1 | 16.5 | 15.6 | 18.6 | 10 |
+| CPU minutes, trim search included | 16.7 | 16.4 | 15.5 | 17.9 | 25 |
+
+The iteration and rejection budgets are not met and stay in `signoff/pending` (see `doc/notes/ramp-runtime.md`).
 
 ## Set-up and use
 
@@ -55,6 +73,20 @@ make test
 ```
 
 `.ci/run` installs the packages and then runs `make test`.
+
+In run R, `.ci/run` took 19 minutes on eight cores. Each simulation runs on one thread, so the core-minutes below are the summed run times of each bench's runs, taken from the times of their run folders.
+
+| Bench | Runs | Core-minutes |
+|---|---|---|
+| ramp (trim search and whole converter) | 4 corners | 67.2 |
+| trim_mc | 20 mismatch samples | 37.6 |
+| memory | 4 corners | 10.9 |
+| settle | 4 corners | 10.1 |
+| comparator | 20 samples and a nominal run at each of 4 corners | 7.4 |
+| loop | 4 corners | 1.5 |
+| clkgen | 4 corners | 0.9 |
+| planted fault ota_b_compensation (loop rerun) | | 0.5 |
+| in all | | 136 |
 
 ## Macro ports
 

@@ -18,7 +18,7 @@ You choose vcmi = 0.3 V on the bench. The bias cell turns ibias (10 uA) into nbi
 
 ## Results
 
-From benches/loop.sp (schematic, estimated wire loads). The crossover is that of OTA A's loop gain in the stage-1 configuration, and the DC gain is OTA A's at 100 Hz in either configuration. The common-mode figures are the worst of all six loops.
+From benches/loop.sp (schematic, estimated wire loads), in `.ci/run` on a clean clone of commit 1859191, which gave the same figures as the runs made while the OTA was designed. The crossover is that of OTA A's loop gain in the stage-1 configuration, and the DC gain is OTA A's at 100 Hz in either configuration. The common-mode figures are the worst of all six loops.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
@@ -33,11 +33,11 @@ From benches/loop.sp (schematic, estimated wire loads). The crossover is that of
 
 The common-mode error spans -2 mV to +16 mV against the bench's 20 mV limit and is not centred. A load about 5 % narrower would centre it, which was not run.
 
-From benches/settle.sp and benches/memory.sp, run outside CI on the same cells with the project's level above:
+From benches/settle.sp and benches/memory.sp in the same clean-clone run:
 
 | Figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| error_pct after 40 ns | 7.9e-5 | 1.6e-4 | 6.8e-4 | 2.6e-5 |
+| error_pct after 40 ns | 2.6e-5 | 3.2e-4 | 7.1e-4 | below 1e-6 |
 | memory_shift_lsb | 0.017 | 0.024 | 0.025 | 0.008 |
 
 | Cell | Transistors | Supply current at tt | Power at 1.2 V |
