@@ -35,7 +35,7 @@ Each run is the converter deck at tt with trim code 8 (or the codes named), gear
 | the same wiring, reltol 5e-4 | staircase, 3 ns | whole run at code 7 stops at 2.7 us |
 | the same wiring, breakpoints every 0.3 ns from 0.3 ns to 4.8 ns after each clock edge | staircase, 3 ns | completes 40 cycles at codes 6, 8 and 10, whole run 1420 iterations a cycle, 13 % rejected |
 | the same breakpoints without the wiring | staircase, 3 ns | completes 40 cycles at codes 6, 8 and 10, whole run 1430 iterations a cycle |
-| the wiring, breakpoints every 0.5 ns from 0.5 ns to 5 ns after each edge | staircase, 3 ns | completes 40 cycles at codes 6, 8 and 10, whole run 1318 iterations a cycle, 17 % rejected |
+| the wiring, breakpoints every 0.5 ns from 0.5 ns to 5 ns after each edge | staircase, 3 ns | completes 40 cycles at codes 6, 8 and 10, whole run 1318 iterations a cycle, 17 % rejected; whole runs of 142 cycles complete at codes 7, 8 and 10, 1316 iterations a cycle |
 
 ## Fix
 
@@ -43,6 +43,10 @@ The ramp and trim decks carry a bench-only voltage source, `vpace`, that drives 
 
 The ramp's input is a staircase, so each sample sits at the centre of its code, and the correction logic runs in a second ngspice run on the recorded decisions, because an event-driven instance in the transistor run doubles its timepoints.
 
+## Reading the input
+
+The first clean-clone run with the paced decks completed the ramp at every corner with every code exact, but the bench failed at ff_cold on its own check that each sample sits at its code centre: sample 0 read 0.055 LSB low. The bench read the input at vinp and vinn, behind the sources' 50 ohm, where the sampler's own kick at the instant it opens reaches 0.06 LSB at ff_cold (0.03 LSB at tt). The input is now read at the sources, which is the input that the converter is given.
+
 ## Budgets
 
-The iteration and rejection budgets of the plan (800 iterations and 10 % rejected timepoints a cycle at tt) are not met: the paced deck takes about 1300 iterations a cycle with 17 % rejected. Most of the timepoints fall in the 5 ns after each clock edge, where the clock generator, the fifteen comparators, the decoders and the DAC switches switch one after another, each edge needing a few steps of 20 ps to 50 ps.
+The iteration and rejection budgets of the plan (800 iterations and 10 % rejected timepoints a cycle at tt) are not met. In `.ci/run` on a clean clone of commit 1859191 the ramp took 1321 iterations a cycle with 17.1 % rejected at tt (1260 to 1434 and 15.6 % to 18.6 % over the four corners), and 15.5 to 17.9 CPU minutes a corner with the trim search, within the 25-minute budget. Most of the timepoints fall in the 5 ns after each clock edge, where the clock generator, the fifteen comparators, the decoders and the DAC switches switch one after another, each edge needing a few steps of 20 ps to 50 ps.
