@@ -151,7 +151,8 @@ def test_pacer_times_cover_each_edge_and_the_supply_ramp():
 
 
 def test_pacer_source_is_one_pwl_on_its_own_node():
-    text = spice.pacer_source(period := 100e-9, period)
+    period = 100e-9
+    text = spice.pacer_source(period, period)
     lines = text.splitlines()
     assert lines[0] == "vpace pace 0 pwl(0 0"
     assert lines[-1] == "rpace pace 0 1meg"

@@ -26,7 +26,7 @@ Two effects add up. Gate delays change by a factor of about 2.2 between ss_cold 
 
 ## Result
 
-Figures from benches/clkgen.sp through `signoff sim`, schematic netlist:
+Figures from benches/clkgen.sp through `signoff sim`, schematic netlist, on the cell before its inner nets carried estimated wiring:
 
 | Corner | nonoverlap_ns | early_ns | sample_delay_ns | clkgen_power_uw |
 |---|---|---|---|---|
@@ -36,3 +36,5 @@ Figures from benches/clkgen.sp through `signoff sim`, schematic netlist:
 | ff_cold | 1.64 | 0.68 | 45.7 | 154 |
 
 The crossing ff at 1.08 V and 85 C, run outside signoff with the same deck, gives 1.76 ns. The two gaps of a cycle agree within 1 ps, so nonoverlap_max_ns equals nonoverlap_ns. The margin is about 0.13 ns at each end, so a change of the output loads or of the NAND sizes needs the four corners run again.
+
+With 1 fF of estimated wiring on each inner net, `.ci/run` on a clean clone of commit 1859191 gives nonoverlap_ns of 1.886 (tt), 2.416 (ss_cold), 2.264 (ss_hot) and 1.658 (ff_cold), and sample_delay_ns of 45.17, 44.11, 44.33 and 45.66. The margin to 2.5 ns at ss_cold is now 0.08 ns.

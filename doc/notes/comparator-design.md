@@ -32,7 +32,7 @@ The reference ladder has eight rppd units of 1 um by 11 um (2.93 kohm) between v
 
 The comparator bench runs two sub-ADCs and one flash on a ladder, with the inputs through 1 kohm and 500 fF and the strobe through 50 ohm with 100 ps edges. One sub-ADC is searched at its upper threshold and the other at its lower threshold. A binary search over DC inputs, nine short transients that test all three comparators at once, finds each threshold to 0.5 mV for the sub-ADC and 0.25 mV for the flash. The offsets include the ladder. A last transient over one clock cycle and one more strobe, with every SR latch starting at q = 0, decides 2 mV above each threshold and then, after a 50 ns reset, 2 mV below it. A decision time runs from the strobe at half supply until q and qb are both within 10 % of the supply of their rails. decision_ns is the slowest of the four sub-ADC decisions (two comparators, two directions), and decision_flash_ns the slower of the two flash decisions. The power is taken over the first clock cycle.
 
-The figures below come from `signoff sim signoff/numpipetrim.toml comparator` on the schematic with 20 mismatch samples at each corner. Offsets are given as mean and standard deviation, followed by the 3 sigma bounds.
+The figures below come from `signoff sim signoff/numpipetrim.toml comparator` on the schematic with 20 mismatch samples at each corner, on the cell before its latch and preamplifier nets carried estimated wiring (see the closing paragraph for the present cell). Offsets are given as mean and standard deviation, followed by the 3 sigma bounds.
 
 | Corner | offset_subadc_mv | offset_flash_mv | offset_subadc_low_mv, standard deviation | decision_ns | decision_flash_ns |
 |---|---|---|---|---|---|
@@ -76,3 +76,7 @@ The decoder delays were taken with pa and pab as ideal complementary pulses with
 | flash (three comparators) | 69 | 9 | 0 |
 
 The converter holds 15 comparators and 6 decoders, which gives 417 MOS and 45 rppd. The earlier cells (27 MOS a comparator, 20 a decoder) gave 525 MOS.
+
+## Present cell
+
+The latch and preamplifier nets now carry 0.5 fF to 2 fF of estimated wiring (outa, outb, xa, xb, tail, sq, sqb, ptail), and the decoder's stack nodes 1 fF, because the converter's Newton iteration diverged across decisions on nets with device capacitance alone (see the ramp run-time note). In `.ci/run` on a clean clone of commit 1859191, decision_ns is 0.78 (tt), 1.30 (ss_cold), 1.37 (ss_hot) and 0.50 (ff_cold), the sub-ADC offset lies between -28.7 mV and +33.5 mV and the flash offset between -16.9 mV and +14.1 mV at 3 sigma over all four corners.

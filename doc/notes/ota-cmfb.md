@@ -19,7 +19,7 @@ With 60 fF sense capacitors the worst error was 16 mV (OTA C at ss_cold), and fr
 
 The sense capacitors set two figures that pull in opposite directions. In the phase without update (p1) the output common mode is held only through them, and they divide against the gates of the second-stage loads on cmc, so they must be large enough to leave that loop a crossover. In the update phase each cycle removes about C_sense / (C_sense + C_update) of the remaining error, so they must be small against the update capacitors.
 
-With 0.8 um loads (1.5 pF of gate on cmc) the 60 fF sense capacitors left the even-configuration loops without any crossover, and pm_cm_deg could not be measured. Raising them to 250 fF restored the loops but slowed the start-up (see the start-up note). The loads are now 0.5 um long (about 0.9 pF on cmc in OTA A), the sense capacitors 120 fF and the update capacitors 400 fF. The even-configuration loops cross over at 19 MHz to 28 MHz with at least 131 degrees, and the odd-configuration loops near 39 MHz to 62 MHz with at least 95 degrees.
+With 0.8 um loads (1.5 pF of gate on cmc) the 60 fF sense capacitors left the even-configuration loops without any crossover, and pm_cm_deg could not be measured. Raising them to 250 fF restored the loops but slowed the start-up (see the start-up note). The loads are now 0.5 um long (about 0.9 pF on cmc in OTA A), the sense capacitors 120 fF and the update capacitors 400 fF. In `.ci/run` on a clean clone of commit 1859191 the even-configuration loops cross over at 19 MHz to 28 MHz with at least 131 degrees, and the odd-configuration loops at 39 MHz to 62 MHz with at least 95 degrees.
 
 ## Update gates
 
@@ -27,4 +27,6 @@ The transmission gates that put the update capacitors on the outputs must finish
 
 ## Common-mode error
 
-The load width sets the output common mode at cmc = vbp. In the loop bench the error runs from -2 mV (OTA C, stage 5, ss_cold) to +16 mV (OTA A, stage 2, ss_hot), and every OTA's even-configuration figure sits about 6 mV above its odd one. Most of the spread is between ss_cold and ss_hot, because the output device (a copy of the fold sinks) and the load (a copy of the PMOS diode) drift apart with temperature. The spread is not centred yet. A load about 5 % narrower would move it down by about 7 mV.
+The load width sets the output common mode at cmc = vbp. In the loop bench of the same run the error runs from -2 mV (OTA C, stage 5, ss_cold) to +16 mV (OTA A, stage 2, ss_hot), and every OTA's even-configuration figure sits about 6 mV above its odd one. Most of the spread is between ss_cold and ss_hot, because the output device (a copy of the fold sinks) and the load (a copy of the PMOS diode) drift apart with temperature. The spread is not centred yet. A load about 5 % narrower would move it down by about 7 mV.
+
+The figures of the earlier CMFB versions above (the -37 mV, the 16 mV with 60 fF sense capacitors, the ss_cold common mode with the narrow update gates) come from stand-alone copies of the loop and stage-1 benches run while the CMFB was designed; those decks are not kept.

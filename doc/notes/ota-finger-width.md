@@ -5,3 +5,5 @@ With the kit's sg13_lv_pmos model, the drain current per micrometre of width fal
 The first OTA had PMOS fingers of 10.5 um to 15 um (tail, input pair, second-stage load), and a load drawn as 168 um in six fingers carried a third of the current that its ratio to the bias diode promised.
 
 Every device in the ota, core_a and bias cells now has fingers of at most 10 um. The schematic generator raises the finger count where a width needs it, so you can change a width without checking ng by hand. Keep to the same rule for any new device, NMOS included, so that a copy and its reference have similar finger widths.
+
+The currents above come from stand-alone DC sweeps of single devices with the kit's tt models, which are not kept.

@@ -6,7 +6,7 @@ The first stage was therefore folded. The input pair drains into NMOS sinks at a
 
 ## Raising the gain to 70 dB
 
-The first folded version reached 65.4 dB at tt and 61.6 dB at ss_hot, against the 66 dB that the stage-1 configuration needs at every corner. These changes brought OTA A to 70.6 dB at tt and 67.4 dB at ss_hot (71.5 dB at ss_cold, 73.5 dB at ff_cold):
+The first folded version reached 65.4 dB at tt and 61.6 dB at ss_hot, against the 66 dB that the stage-1 configuration needs at every corner. These changes brought OTA A to 70.6 dB at tt and 67.4 dB at ss_hot (71.5 dB at ss_cold, 73.5 dB at ff_cold, all from the loop bench in `.ci/run` on a clean clone of commit 1859191):
 
 | Change | Effect |
 |---|---|
@@ -22,3 +22,5 @@ Some changes were tried and not kept:
 - Loads 0.8 um long gave 1 dB more, but their 1.5 pF of gate on cmc left the common-mode loop without a crossover in p1 and slowed the CMFB start-up (see the CMFB and start-up notes).
 
 At ss_cold every device stays at least 95 mV beyond saturation with the outputs at 0.4 V and 0.8 V (the tail is the closest).
+
+The figures of the earlier versions, the effects in the table, the changes not kept and the saturation margins come from stand-alone device sweeps and copies of the loop bench run while the OTA was designed; those decks are not kept.

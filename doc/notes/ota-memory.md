@@ -22,4 +22,4 @@ A second path showed at ss_cold while the OTA was being redesigned for gain. Wit
 
 The specification's budget is 0.1 LSB. If the figure must fall further, the OTA gain or a smaller input pair (C_in) are the levers, since there is no reset phase between the stages.
 
-The figures come from the memory bench, run outside CI on the schematic cells with the project's level above. The first table's row for the earlier cells reran that design's stored deck, with the earlier level above, and the same probe.
+The present-design column of the corner table is the memory bench in `.ci/run` on a clean clone of commit 1859191 (0.0165, 0.0238, 0.0247 and 0.0082 LSB). The earlier column, the first table and the input differences come from copies of the memory bench with an added probe, run outside CI while the OTA was designed; the first table's row for the earlier cells reran that design's stored deck with the earlier level above. Those decks are not kept.

@@ -1,6 +1,6 @@
 # OTA start-up from the supply ramp
 
-Every transistor bench starts from a supply ramp with discharged capacitors and discards the first 10 clock cycles, so each OTA's bias and CMFB must have settled by then. A copy of the loop bench that prints the output common mode at the end of every p2 shows it.
+Every transistor bench starts from a supply ramp with discharged capacitors and discards the first 10 clock cycles, so each OTA's bias and CMFB must have settled by then. A stand-alone copy of the loop bench that prints the output common mode at the end of every p2 shows it. It was run while the OTA was designed, on the cells before the CMFB update gates were doubled, and is not kept.
 
 A first version with higher gain (3 um fold sources, 0.8 um loads, 250 fF sense capacitors, a 20 uA bias copy) was still moving after 10 cycles at ss_cold: OTA A 7 mV and OTA C 15 mV from vcm. Two causes slowed it:
 

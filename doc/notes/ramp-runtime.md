@@ -8,13 +8,13 @@ The converter deck of the ramp stopped with "timestep too small" at every corner
 
 With `set ngdebug` in `.spiceinit`, ngspice reports at the stop that node vrefp is NaN. vrefp is only the first node that its convergence test reads, so its name says nothing about the cause.
 
-To find where the NaN comes from, ngspice was run under gdb with floating-point traps set in the thread that evaluates the devices, from the first device evaluation on. The first invalid operation of the whole run is a square root inside the PSP model of one transistor, in the Newton iteration of the step that failed. The node voltages that this iteration handed the model were megavolts (drain 9.7e6 V, source 5.9e5 V and gate 1.5e3 V on a decoder PMOS of sub-ADC 5), so the Newton iteration had diverged before the model returned NaN. After a failed iteration ngspice starts the next try from the last iterate, and a device model compiled through OSDI reads its voltages from it, so no smaller step recovers from a NaN.
+To find where the NaN comes from, ngspice was run under gdb with floating-point traps set in the thread that evaluates the devices, from the first device evaluation on. On the first converter deck at tt, trim code 8, the first invalid operation of the whole run is a square root inside the PSP model of one transistor, in the Newton iteration of the step that failed. The node voltages that this iteration handed the model were megavolts (drain 9.7e6 V, source 5.9e5 V and gate 1.5e3 V on a decoder PMOS of sub-ADC 5), so the Newton iteration had diverged before the model returned NaN. After a failed iteration ngspice starts the next try from the last iterate, and a device model compiled through OSDI reads its voltages from it, so no smaller step recovers from a NaN.
 
 Four such stops were traced, each to another device: the decoder of sub-ADC 5, the input pair of the upper flash comparator, a reset PMOS of a StrongARM latch, the hold PMOS of a bootstrap switch and a DAC switch of stage 6. Each diverged iteration took a step of 0.3 ns to 0.4 ns. The clock generator's RC delays are slow ramps, so the solver lets its step grow on them, and the next step then crosses the phase edge and every latch, decoder and switch that it drives. The stops are therefore a property of the step sequence across those edges, not of one cell.
 
 ## Attempts
 
-Each run is the converter deck at tt with trim code 8 (or the codes named), gear integration, reltol 1e-3 and `itl4=100`, started from a supply ramp. "Ramp input" is the first deck's linear ramp or the present staircase. The counts of a cycle come from `rusage`: "steady" rows are the difference between runs of 8 and 12 cycles, "whole run" rows the mean over the run. A run "stops" with "timestep too small".
+Each run is a stand-alone ngspice run on this machine of the deck that `numpipetrim.converter.converter_deck` writes, with the change named, at tt with trim code 8 (or the codes named), gear integration, reltol 1e-3 and `itl4=100`, started from a supply ramp. "Ramp input" is the first deck's linear ramp or the present staircase. The counts of a cycle come from `rusage`: "steady" rows are the difference between runs of 8 and 12 cycles, "whole run" rows the mean over the run. A run "stops" with "timestep too small". The decks and logs of these runs are not kept in the tree.
 
 | Attempt | Input, largest step | Result |
 |---|---|---|
