@@ -4,14 +4,20 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/schematic/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all netlist cosim test pytest signoff ramp clean
+.PHONY: all netlist layout cosim test pytest signoff ramp crossing mismatch clean
 
-all: netlist cosim
+all: netlist layout cosim
 
 netlist: $(NETLISTS)
 
 build/schematic/%.spice: xschem/%.sch tools/netlist.sh
 	tools/netlist.sh $< $@
+
+layout: build/layout/core_a.gds
+
+build/layout/core_a.gds: layout/core_a.tcl layout/extblock.py
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/core_a.tcl
+	$${PYTHON_EXE:-python3} layout/extblock.py $@
 
 cosim: build/cosim/correction
 
@@ -33,6 +39,25 @@ test: all pytest signoff
 
 ramp: all
 	signoff sim signoff/numpipetrim.toml ramp --corner tt
+
+# Crossing conditions and whole-converter mismatch, outside CI
+CROSSING := signoff/crossing/crossing.toml
+CROSSING_CORNERS := ff_hot ff_hot_low ss_cold_high tt_low tt_high ss_bcs ff_wcs
+CROSSING_BENCHES := loop settle memory comparator clkgen
+JOBS ?= 4
+
+crossing: all
+	set -e; for corner in $(CROSSING_CORNERS); do \
+	  echo "crossing run at $$corner"; \
+	  signoff sim $(CROSSING) $(CROSSING_BENCHES) --corner $$corner -j $(JOBS) --schematic \
+	    --out build/crossing/$$corner > build/crossing-$$corner.log 2>&1 || echo "$$corner: signoff sim failed"; \
+	done
+	python3 tools/crossing_table.py $(CROSSING_CORNERS:%=build/crossing/%)
+
+# signoff sim draws no fewer than two samples, so ss_cold gets two
+mismatch: all
+	signoff sim $(CROSSING) ramp --corner tt --samples 3 -j $(JOBS) --schematic --out build/mismatch/tt
+	signoff sim $(CROSSING) ramp --corner ss_cold --samples 2 -j $(JOBS) --schematic --out build/mismatch/ss_cold
 
 clean:
 	rm -rf build

@@ -41,80 +41,130 @@ vlownstep low_n2 vcm pulse(0 2m 60n 1n 1n 1 2)
 rlown low_n1 low_inn 1k
 clown low_inn vss 500f
 
-vflp fl_p1 fl_p2 dc 0.1
-vflpstep fl_p2 vcm pulse(0 -2m 60n 1n 1n 1 2)
-rflp fl_p1 fl_inp 1k
-cflp fl_inp vss 500f
-vfln fl_n1 fl_n2 dc -0.1
-vflnstep fl_n2 vcm pulse(0 2m 60n 1n 1n 1 2)
-rfln fl_n1 fl_inn 1k
-cfln fl_inn vss 500f
+vf2p f2_p1 f2_p2 dc 0.1
+vf2pstep f2_p2 vcm pulse(0 -2m 60n 1n 1n 1 2)
+rf2p f2_p1 f2_inp 1k
+cf2p f2_inp vss 500f
+vf2n f2_n1 f2_n2 dc -0.1
+vf2nstep f2_n2 vcm pulse(0 2m 60n 1n 1n 1 2)
+rf2n f2_n1 f2_inn 1k
+cf2n f2_inn vss 500f
 
-* Devices under test: one sub-ADC at each of its thresholds, pa held low so that the
-* decoders stay static
+vf1p f1_p1 f1_p2 dc 0
+vf1pstep f1_p2 vcm pulse(0 -2m 60n 1n 1n 1 2)
+rf1p f1_p1 f1_inp 1k
+cf1p f1_inp vss 500f
+vf1n f1_n1 f1_n2 dc 0
+vf1nstep f1_n2 vcm pulse(0 2m 60n 1n 1n 1 2)
+rf1n f1_n1 f1_inn 1k
+cf1n f1_inn vss 500f
+
+vf0p f0_p1 f0_p2 dc -0.1
+vf0pstep f0_p2 vcm pulse(0 -2m 60n 1n 1n 1 2)
+rf0p f0_p1 f0_inp 1k
+cf0p f0_inp vss 500f
+vf0n f0_n1 f0_n2 dc 0.1
+vf0nstep f0_n2 vcm pulse(0 2m 60n 1n 1n 1 2)
+rf0n f0_n1 f0_inn 1k
+cf0n f0_inn vss 500f
+
+* Devices under test: one sub-ADC at each of its thresholds and one flash at each of
+* its three, pa held low so that the decoders stay static. The comparators that are
+* not judged in an instance still load its inputs and the ladder as in the converter.
 xsub sub_inp sub_inn r650 r550 strobe vss vddsub up mid down qh ql vddsub vss subadc
 xsublow low_inp low_inn r650 r550 strobe vss vddsub lowup lowmid lowdown lowqh lowql vddsub vss subadc
-xflash fl_inp fl_inn r500 r600 r700 strobe f2 f1 f0 vddflash vss flash
+xflash f2_inp f2_inn r500 r600 r700 strobe f2 f1 f0 vddflash vss flash
+xflashmid f1_inp f1_inn r500 r600 r700 strobe midf2 midf1 midf0 vddflash vss flash
+xflashlow f0_inp f0_inn r500 r600 r700 strobe lowf2 lowf1 lowf0 vddflash vss flash
+
+* Bench-only pacing source for the timing run, idle during the search
+vpace pace 0 pwl(0 0 1u 0)
+rpace pace 0 1meg
 
 * Start every SR latch at q = 0. Without this the operating point leaves the latches
 * at their metastable point.
 .ic v(qh)=0 v(ql)=0 v(lowqh)=0 v(lowql)=0 v(f2)=0 v(f1)=0 v(f0)=0
+.ic v(midf2)=0 v(midf1)=0 v(midf0)=0 v(lowf2)=0 v(lowf1)=0 v(lowf0)=0
 
 .control
 set num_threads=1
-save v(qh) v(xsub.qhb) v(lowql) v(xsublow.qlb) v(f2) v(xflash.f2_b) v(strobe) v(vddsub)
+save v(qh) v(xsub.qhb) v(lowql) v(xsublow.qlb) v(strobe) v(vddsub)
+save v(f2) v(xflash.f2_b) v(midf1) v(xflashmid.f1_b) v(lowf0) v(xflashlow.f0_b)
 save i(vvddsub) i(vvddflash) v(r650) v(r550)
 set failed = 0
 
-* Search the three thresholds at once, as offsets from the ideal +100 mV, -100 mV and
-* +200 mV. Time steps longer than about 50 ps across the latch edges can stall the solver.
-set sub_lo = -0.128
-set sub_hi = 0.128
+* Search the five thresholds at once, as offsets from the ideal +100 mV and -100 mV of
+* the sub-ADC and +200 mV, 0 mV and -200 mV of the flash. Time steps longer than about
+* 50 ps across the latch edges can stall the solver.
+set high_lo = -0.128
+set high_hi = 0.128
 set low_lo = -0.128
 set low_hi = 0.128
-set flash_lo = -0.064
-set flash_hi = 0.064
-set sub_ones = 0
-set sub_zeros = 0
+set f2_lo = -0.064
+set f2_hi = 0.064
+set f1_lo = -0.064
+set f1_hi = 0.064
+set f0_lo = -0.064
+set f0_hi = 0.064
+set high_ones = 0
+set high_zeros = 0
 set low_ones = 0
 set low_zeros = 0
-set flash_ones = 0
-set flash_zeros = 0
+set f2_ones = 0
+set f2_zeros = 0
+set f1_ones = 0
+set f1_zeros = 0
+set f0_ones = 0
+set f0_zeros = 0
 set steps = 0
 echo threshold search: nine steps
 while $steps < 9
-  let sub_x = ($sub_lo + $sub_hi) / 2
+  let high_x = ($high_lo + $high_hi) / 2
   let low_x = ($low_lo + $low_hi) / 2
-  let flash_x = ($flash_lo + $flash_hi) / 2
-  let sub_half = (0.1 + sub_x) / 2
-  let sub_minus = -sub_half
+  let f2_x = ($f2_lo + $f2_hi) / 2
+  let f1_x = ($f1_lo + $f1_hi) / 2
+  let f0_x = ($f0_lo + $f0_hi) / 2
+  let high_half = (0.1 + high_x) / 2
+  let high_minus = -high_half
   let low_half = (-0.1 + low_x) / 2
   let low_minus = -low_half
-  let flash_half = (0.2 + flash_x) / 2
-  let flash_minus = -flash_half
-  alter vsubp dc = $&sub_half
-  alter vsubn dc = $&sub_minus
+  let f2_half = (0.2 + f2_x) / 2
+  let f2_minus = -f2_half
+  let f1_half = f1_x / 2
+  let f1_minus = -f1_half
+  let f0_half = (-0.2 + f0_x) / 2
+  let f0_minus = -f0_half
+  alter vsubp dc = $&high_half
+  alter vsubn dc = $&high_minus
   alter vlowp dc = $&low_half
   alter vlown dc = $&low_minus
-  alter vflp dc = $&flash_half
-  alter vfln dc = $&flash_minus
-  set sub_test = $&sub_x
+  alter vf2p dc = $&f2_half
+  alter vf2n dc = $&f2_minus
+  alter vf1p dc = $&f1_half
+  alter vf1n dc = $&f1_minus
+  alter vf0p dc = $&f0_half
+  alter vf0n dc = $&f0_minus
+  set high_test = $&high_x
   set low_test = $&low_x
-  set flash_test = $&flash_x
+  set f2_test = $&f2_x
+  set f1_test = $&f1_x
+  set f0_test = $&f0_x
   tran 10p 3n 0 50p
   let last = length(time) - 1
   if time[last] < 2.9n
     set failed = 1
   end
   let half_supply = v(vddsub)[last] / 2
+
+  * step each search by the decision it saw
   if v(qh)[last] > half_supply
-    set sub_hi = $sub_test
-    let count = $sub_ones + 1
-    set sub_ones = $&count
+    set high_hi = $high_test
+    let count = $high_ones + 1
+    set high_ones = $&count
   else
-    set sub_lo = $sub_test
-    let count = $sub_zeros + 1
-    set sub_zeros = $&count
+    set high_lo = $high_test
+    let count = $high_zeros + 1
+    set high_zeros = $&count
   end
   if v(lowql)[last] > half_supply
     set low_hi = $low_test
@@ -126,13 +176,31 @@ while $steps < 9
     set low_zeros = $&count
   end
   if v(f2)[last] > half_supply
-    set flash_hi = $flash_test
-    let count = $flash_ones + 1
-    set flash_ones = $&count
+    set f2_hi = $f2_test
+    let count = $f2_ones + 1
+    set f2_ones = $&count
   else
-    set flash_lo = $flash_test
-    let count = $flash_zeros + 1
-    set flash_zeros = $&count
+    set f2_lo = $f2_test
+    let count = $f2_zeros + 1
+    set f2_zeros = $&count
+  end
+  if v(midf1)[last] > half_supply
+    set f1_hi = $f1_test
+    let count = $f1_ones + 1
+    set f1_ones = $&count
+  else
+    set f1_lo = $f1_test
+    let count = $f1_zeros + 1
+    set f1_zeros = $&count
+  end
+  if v(lowf0)[last] > half_supply
+    set f0_hi = $f0_test
+    let count = $f0_ones + 1
+    set f0_ones = $&count
+  else
+    set f0_lo = $f0_test
+    let count = $f0_zeros + 1
+    set f0_zeros = $&count
   end
   destroy all
   let next = $steps + 1
@@ -140,44 +208,68 @@ while $steps < 9
 end
 
 * report a threshold only where the search saw both decisions
-let offset_subadc_mv = 1000 * ($sub_lo + $sub_hi) / 2
+let offset_subadc_high_mv = 1000 * ($high_lo + $high_hi) / 2
 let offset_subadc_low_mv = 1000 * ($low_lo + $low_hi) / 2
-let offset_flash_mv = 1000 * ($flash_lo + $flash_hi) / 2
+let offset_flash_f2_mv = 1000 * ($f2_lo + $f2_hi) / 2
+let offset_flash_f1_mv = 1000 * ($f1_lo + $f1_hi) / 2
+let offset_flash_f0_mv = 1000 * ($f0_lo + $f0_hi) / 2
 set found = 1
-if $sub_ones = 0 | $sub_zeros = 0
+if $high_ones = 0 | $high_zeros = 0
   set found = 0
-  echo upper sub-ADC threshold outside the search range: $sub_ones ones, $sub_zeros zeros
+  echo upper sub-ADC threshold outside the search range: $high_ones ones, $high_zeros zeros
 end
 if $low_ones = 0 | $low_zeros = 0
   set found = 0
   echo lower sub-ADC threshold outside the search range: $low_ones ones, $low_zeros zeros
 end
-if $flash_ones = 0 | $flash_zeros = 0
+if $f2_ones = 0 | $f2_zeros = 0
   set found = 0
-  echo flash threshold outside the search range: $flash_ones ones, $flash_zeros zeros
+  echo flash f2 threshold outside the search range: $f2_ones ones, $f2_zeros zeros
+end
+if $f1_ones = 0 | $f1_zeros = 0
+  set found = 0
+  echo flash f1 threshold outside the search range: $f1_ones ones, $f1_zeros zeros
+end
+if $f0_ones = 0 | $f0_zeros = 0
+  set found = 0
+  echo flash f0 threshold outside the search range: $f0_ones ones, $f0_zeros zeros
 end
 if $failed > 0
   echo threshold search: a transient stopped early, no threshold reported
   set found = 0
 end
 if $found > 0
-  print offset_subadc_mv offset_subadc_low_mv offset_flash_mv
+  print offset_subadc_high_mv offset_subadc_low_mv
+  print offset_flash_f2_mv offset_flash_f1_mv offset_flash_f0_mv
 end
 
-* Time every comparator 2 mV beyond its threshold, from q = 0 at the first strobe and
-* back to q = 0 at the second, and take the power over the first clock cycle.
-let sub_half = (0.1 + 0.001 * offset_subadc_mv + 0.002) / 2
-let sub_minus = -sub_half
+* Time every judged comparator 2 mV beyond its threshold, from q = 0 at the first
+* strobe and back to q = 0 at the second, and take the power over the first clock cycle.
+let high_half = (0.1 + 0.001 * offset_subadc_high_mv + 0.002) / 2
+let high_minus = -high_half
 let low_half = (-0.1 + 0.001 * offset_subadc_low_mv + 0.002) / 2
 let low_minus = -low_half
-let flash_half = (0.2 + 0.001 * offset_flash_mv + 0.002) / 2
-let flash_minus = -flash_half
-alter vsubp dc = $&sub_half
-alter vsubn dc = $&sub_minus
+let f2_half = (0.2 + 0.001 * offset_flash_f2_mv + 0.002) / 2
+let f2_minus = -f2_half
+let f1_half = (0.001 * offset_flash_f1_mv + 0.002) / 2
+let f1_minus = -f1_half
+let f0_half = (-0.2 + 0.001 * offset_flash_f0_mv + 0.002) / 2
+let f0_minus = -f0_half
+alter vsubp dc = $&high_half
+alter vsubn dc = $&high_minus
 alter vlowp dc = $&low_half
 alter vlown dc = $&low_minus
-alter vflp dc = $&flash_half
-alter vfln dc = $&flash_minus
+alter vf2p dc = $&f2_half
+alter vf2n dc = $&f2_minus
+alter vf1p dc = $&f1_half
+alter vf1n dc = $&f1_minus
+alter vf0p dc = $&f0_half
+alter vf0n dc = $&f0_minus
+* Pace the solver at 50 ps through the nanosecond after each strobe edge. Without it
+* the timing run stalled at ff_cold (sample 11) and its decision times read 6 % short.
+alter @vpace[pwl] = [ 0 0
++ 0.50n 0 0.55n 0 0.60n 0 0.65n 0 0.70n 0 0.75n 0 0.80n 0 0.85n 0 0.90n 0 0.95n 0 1.00n 0 1.05n 0 1.10n 0 1.15n 0 1.20n 0 1.25n 0 1.30n 0 1.35n 0 1.40n 0 1.45n 0 1.50n 0
++ 100.50n 0 100.55n 0 100.60n 0 100.65n 0 100.70n 0 100.75n 0 100.80n 0 100.85n 0 100.90n 0 100.95n 0 101.00n 0 101.05n 0 101.10n 0 101.15n 0 101.20n 0 101.25n 0 101.30n 0 101.35n 0 101.40n 0 101.45n 0 101.50n 0 1u 0 ]
 echo timing and power run
 tran 10p 103.5n 0 100p
 let last = length(v(qh)) - 1
@@ -189,18 +281,26 @@ meas tran strobe_first when v(strobe)=$&half_supply rise=1
 meas tran strobe_second when v(strobe)=$&half_supply rise=2
 
 * A decision is complete when both outputs of the latch are within 10 % of their rails.
-meas tran sub_up_q when v(qh)=$&high_level rise=1
-meas tran sub_up_qb when v(xsub.qhb)=$&low_level fall=1
-meas tran sub_down_q when v(qh)=$&low_level fall=1 td=60n
-meas tran sub_down_qb when v(xsub.qhb)=$&high_level rise=1 td=60n
+meas tran high_up_q when v(qh)=$&high_level rise=1
+meas tran high_up_qb when v(xsub.qhb)=$&low_level fall=1
+meas tran high_down_q when v(qh)=$&low_level fall=1 td=60n
+meas tran high_down_qb when v(xsub.qhb)=$&high_level rise=1 td=60n
 meas tran low_up_q when v(lowql)=$&high_level rise=1
 meas tran low_up_qb when v(xsublow.qlb)=$&low_level fall=1
 meas tran low_down_q when v(lowql)=$&low_level fall=1 td=60n
 meas tran low_down_qb when v(xsublow.qlb)=$&high_level rise=1 td=60n
-meas tran flash_up_q when v(f2)=$&high_level rise=1
-meas tran flash_up_qb when v(xflash.f2_b)=$&low_level fall=1
-meas tran flash_down_q when v(f2)=$&low_level fall=1 td=60n
-meas tran flash_down_qb when v(xflash.f2_b)=$&high_level rise=1 td=60n
+meas tran f2_up_q when v(f2)=$&high_level rise=1
+meas tran f2_up_qb when v(xflash.f2_b)=$&low_level fall=1
+meas tran f2_down_q when v(f2)=$&low_level fall=1 td=60n
+meas tran f2_down_qb when v(xflash.f2_b)=$&high_level rise=1 td=60n
+meas tran f1_up_q when v(midf1)=$&high_level rise=1
+meas tran f1_up_qb when v(xflashmid.f1_b)=$&low_level fall=1
+meas tran f1_down_q when v(midf1)=$&low_level fall=1 td=60n
+meas tran f1_down_qb when v(xflashmid.f1_b)=$&high_level rise=1 td=60n
+meas tran f0_up_q when v(lowf0)=$&high_level rise=1
+meas tran f0_up_qb when v(xflashlow.f0_b)=$&low_level fall=1
+meas tran f0_down_q when v(lowf0)=$&low_level fall=1 td=60n
+meas tran f0_down_qb when v(xflashlow.f0_b)=$&high_level rise=1 td=60n
 meas tran i_sub avg i(vvddsub) from=0.4n to=100.4n
 meas tran i_flash avg i(vvddflash) from=0.4n to=100.4n
 
@@ -211,19 +311,25 @@ meas tran tap_after find tap_difference at=100.4n
 meas tran tap_max max tap_difference from=0.4n to=100.4n
 meas tran tap_min min tap_difference from=0.4n to=100.4n
 
-let sub_up_ns = (max(sub_up_q, sub_up_qb) - strobe_first) * 1e9
-let sub_down_ns = (max(sub_down_q, sub_down_qb) - strobe_second) * 1e9
+let high_up_ns = (max(high_up_q, high_up_qb) - strobe_first) * 1e9
+let high_down_ns = (max(high_down_q, high_down_qb) - strobe_second) * 1e9
 let low_up_ns = (max(low_up_q, low_up_qb) - strobe_first) * 1e9
 let low_down_ns = (max(low_down_q, low_down_qb) - strobe_second) * 1e9
-let flash_up_ns = (max(flash_up_q, flash_up_qb) - strobe_first) * 1e9
-let flash_down_ns = (max(flash_down_q, flash_down_qb) - strobe_second) * 1e9
-let decision_ns = max(max(sub_up_ns, sub_down_ns), max(low_up_ns, low_down_ns))
-let decision_flash_ns = max(flash_up_ns, flash_down_ns)
-print sub_up_ns sub_down_ns low_up_ns low_down_ns flash_up_ns flash_down_ns
+let f2_up_ns = (max(f2_up_q, f2_up_qb) - strobe_first) * 1e9
+let f2_down_ns = (max(f2_down_q, f2_down_qb) - strobe_second) * 1e9
+let f1_up_ns = (max(f1_up_q, f1_up_qb) - strobe_first) * 1e9
+let f1_down_ns = (max(f1_down_q, f1_down_qb) - strobe_second) * 1e9
+let f0_up_ns = (max(f0_up_q, f0_up_qb) - strobe_first) * 1e9
+let f0_down_ns = (max(f0_down_q, f0_down_qb) - strobe_second) * 1e9
+let decision_ns = max(max(high_up_ns, high_down_ns), max(low_up_ns, low_down_ns))
+let decision_flash_ns = max(max(f2_up_ns, f2_down_ns), max(max(f1_up_ns, f1_down_ns), max(f0_up_ns, f0_down_ns)))
+print high_up_ns high_down_ns low_up_ns low_down_ns
+print f2_up_ns f2_down_ns f1_up_ns f1_down_ns f0_up_ns f0_down_ns
 
-* the decoders are static, so the sub-ADC supply carries four comparators
+* The decoders are static, so the sub-ADC supply carries four comparators and the
+* flash supply nine.
 let power_subadc_uw = -i_sub * supply / 4 * 1e6
-let power_flash_uw = -i_flash * supply / 3 * 1e6
+let power_flash_uw = -i_flash * supply / 9 * 1e6
 let tap_kick_uv = max(abs(tap_max - tap_before), abs(tap_min - tap_before)) * 1e6
 let tap_recovery_uv = abs(tap_after - tap_before) * 1e6
 print decision_ns decision_flash_ns power_subadc_uw power_flash_uw tap_kick_uv tap_recovery_uv

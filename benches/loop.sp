@@ -1,8 +1,8 @@
 * Loop gain and output common mode of the shared OTAs
 
 * Stages 1 to 6 are wired around OTAs A, B and C as in the converter, each OTA loaded by
-* the stage that samples its output. Every source has a DC value for the AC runs and a
-* waveform for the clocked run that follows them.
+* the stages and comparators that read its output. Every source has a DC value for the AC
+* runs and a waveform for the clocked run that follows them.
 *
 * AC: the phases are held static, first with p2 high (stages 1, 3 and 5 amplify), then
 * with p1 high (stages 2, 4 and 6). The three loops are independent in either state, so
@@ -30,11 +30,20 @@
 *
 * The input switches of stage 1 are plain transmission gates here, because a
 * bootstrapped switch has no charge on its capacitor when its phase is held static.
-* Sub-ADC and flash comparators are estimated capacitors, 3 fF per input per unit of
-* comparator scale (an AC run of the comparator in reset gave 1.9 fF), because latches
-* make the operating point ambiguous.
+*
+* Every sub-ADC and flash comparator that reads an OTA output in the converter is here as
+* the comparator cell, on the reference ladder, strobed by p1eb or p2eb as in the converter.
+* In each AC state a comparator is either in reset (strobe low), where its state is unique,
+* or latched. A latch held at its operating point can settle on its metastable solution,
+* so for the AC runs bench-only 100 ohm resistors from the latch nodes to the rails hold the
+* latched ones at the decision that a zero residue gives (q low for the upper comparators and
+* the middle flash one, high for the lower ones). The resistors carry no current in that
+* state and are 1e12 ohm in the reset state and in the clocked run. The deck checks the q
+* outputs of the latched comparators in each state, because a misspelt latch node would
+* leave its resistors on a node of their own and the latch metastable.
 
-.param vi=1 ii=0 dm=1 cm=0 odd=1 wk={vdd}
+.param vi=1 ii=0 dm=1 cm=0 odd=1 wk={vdd} force=1
+.param rodd={100+1e12*(1-force*odd)} reven={100+1e12*(1-force*(1-odd))}
 .param p1dc={(1-odd)*vdd} p1edc={(1-odd)*vdd+odd*wk} p2dc={odd*vdd} p2edc={odd*vdd+(1-odd)*wk}
 
 * supplies, references, bias and input
@@ -101,8 +110,20 @@ iinjap 0 fbap dc 0 ac {ii*0.5}
 iinjan 0 fban dc 0 ac {ii*0.5*(cm-dm)}
 lpinap outap vcm 1g
 lpinan outan vcm 1g
-ccompap outap vss 12f
-ccompan outan vss 12f
+
+* sub-ADCs 2 (reset in p2) and 3 (reset in p1)
+xsub2h outap outan r650 r550 p2eb q2h q2hb vddd vss comparator scale=1
+xsub2l outap outan r550 r650 p2eb q2l q2lb vddd vss comparator scale=1
+xsub3h outap outan r650 r550 p1eb q3h q3hb vddd vss comparator scale=1
+xsub3l outap outan r550 r650 p1eb q3l q3lb vddd vss comparator scale=1
+rhold2ha xsub2h.outa vddd {reven}
+rhold2hb xsub2h.outb vss {reven}
+rhold2la xsub2l.outa vss {reven}
+rhold2lb xsub2l.outb vddd {reven}
+rhold3ha xsub3h.outa vddd {rodd}
+rhold3hb xsub3h.outb vss {rodd}
+rhold3la xsub3l.outa vss {rodd}
+rhold3lb xsub3l.outb vddd {rodd}
 
 * Stages 3 and 4 around OTA B
 xstage3 outap outan sum3p sum3n cf3p cf3n p1 p1b p1e p1eb lo p2 lo
@@ -117,8 +138,20 @@ iinjbp 0 fbbp dc 0 ac {ii*0.5}
 iinjbn 0 fbbn dc 0 ac {ii*0.5*(cm-dm)}
 lpinbp outbp vcm 1g
 lpinbn outbn vcm 1g
-ccompbp outbp vss 12f
-ccompbn outbn vss 12f
+
+* sub-ADCs 4 and 5
+xsub4h outbp outbn r650 r550 p2eb q4h q4hb vddd vss comparator scale=1
+xsub4l outbp outbn r550 r650 p2eb q4l q4lb vddd vss comparator scale=1
+xsub5h outbp outbn r650 r550 p1eb q5h q5hb vddd vss comparator scale=1
+xsub5l outbp outbn r550 r650 p1eb q5l q5lb vddd vss comparator scale=1
+rhold4ha xsub4h.outa vddd {reven}
+rhold4hb xsub4h.outb vss {reven}
+rhold4la xsub4l.outa vss {reven}
+rhold4lb xsub4l.outb vddd {reven}
+rhold5ha xsub5h.outa vddd {rodd}
+rhold5hb xsub5h.outb vss {rodd}
+rhold5la xsub5l.outa vss {rodd}
+rhold5lb xsub5l.outb vddd {rodd}
 
 * Stages 5 and 6 around OTA C; the flash reads its output
 xstage5 outbp outbn sum5p sum5n cf5p cf5n p1 p1b p1e p1eb lo p2 lo
@@ -133,17 +166,45 @@ iinjcp 0 fbcp dc 0 ac {ii*0.5}
 iinjcn 0 fbcn dc 0 ac {ii*0.5*(cm-dm)}
 lpincp outcp vcm 1g
 lpincn outcn vcm 1g
-ccompcp outcp vss 60f
-ccompcn outcn vss 60f
+
+* sub-ADC 6 and the flash
+xsub6h outcp outcn r650 r550 p2eb q6h q6hb vddd vss comparator scale=1
+xsub6l outcp outcn r550 r650 p2eb q6l q6lb vddd vss comparator scale=1
+xflash2 outcp outcn r700 r500 p1eb f2 f2b vddd vss comparator scale=6
+xflash1 outcp outcn r600 r600 p1eb f1 f1b vddd vss comparator scale=6
+xflash0 outcp outcn r500 r700 p1eb f0 f0b vddd vss comparator scale=6
+rhold6ha xsub6h.outa vddd {reven}
+rhold6hb xsub6h.outb vss {reven}
+rhold6la xsub6l.outa vss {reven}
+rhold6lb xsub6l.outb vddd {reven}
+rhold_f2a xflash2.outa vddd {rodd}
+rhold_f2b xflash2.outb vss {rodd}
+rhold_f1a xflash1.outa vddd {rodd}
+rhold_f1b xflash1.outb vss {rodd}
+rhold_f0a xflash0.outa vss {rodd}
+rhold_f0b xflash0.outb vddd {rodd}
+
+* reference ladder of the comparators
+xladder vrefp vrefn r500 r550 r600 r650 r700 vss refladder
 
 .control
 set num_threads=1
 save outap outan fbap fban vbrkap#branch vbrkan#branch outbp outbn fbbp fbbn vbrkbp#branch vbrkbn#branch outcp outcn fbcp fbcn vbrkcp#branch vbrkcn#branch xcore.inp xcore.inn weak vcm
+save q2h q2l q3h q3l q4h q4l q5h q5l q6h q6l f2 f1 f0 vddd
 
 * gate level of the weak summing-node switches at this corner, from an operating point with them fully on
 op
 let wk = v(weak)
 alterparam wk = $&wk
+
+* latched comparators with p2 high: sub-ADCs 3 and 5 and the flash
+let held_err = abs(v(q3h)) + abs(v(q5h)) + abs(v(f2)) + abs(v(f1))
+let held_err = held_err + abs(v(vddd) - v(q3l)) + abs(v(vddd) - v(q5l)) + abs(v(vddd) - v(f0))
+echo "latch_error_p2_v = $&held_err"
+if held_err > 0.05
+  echo "a latched comparator is not at its held decision with p2 high"
+  quit 1
+end
 
 * p2 high: stages 1, 3 and 5 amplify
 alterparam odd = 1
@@ -276,6 +337,16 @@ alterparam cm = 0
 alterparam vi = 1
 alterparam ii = 0
 reset
+
+* latched comparators with p1 high: sub-ADCs 2, 4 and 6
+op
+let held_err = abs(v(q2h)) + abs(v(q4h)) + abs(v(q6h))
+let held_err = held_err + abs(v(vddd) - v(q2l)) + abs(v(vddd) - v(q4l)) + abs(v(vddd) - v(q6l))
+echo "latch_error_p1_v = $&held_err"
+if held_err > 0.05
+  echo "a latched comparator is not at its held decision with p1 high"
+  quit 1
+end
 ac dec 40 100 3g
 alterparam dm = 1
 alterparam cm = 0
@@ -414,6 +485,8 @@ echo "dc_gain_a_db = $&dc_gain_a"
 echo "dc_gain_a_stage2_db = $&dc_gain_a2"
 
 * clocked run: output common mode at the end of each phase of the tenth cycle
+alterparam force = 0
+reset
 tran 1n 1u
 meas tran vop_a_p1 avg outap from=940n to=948n
 meas tran von_a_p1 avg outan from=940n to=948n

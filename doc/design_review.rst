@@ -18,7 +18,7 @@ A run or test named below exists in the project unless the table says that it is
      - The flash comparators had the 50 mV offset budget of the sub-ADC comparators. One flash LSB is 200 mV at the flash input, so two adjacent thresholds 50 mV off in opposite directions leave a 100 mV bin (DNL of -0.5 LSB from the flash alone), and with the stage-1 and stage-2 gap errors on the same codes the converter DNL reaches about 0.65 LSB.
      - serious
      - The flash comparator is a larger instance of the same cell with a 20 mV (3 sigma) budget, the sub-ADC keeps 50 mV, and the DNL budget is split by stage to sum to 0.5 LSB.
-     - Comparator bench, rows ``comparator_offset_subadc`` and ``comparator_offset_flash`` with 20 mismatch samples. The model DNL row is pending until the model exists.
+     - Comparator bench, rows ``comparator_offset_subadc_high`` and ``_low`` and ``comparator_offset_flash_f2``, ``_f1`` and ``_f0``, with 20 mismatch samples. The model DNL row is pending until the model exists.
    * - R2
      - A 1.14 um square trim unit (1.2996 um2) is under the kit's MIM area rule MIM.f (1.30 um2), so the drawn core would fail DRC in every trim unit.
      - serious
@@ -68,7 +68,7 @@ A run or test named below exists in the project unless the table says that it is
      - The DNL row of the model takes comparator offsets at their budgets, and the comparator bench drew its samples at typical only. At ss_cold the thresholds can move, for example an outer flash threshold by 60 mV (0.3 LSB), which with the 0.30 LSB budgeted for the stages gives 0.6 LSB of DNL while the model still prints 0.5 and the ramp, with its 1.5 LSB limit, still passes.
      - serious
      - The comparator thresholds come from a ladder of kit resistors, so the threshold pair sees taps between 0.5 V and 0.7 V rather than vrefn. The offset and threshold error of both comparator sizes are measured with 20 mismatch samples at every corner. The model must take those figures at its corner once it exists.
-     - Comparator bench, rows ``comparator_offset_subadc`` and ``comparator_offset_flash`` at all four corners. Feeding the model is pending with the model.
+     - Comparator bench, the five offset rows of the sub-ADC and flash positions at all four corners. Feeding the model is pending with the model.
    * - S2
      - No bench measured the memory of the shared OTA, and the settling bench cancels it, because it reads the same stored charge at 40 ns and at the end of the long phase. Two femtofarads of coupling from the OTA output to the floating stage-1 summing node would move the residue by 1.6 mV (0.26 LSB of that stage) after a full-scale change of the previous residue.
      - serious
@@ -100,40 +100,40 @@ The first converter was reviewed by reading its cells, levels and benches, by a 
      - The ramp input is a staircase that steps in the amplifying phase, so each sample sits at the centre of every other code from 1 to 255. The ramp bench fails unless each sampled input is within 0.05 LSB of its centre.
      - ``tests/test_converter.py`` (levels at the code centres, a flat input through each sampling phase, a half-LSB shift that fails); the ramp bench's own check.
    * - F2
-     - The comparator rows judge only the upper bound, and only one comparator of each kind.
+     - The comparator rows judged only the upper bound (mean + 3 sigma), and only the upper sub-ADC comparator and flash comparator f2. A flash comparator at a mean of -8 mV and a sigma of 5 mV (-23 mV) passed.
      - serious
-     - Open. The rows and the bench are unchanged in this tree.
-     - None yet. The comparator bench prints the lower bound and the lower sub-ADC comparator, which are read by hand.
+     - Each comparator position has its own figure and a row with both limits: ``comparator_offset_subadc_high`` and ``comparator_offset_subadc_low`` within -50 mV to +50 mV, and ``comparator_offset_flash_f2``, ``_f1`` and ``_f0`` within -20 mV to +20 mV, each 3 sigma of 20 mismatch samples at every corner. The bench searches all five thresholds in the same nine transients, on two sub-ADCs and three flashes. Its timing run is paced across both decisions, because it stalled at ff_cold with three flashes (see the comparator timing-run note).
+     - Comparator bench at four corners (``signoff sim signoff/numpipetrim.toml comparator --corner C``, run while the fix was made). The widest bounds were -28.5 mV to +33.4 mV for the sub-ADC and -17.0 mV to +15.1 mV for the flash. The figures of the final run are in the README.
    * - F3
-     - The loop bench loads OTA C with 60 fF a side, while the flash and sub-ADC 6 present about 95 fF.
+     - The loop bench loaded OTA C with 60 fF a side, while the flash and sub-ADC 6 present about 101 fF (28.9 fF per flash comparator input and 7.0 fF per sub-ADC comparator input at tt), and OTAs A and B with 12 fF where their two sub-ADCs present 28 fF.
      - moderate
-     - Open. The even stages of the loop bench are now the converter's stage_even cell, but the comparator loads are unchanged.
-     - None yet.
+     - Every comparator that reads an OTA output in the converter is in the loop bench as the comparator cell on the reference ladder, strobed as in the converter. In the AC runs, bench-only 100 ohm resistors hold the latched ones at a fixed decision, and the deck stops if the q output of a latched comparator leaves its rail. Every margin holds at all four corners, so no cell changed for this finding.
+     - Loop bench, rows ``ota_a_pm_stage1``, ``ota_a_pm_stage2``, ``ota_b_pm``, ``ota_c_pm`` and ``cmfb_pm`` at all four corners; note "Comparator loads in the loop bench".
    * - F4
-     - The clock phases are measured on ideal loads that the converter doesn't have.
+     - The clock phases were measured on 1.5 pF and 0.3 pF ideal loads, while in the converter p2b carries 250 um of gate (292 um since the CMFB update gates were widened for F6) and p1b 92 um.
      - moderate
-     - Open.
-     - None yet.
+     - The clkgen bench loads each of the eight phases by its converter fan-out (193 gates, each a kit MOS device of the same W, L and ng) plus an estimated Metal3 wire of 126 fF to 165 fF. ``tests/test_clock_loads.py`` counts the fan-out from the netlists and fails if the bench differs. The clock generator needed no change.
+     - Clock generator bench at four corners, rows ``nonoverlap_min``, ``nonoverlap_max`` and ``stage2_sample_delay``. While the fix was made, the non-overlap was 1.654 ns (ff_cold) to 2.413 ns (ss_cold) and the sample delay at least 44.27 ns. Also ``tests/test_clock_loads.py``.
    * - F5
      - A results document held template placeholders.
      - serious
-     - The placeholders in the OTA design note are replaced by figures of the loop bench on the present cells. Naming the run of every figure in the notes is not finished.
-     - Reading of ``doc/``.
+     - The placeholders in the OTA design note are replaced by figures of the loop bench. Every figure of the notes names the run that made it, or says that it comes from a stand-alone design run that is not kept. The memory note's corner figures are from the present cells, and the README gives the untrimmed and trimmed gain errors of all 20 mismatch samples.
+     - Reading of ``doc/`` and the README against the runs they name.
    * - F6
-     - The settling bench reads the OTA output, not the plate that stage 2 samples.
+     - The settling bench read the OTA output, and its residues put both sides at 0.79 V and 0.41 V, where stage 2's 6/12 um sampling gates are fastest. At ss_cold those gates peak at 11.0 kohm with the plate at 0.555 V.
      - moderate
-     - Open.
-     - None yet.
+     - The bench reads the difference of stage 2's Cs bottom plates 40 ns into p2 and at the end of a 146 ns p2. Its residues of +90 mV and -90 mV each put one plate at 0.555 V, and each follows the largest stage-2 residue of the other sign. Both errors are printed and error_pct is the larger. With the new bench the row failed at ss_cold (0.415 %, against 0.041 % at the OTA output): OTA A's output common mode settled with a 12 ns tail set by its CMFB update gates, and the unequal gate resistances turned that tail into a differential error. The update gates of core_a and ota are now three times as wide (6 um NMOS, 18 um PMOS in two fingers at scale 1), and the clock bench carries the larger p2 and p2b loads.
+     - Settling bench, row ``residue_settling``, at all four corners (0.0142 % at ss_cold with the wider gates); loop, memory and clock benches rerun at four corners with them; note "Stage-1 settling at stage 2's sampling plate".
    * - F7
      - The whole converter did not complete its ramp: 1404 Newton iterations and 26 % rejected timepoints a cycle, and "timestep too small" at every corner.
      - serious
-     - The stop was traced to a Newton iteration that diverged across the phase edges after a 0.3 ns to 0.4 ns step, and to the NaN that the PSP model then returned (see the ramp run-time note). The ramp and trim decks pace the solver across each clock edge with a bench-only source, and the latch, decoder, bootstrap and clock-generator nets carry estimated wiring. The iteration and rejection budgets are not met yet.
+     - The stop was traced to a Newton iteration that diverged across the phase edges after a 0.3 ns to 0.4 ns step, and to the NaN that the PSP model then returned (see the ramp run-time note). The ramp and trim decks pace the solver across each clock edge with a bench-only source, and the latch, decoder, bootstrap and clock-generator nets carry estimated wiring. The iteration and rejection budgets are not met after three recorded attempts (pacing, Newton tolerances and the charge tolerance). The charge tolerance holds the step down at every switching edge, and raising it cuts a third of the iterations but brings the stops back. Meeting the budget needs fewer switching events in series at each clock edge, most of all in the clock generator, and stays open in ``signoff/pending`` with its best figure.
      - The ramp bench prints ``iterations_per_cycle``, ``rejected_pct``, ``cpu_minutes`` and ``transistors`` at every corner.
    * - F8
      - core_a holds a second copy of the OTA, which can drift from the ota cell.
      - minor
-     - Open. The two copies were changed together in this tree.
-     - None yet.
+     - The two copies are held equal by a test rather than merged, because core_a must stay one drawn cell that holds OTA A, its switches and the stage-1 array.
+     - ``tests/test_core_a_ota.py`` compares every device of the ota netlist at scale 1 with the device of the same name in core_a (nets, model and every size) and fails on any difference, on a device missing from core_a, and on a device that core_a alone adds to an OTA-internal net; planted changes of a width, a net, an added and a dropped device must each be found.
    * - F9
      - The ramp bench could not read ngspice's measure lines, which go on with ``from=`` and ``to=`` after the value.
      - serious

@@ -341,7 +341,7 @@ C {lab_pin.sym} 780 830 0 1 {name=l86 lab=cmn}
 T {update, as C_step_p} 720 845 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 800 0 0 {name=M_cm_on_p
 l=0.13u
-w='2u*scale'
+w='6u*scale'
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -351,11 +351,11 @@ C {lab_pin.sym} 1060 770 0 1 {name=l87 lab=cmp}
 C {lab_pin.sym} 1020 800 0 0 {name=l88 lab=p2}
 C {lab_pin.sym} 1060 830 0 1 {name=l89 lab=fbp}
 C {lab_pin.sym} 1060 800 0 1 {name=l90 lab=vss}
-T {update onto output, p2, TG NMOS; with M_cm_op_p about 10 ns against the update capacitor at ss_cold} 980 845 0 0 0.2 0.2 {}
+T {update onto output, p2, TG NMOS; sized with M_cm_op_p so the output common mode settles within the 40 ns read at stage 2's plate at ss_cold} 980 845 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 800 0 0 {name=M_cm_op_p
 l=0.13u
-w='6u*scale'
-ng=1
+w='18u*scale'
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -364,10 +364,10 @@ C {lab_pin.sym} 1320 830 0 1 {name=l91 lab=cmp}
 C {lab_pin.sym} 1280 800 0 0 {name=l92 lab=p2b}
 C {lab_pin.sym} 1320 770 0 1 {name=l93 lab=fbp}
 C {lab_pin.sym} 1320 800 0 1 {name=l94 lab=vdda}
-T {update onto output, p2, TG PMOS; half this width left the transfer incomplete at ss_cold and moved the output common mode with the signal} 1240 845 0 0 0.2 0.2 {}
+T {update onto output, p2, TG PMOS; a third of this width left a 12 ns common-mode tail at ss_cold, which stage 2's unequal sampling gates turned into 0.4 % of differential error} 1240 845 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1560 800 0 0 {name=M_cm_on_n
 l=0.13u
-w='2u*scale'
+w='6u*scale'
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -380,8 +380,8 @@ C {lab_pin.sym} 1580 800 0 1 {name=l98 lab=vss}
 T {as M_cm_on_p} 1500 845 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1820 800 0 0 {name=M_cm_op_n
 l=0.13u
-w='6u*scale'
-ng=1
+w='18u*scale'
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X

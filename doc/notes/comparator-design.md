@@ -41,7 +41,7 @@ The figures below come from `signoff sim signoff/numpipetrim.toml comparator` on
 | ss_hot | 2.3, 10.5 (-29.0 to 33.7) | -1.4, 5.2 (-16.9 to 14.2) | 6.3 | 1.15 to 1.26 | 1.13 to 1.17 |
 | ff_cold | 2.4, 10.2 (-28.3 to 33.0) | -1.6, 5.2 (-17.2 to 14.1) | 6.6 | 0.45 to 0.49 | 0.37 to 0.40 |
 
-The limits are 50 mV for the sub-ADC and 20 mV for the flash at 3 sigma, and a decision within 2 ns. Without mismatch the thresholds are within 0.25 mV of ideal (one search step) at every corner. A stand-alone run of mismatch seeds 21 to 60 at tt gave a standard deviation of 11.0 mV for the sub-ADC and 5.5 mV for the flash, and the earlier cell with inverters and a NOR SR latch gave 11.4 mV and 5.3 mV on the same seeds. The flash bound is therefore closer to its limit than the 20-sample figure suggests, at about 17 mV. The limit applies to both signs of the threshold error, but the row of the limits file reads only the upper bound (mean plus 3 sigma), so you must check the lower bound in the bench output.
+The limits are 50 mV for the sub-ADC and 20 mV for the flash at 3 sigma, and a decision within 2 ns. Without mismatch the thresholds are within 0.25 mV of ideal (one search step) at every corner. A stand-alone run of mismatch seeds 21 to 60 at tt gave a standard deviation of 11.0 mV for the sub-ADC and 5.5 mV for the flash, and the earlier cell with inverters and a NOR SR latch gave 11.4 mV and 5.3 mV on the same seeds. The flash bound is therefore closer to its limit than the 20-sample figure suggests, at about 17 mV. The limit applies to both signs of the threshold error, and every comparator position (upper and lower sub-ADC threshold, flash f2, f1 and f0) has its own row with both bounds.
 
 | Corner | Power per sub-ADC comparator (uW) | Power per flash comparator (uW) | CPU per run (s) |
 |---|---|---|---|

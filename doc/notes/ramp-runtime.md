@@ -49,4 +49,33 @@ The first clean-clone run with the paced decks completed the ramp at every corne
 
 ## Budgets
 
-The iteration and rejection budgets of the plan (800 iterations and 10 % rejected timepoints a cycle at tt) are not met. In `.ci/run` on a clean clone of commit 1859191 the ramp took 1321 iterations a cycle with 17.1 % rejected at tt (1260 to 1434 and 15.6 % to 18.6 % over the four corners), and 15.5 to 17.9 CPU minutes a corner with the trim search, within the 25-minute budget. Most of the timepoints fall in the 5 ns after each clock edge, where the clock generator, the fifteen comparators, the decoders and the DAC switches switch one after another, each edge needing a few steps of 20 ps to 50 ps.
+The iteration and rejection budgets of the plan (800 iterations and 10 % rejected timepoints a cycle at tt) are not met. In `.ci/run` on a clean clone of commit 1859191 the ramp took 1321 iterations a cycle with 17.1 % rejected at tt (1260 to 1434 and 15.6 % to 18.6 % over the four corners), and 15.5 to 17.9 CPU minutes a corner with the trim search, within the 25-minute budget.
+
+### Where the timepoints go
+
+A 20-cycle copy of the converter deck that the ramp bench wrote at tt on the cells of commit 4c60dbd (trim code 9, every node saved) took 27115 iterations, 5885 accepted and 1175 rejected timepoints, so 1356 iterations and 294 accepted timepoints a cycle at 3.8 iterations an attempted point. Of the accepted timepoints of cycles 8 to 20, about 115 fall in the 5 ns after each clock edge and only about 60 in the remaining 90 ns. Taking a node as switching when it moves faster than 2 V/ns, the clock generator switches at 115 timepoints a cycle, and at 42 of them nothing else switches: its input buffer at the clock edge, the receivers of its two RC delays and the series NMOS of its NAND gates. Every sub-ADC, DAC and stage switches at 40 to 50 timepoints a cycle, all in the same few nanoseconds. About six switching events follow one another after each edge, each needing 10 to 25 timepoints.
+
+### Attempts on the budget
+
+Each attempt is the 20-cycle deck above with one change, run stand-alone with ngspice 45 on this machine; the counts are ngspice's `rusage` over the 20 cycles. The error column is the largest difference of OTA A's differential output at the end of each phase (cycles 10 to 20) from a reference run at reltol 2e-4, and the power is that of all sources over cycles 10 to 20 (2.6418 mW in the reference).
+
+| Attempt | Iterations a cycle | Rejected | OTA A error (uV) | Power (mW) | Outcome |
+|---|---|---|---|---|---|
+| deck as it stands | 1356 | 16.6 % | 19 | 2.6418 | |
+| 1a. no pacing source | 1361 | 25.0 % | | 2.6417 | fewer accepted points, but more rejected and more iterations a point |
+| 1b. pacing every 1 ns from 0.5 ns to 4.5 ns | 1317 | 21.2 % | | | |
+| 1c. pacing every 0.5 ns from 0.5 ns to 3.5 ns | 1312 | 18.3 % | | 2.6417 | not taken: 3 % is within the spread between corners, and the pacing would stop before the later phase edges of the slow corners |
+| 2a. abstol 1e-9 | 1304 | 16.8 % | 19 | 2.6418 | not taken: 4 % |
+| 2b. reltol 2e-3 | 1110 | 13.5 % | 68 | 2.6417 | not taken: a looser tolerance that moves the settled residues |
+| 3a. chgtol 3e-14 | 1088 | 12.3 % | 60 | | |
+| 3b. chgtol 1e-13 | 907 | 6.0 % | 93 | 2.6420 | whole ramp at tt stopped ("timestep too small") at reltol 1e-3 and 5e-4 |
+| 3c. chgtol 2e-13 | 813 | 3.1 % | | | whole ramp at tt stopped at reltol 1e-3, 5e-4 and 2e-4 (10.95 us) |
+| 3d. chgtol 3e-13 | 811 | 2.3 % | 154 | 2.6434 | |
+| 3e. chgtol 1e-12 | 773 | 0.1 % | 58 | 2.6442 | |
+| 3f. chgtol 1e-13 and pacing to 3.5 ns | 835 | 6.4 % | | | |
+
+The whole ramps of 3b and 3c are `signoff sim signoff/numpipetrim.toml ramp --corner tt` on copies of the tree at commit 4c60dbd with the charge tolerance added to the converter deck. Their trim searches, which kept the default tolerance, gave the same gain errors as run R (-0.131 % at code 8, +0.086 % at code 9).
+
+The charge tolerance is what holds the step down. Its floor of 1e-14 C applies to every charge of every device, and most of the converter's devices are small logic and switch transistors whose charges are a few femtocoulombs, so they set the step at every edge. Raising the floor removes a third of the iterations and most rejected points without moving the power, but it lets the step grow again across the phase edges, and the whole ramp then stops where the first converter did. None of the three attempts is taken, and the deck keeps ngspice's default tolerances.
+
+The budget needs fewer switching events one after another at each edge, most of all in the clock generator, whose 42 lone timepoints a cycle come from its buffer, its two RC receivers and its NAND gates. Such a clock generator must hold the non-overlap between 1.5 ns and 2.5 ns, which it meets at ss_cold by 0.09 ns, and it was not attempted here. The best figure stays the clean-clone run's, 1321 iterations and 17.1 % rejected a cycle at tt, in `signoff/pending`.
