@@ -47,7 +47,7 @@ The wiring capacitance below is the sum of every capacitor on the net in `build/
 
 Most of the summing-node figure is the fringe of the TopMetal1 strips and buses (37 aF/um of edge). The coupling from an OTA output net to an OTA input net is under 0.01 fF.
 
-The benches below ran with a private copy of `signoff/numpipetrim.toml` that added the layout key of core_a, with `signoff sim COPY BENCH --corner C`. The copy is not committed. The other cells were schematics, and the benches were the working tree's at the time, which other people were editing.
+The benches below ran, while the layout was drawn, with a private copy of `signoff/numpipetrim.toml` that added the layout key of core_a, with `signoff sim COPY BENCH --corner C`. The copy is not committed. The other cells were schematics, and the benches were the working tree's at the time, which other people were editing.
 
 | Row | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
@@ -55,6 +55,8 @@ The benches below ran with a private copy of `signoff/numpipetrim.toml` that add
 | ota_a_pm_stage2 (deg) | 83.7 | 96.7 | 82.8 | 84.5 |
 | memory_stage1 (LSB) | 0.0167 | 0.0367 | 0.0237 | 0.0098 |
 | residue_settling (%) | 0.00030 | not run | not run | not run |
+
+The README gives the figures of every bench on the extracted core from the final clean-clone run.
 
 ## Failures met
 
@@ -67,6 +69,6 @@ The benches below ran with a private copy of `signoff/numpipetrim.toml` that add
 | M1.d, M1.b, M2.b, V1.b on the 0.3 um inverter NMOS | the generator's Via1 pads do not fit a 0.3 um contact | that device has no generator vias, and its Metal1 is taken below the channel to its own Via1 |
 | M3.d on single-via tracks | a track of one via was 0.4 um long | tracks are at least 0.6 um long |
 | dummy column units floating, spare slot unit floating | missing Via3 at the Metal4 lines, spare unit placed without a tab | Via3 added, spare unit joined to its strip |
-| spec check: no binding row measured by a bench | signoff wants a bench row beside the area row | `layout/supply.sp` and the power row |
+| spec check: no binding row measured by a bench | signoff wants a bench row beside the area row | `benches/core_a_supply.sp` and the power row |
 | ota_a_pm_stage1 53.6 deg at tt | first routing: all trunks at 0.8 um pitch left of the rows and single-finger devices, xp 250 fF | trunks over their own rows at 1.6 um pitch, two-finger units, supply tracks between the sides, narrower TopMetal1 |
 | memory_stage1 0.118 LSB at tt | 2.6 fF from fbp to inn and inp in the row that held the sharing switches of both inputs and outputs | the input sharing switches moved to a row of their own next to the input pair, away from every output net |

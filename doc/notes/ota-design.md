@@ -50,3 +50,5 @@ From benches/settle.sp and benches/memory.sp in the same clean-clone run:
 Every device stays at least 95 mV beyond saturation at ss_cold with the outputs at 0.4 V and 0.8 V (the tail is the closest). The supply currents come from an operating point of each OTA with its outputs held at vcm, and include its 40 uA bias copy.
 
 Not run: mismatch, the crossing corners outside CI, and a slew-rate measurement of its own (the tail current over Cc gives about 200 V/us).
+
+The tables above are from the clean-clone run of commit 1859191, on the schematic with its estimated wire loads and the loop bench's earlier capacitive loads. The OTA has since had its CMFB update gates widened (see the settling note), the loop bench carries the real comparators, and core_a is simulated extracted. The README gives the margins, settling and memory of those cells in the clean-clone run of commit a33c41e, where OTA A's stage-1 margin is 57.5 degrees at ff_cold.

@@ -16,10 +16,10 @@ A second path showed at ss_cold while the OTA was being redesigned for gain. Wit
 | Corner | before (earlier OTA, even-stage Cf wired to the output) | present design |
 |---|---|---|
 | tt | 0.025 | 0.017 |
-| ss_cold | 0.044 | 0.024 |
-| ss_hot | 0.039 | 0.025 |
-| ff_cold | 0.014 | 0.008 |
+| ss_cold | 0.044 | 0.037 |
+| ss_hot | 0.039 | 0.024 |
+| ff_cold | 0.014 | 0.010 |
 
 The specification's budget is 0.1 LSB. If the figure must fall further, the OTA gain or a smaller input pair (C_in) are the levers, since there is no reset phase between the stages.
 
-The present-design column of the corner table is the memory bench in `.ci/run` on a clean clone of commit 1859191 (0.0165, 0.0238, 0.0247 and 0.0082 LSB). The earlier column, the first table and the input differences come from copies of the memory bench with an added probe, run outside CI while the OTA was designed; the first table's row for the earlier cells reran that design's stored deck with the earlier level above. Those decks are not kept.
+The present-design column of the corner table is the memory bench in `.ci/run` on a clean clone of commit a33c41e (0.0167, 0.0367, 0.0237 and 0.0098 LSB), on the extracted core_a with the widened CMFB update gates. The extraction's coupling and wiring raise the ss_cold figure from 0.019 LSB on the schematic (the settling note's run) to 0.037 LSB. An earlier layout gave 0.118 LSB at tt until the input sharing switches got a row of their own (see the core_a layout note). The earlier column, the first table and the input differences come from copies of the memory bench with an added probe, run outside CI while the OTA was designed; the first table's row for the earlier cells reran that design's stored deck with the earlier level above. Those decks are not kept.

@@ -78,4 +78,4 @@ The whole ramps of 3b and 3c are `signoff sim signoff/numpipetrim.toml ramp --co
 
 The charge tolerance is what holds the step down. Its floor of 1e-14 C applies to every charge of every device, and most of the converter's devices are small logic and switch transistors whose charges are a few femtocoulombs, so they set the step at every edge. Raising the floor removes a third of the iterations and most rejected points without moving the power, but it lets the step grow again across the phase edges, and the whole ramp then stops where the first converter did. None of the three attempts is taken, and the deck keeps ngspice's default tolerances.
 
-The budget needs fewer switching events one after another at each edge, most of all in the clock generator, whose 42 lone timepoints a cycle come from its buffer, its two RC receivers and its NAND gates. Such a clock generator must hold the non-overlap between 1.5 ns and 2.5 ns, which it meets at ss_cold by 0.09 ns, and it was not attempted here. The best figure stays the clean-clone run's, 1321 iterations and 17.1 % rejected a cycle at tt, in `signoff/pending`.
+The budget needs fewer switching events one after another at each edge, most of all in the clock generator, whose 42 lone timepoints a cycle come from its buffer, its two RC receivers and its NAND gates. Such a clock generator must hold the non-overlap between 1.5 ns and 2.5 ns, which it meets at ss_cold by 0.09 ns, and it was not attempted here. The best figure is that of the clean-clone run of commit a33c41e, with core_a extracted: 1311 iterations and 17.1 % rejected a cycle at tt (1219 to 1421 and 14.8 % to 19.1 % over the corners, 15.7 to 18.0 CPU minutes a corner), in `signoff/pending`.
