@@ -14,7 +14,7 @@ class NetlistError(Exception):
 
 def value(text, params=None):
     """Value of a SPICE number or quoted expression, with PARAMS substituted."""
-    expression = text.strip().strip("'").lower()
+    expression = text.strip().strip("'").strip("{}").lower()
 
     def number(match):
         scale = SUFFIXES[match.group(2)] if match.group(2) else 1.0
@@ -30,12 +30,12 @@ def value(text, params=None):
 
 
 def joined_lines(text):
-    """Lines with their continuations joined, comments dropped."""
+    """Lines with their continuations joined, comments and blank lines dropped."""
     lines = []
     for line in text.splitlines():
         if line.startswith("+") and lines:
             lines[-1] += " " + line[1:]
-        elif line.strip() and not line.startswith("*"):
+        elif line.strip() and not line.lstrip().startswith("*"):
             lines.append(line)
     return lines
 

@@ -1,11 +1,12 @@
 """Clock phase loads of the clkgen bench against the converter's fan-out."""
 
-import math
 import re
 from collections import Counter
 from pathlib import Path
 
 import pytest
+
+from numpipetrim.netlist import NetlistError, joined_lines, value
 
 ROOT = Path(__file__).resolve().parents[1]
 PHASES = ("p1", "p1b", "p1e", "p1eb", "p2", "p2b", "p2e", "p2eb")
@@ -13,41 +14,11 @@ MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 TOP = "numpipetrim_analog"
 LEVELS = ("numpipetrim.spice", "subadc.spice", "flash.spice")
 BENCH_TIES = {"tie_low": "low", "tie_high": "high", "tie_mid": "mid"}
-SUFFIXES = {"meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-NUMBER = re.compile(r"(?<![a-z_])(\d+\.?\d*(?:e[-+]?\d+)?)(meg|[kmunpf])?(?![a-z_0-9])")
 
 # wire estimate of a phase: Metal3 trunk along the pipeline plus a branch into each cell
 TRUNK_UM = 600
 BRANCH_UM = 30
 METAL3_FF_PER_UM = 0.183
-
-
-class NetlistError(Exception):
-    pass
-
-
-def value(text, params=None):
-    """Value of a SPICE number or quoted expression, with PARAMS substituted."""
-    expression = NUMBER.sub(
-        lambda match: repr(float(match.group(1)) * SUFFIXES.get(match.group(2) or "", 1.0)),
-        text.strip().strip("'").strip("{}").lower())
-    names = {"sqrt": math.sqrt}
-    names.update(params or {})
-    try:
-        return float(eval(expression, {"__builtins__": {}}, names))
-    except Exception as error:
-        raise NetlistError(f"can't evaluate {text!r}: {error}") from None
-
-
-def joined_lines(text):
-    """Lines with their continuations joined, comments and blank lines dropped."""
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        elif line.strip() and not line.lstrip().startswith("*"):
-            lines.append(line)
-    return lines
 
 
 def tie(net):

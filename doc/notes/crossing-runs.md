@@ -35,7 +35,7 @@ From `signoff sim signoff/crossing/crossing.toml loop settle memory comparator c
 | nonoverlap_max | 1.721 | 1.794 | 1.97 | 1.996 | 1.826 | 2.135 | 1.948 |
 | stage2_sample_delay | 45.65 | 45.45 | 45.11 | 45.03 | 45.42 | 44.78 | 45.27 |
 
-Every row holds at every condition except the flash offsets at ff_hot_low, where f2 reaches -24.0 mV and f0 +27.7 mV against the 20 mV budget. The run printed it as missed, and `signoff/pending` lists it. The flash threshold error grows at fast process, low supply and high temperature together, which none of the four CI corners combines. It is not fixed yet. Its likely levers are the flash comparator's input pair (its overdrive at 1.08 V) and the ladder taps.
+Every row holds at every condition except the flash offsets at ff_hot_low, where f2 reaches -24.0 mV and f0 +27.7 mV against the 20 mV budget. The run printed it as missed, and `signoff/pending` lists it. The flash threshold error grows at fast process, low supply and high temperature together, which none of the four CI corners combines. No attempt to fix it was made in this tree. Its likely levers are the flash comparator's input pair (its overdrive at 1.08 V) and the ladder taps.
 
 The OTA A margin in the stage-1 configuration is lowest fast and hot (56.8 degrees at ff_hot_low, 57.3 at ff_hot). On the extracted core it is 57.5 degrees at ff_cold, so the crossing conditions must be run again on the extraction before that margin is relied on. They were not run on the extraction in this tree.
 

@@ -27,3 +27,5 @@ The margins of the estimated loads (tt, `signoff sim signoff/numpipetrim.toml lo
 | crossover, stage 6 (MHz) | 101.8 | 130.1 | 76.5 | 141.2 |
 
 Every margin holds its 55 degree row, so no cell was changed. The worst is pm_a_stage1_deg at ff_cold. OTA C lost 1.3 degrees at tt, and the flash load cost its stage-6 loop about 6 MHz of crossover there. The deck now takes 43 s to 56 s a corner, against 18 s with the estimated capacitors at tt.
+
+These margins were run before the CMFB update gates were widened for the settling fix and before core_a was simulated extracted. The README gives the margins of the present cells from the clean-clone run of commit a33c41e.
