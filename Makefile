@@ -4,7 +4,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/schematic/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all netlist layout cosim test pytest signoff ramp crossing mismatch clean
+.PHONY: all netlist layout cosim test pytest signoff ramp crossing mismatch plots clean
 
 all: netlist layout cosim
 
@@ -61,3 +61,16 @@ mismatch: all
 
 clean:
 	rm -rf build
+
+# Datasheet plots, generated from the run folders of a sign-off run
+RUN ?= build/signoff/numpipetrim
+MODEL_CORNER ?= ss_cold
+
+plots:
+	mkdir -p doc/plots
+	python3 tools/plots.py ramp $(RUN)/spec/ramp/tt/command.log doc/plots/ramp_error.png
+	python3 tools/plots.py loop $(RUN)/spec/loop/tt doc/plots/loop_gain.png
+	python3 tools/plots.py settle $(RUN)/spec/settle/tt doc/plots/settling.png
+	python3 tools/plots.py linearity $(RUN)/spec/model/$(MODEL_CORNER)/command.log doc/plots/linearity.png
+	python3 tools/plots.py spectrum $(RUN)/spec/model/$(MODEL_CORNER)/command.log doc/plots/spectrum.png
+	python3 tools/datasheet_table.py $(RUN)/spec/values.csv signoff/numpipetrim.limits.toml signoff/numpipetrim.toml > doc/plots/figures.md

@@ -170,9 +170,9 @@ lpincn outcn vcm 1g
 * sub-ADC 6 and the flash
 xsub6h outcp outcn r650 r550 p2eb q6h q6hb vddd vss comparator scale=1
 xsub6l outcp outcn r550 r650 p2eb q6l q6lb vddd vss comparator scale=1
-xflash2 outcp outcn r700 r500 p1eb f2 f2b vddd vss comparator scale=6
-xflash1 outcp outcn r600 r600 p1eb f1 f1b vddd vss comparator scale=6
-xflash0 outcp outcn r500 r700 p1eb f0 f0b vddd vss comparator scale=6
+xflash2 outcp outcn r700 r500 p1eb f2 f2b vddd vss comparator scale=8 load_length=150u
+xflash1 outcp outcn r600 r600 p1eb f1 f1b vddd vss comparator scale=8 load_length=150u
+xflash0 outcp outcn r500 r700 p1eb f0 f0b vddd vss comparator scale=8 load_length=150u
 rhold6ha xsub6h.outa vddd {reven}
 rhold6hb xsub6h.outb vss {reven}
 rhold6la xsub6l.outa vss {reven}
@@ -242,6 +242,9 @@ let tdb_dm_a1 = db(t)
 let tph_dm_a1 = 180 / pi * cph(t)
 meas ac fc_dm_a1 when tdb_dm_a1=0 fall=1
 meas ac ph_dm_a1 find tph_dm_a1 at=fc_dm_a1
+set wr_singlescale
+set wr_vecnames
+wrdata loop_a1.txt tdb_dm_a1 tph_dm_a1
 let pm_dm_a1 = 180 + ph_dm_a1 - 360 * floor((ph_dm_a1 + 180) / 360)
 let ugf_dm_a1 = fc_dm_a1 / 1e6
 setplot const
@@ -376,6 +379,9 @@ let tdb_dm_a2 = db(t)
 let tph_dm_a2 = 180 / pi * cph(t)
 meas ac fc_dm_a2 when tdb_dm_a2=0 fall=1
 meas ac ph_dm_a2 find tph_dm_a2 at=fc_dm_a2
+set wr_singlescale
+set wr_vecnames
+wrdata loop_a2.txt tdb_dm_a2 tph_dm_a2
 let pm_dm_a2 = 180 + ph_dm_a2 - 360 * floor((ph_dm_a2 + 180) / 360)
 let ugf_dm_a2 = fc_dm_a2 / 1e6
 setplot const
@@ -487,7 +493,7 @@ echo "dc_gain_a_stage2_db = $&dc_gain_a2"
 * clocked run: output common mode at the end of each phase of the tenth cycle
 alterparam force = 0
 reset
-tran 1n 1u
+tran 0.1n 1u 0 0.2n
 meas tran vop_a_p1 avg outap from=940n to=948n
 meas tran von_a_p1 avg outan from=940n to=948n
 meas tran vcm_a_p1 avg vcm from=940n to=948n

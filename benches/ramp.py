@@ -8,7 +8,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from numpipetrim import converter, levels, spice, trim  # noqa: E402
+from numpipetrim import converter, levels, model, model_runs, spice, trim  # noqa: E402
 
 
 def cpu_seconds():
@@ -59,9 +59,28 @@ def main():
     error, worst = converter.worst_error(codes, ideal)
     cycles = converter.STARTUP_CYCLES + converter.SAMPLES + converter.LATENCY
     count = converter.transistor_count(converter.netlist_texts(netlist), "numpipetrim_analog")
+    # Run the model on the same samples at typical, noise off as in the transistor run
+    if os.environ.get("SIGNOFF_CORNER") == "tt":
+        print("ramp: model block runs at this corner", flush=True)
+        runs = model_runs.parameter_runs(header_path, netlist, folder / "model", vdd, search=result)
+        modelled = model.codes(runs["parameters"], [vin for vin, _ in samples], noise=False,
+                               folder=folder / "model")
+        for index, (got, want) in enumerate(zip(codes, modelled)):
+            if got != want:
+                print(f"  sample {index:3d}: transistors {got:3d}  model {want:3d}")
+        agreement, at = converter.worst_error(modelled, codes)
+        print(f"largest model difference at sample {at}")
+        print(f"model_agreement_lsb = {agreement}")
+
+    delays = converter.decision_delays(analog, vdd)
+    for strobe, found in delays.items():
+        print(f"decision_after_{strobe}_min_ns = {min(found) * 1e9:.3f}")
+        print(f"decision_after_{strobe}_max_ns = {max(found) * 1e9:.3f}")
     print(f"worst error at sample {worst}")
     print(f"code_error_lsb = {error}")
     print(f"power_mw = {converter.power_mw(values):.4f}")
+    for name in converter.SOURCES:
+        print(f"power_{name}_mw = {abs(values[f'v_{name}'] * values[f'i_{name}']) * 1e3:.4f}")
     print(f"transistors = {count}")
     print(f"cycles = {cycles}")
     print(f"timepoints_per_cycle = {values['timepoints'] / cycles:.1f}")
@@ -74,6 +93,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimulationError, trim.TrimError, converter.RampError, KeyError) as error:
+    except (spice.SimulationError, trim.TrimError, converter.RampError, model.ModelError,
+            model_runs.ParameterError, KeyError) as error:
         print(f"ramp: {error}", file=sys.stderr)
         sys.exit(1)

@@ -61,6 +61,9 @@ tran 0.05n 1.62u uic
 let half = v(vdda)[length(v(vdda)) - 1] / 2
 let residue = v(outp) - v(outn)
 let plate = v(xdut.xpaira.xstage2.csbp) - v(xdut.xpaira.xstage2.csbn)
+set wr_singlescale
+set wr_vecnames
+wrdata settle.txt residue plate v(xdut.p2) v(xdut.p2e)
 
 * time marks of the two long phases
 meas tran p2_rise_plus when v(xdut.p2)=$&half rise=1 td=1.14u

@@ -139,3 +139,13 @@ The first converter was reviewed by reading its cells, levels and benches, by a 
      - serious
      - The reader accepts the window after the value and nothing else.
      - ``tests/test_spice.py`` on measure lines copied from a ramp log into ``tests/cases/``, and garbled lines that must fail.
+   * - X1
+     - Crossing run at ff, 1.08 V and 85 C: flash comparators f2 and f0 reached -24.0 mV and +27.7 mV at 3 sigma of 20 samples against 20 mV. The pair device at the 0.7 V input ran in triode, because the load drop follows the tail node (0.44 V there), and the preamplifier gain fell from 3.4 to 1.4, so the latch offset came through.
+     - moderate
+     - The flash comparators are scale 8 with 150 um loads (a new cell parameter, load_length, whose default keeps the sub-ADC comparators as they were). No transistor is added. The worst flash bound is now f2 at ff_hot, -19.2 mV, so that condition has the least margin.
+     - Comparator bench at the four corners and the seven crossing conditions (flash offset note and crossing-run note); ``tests/test_loop_loads.py`` holds the loop bench's comparator loads to the sub-ADC and flash levels.
+   * - X2
+     - Crossing runs on the extracted core_a: OTA A lost its stage-1 margin fast and hot (52.3 degrees at ff_hot, 52.0 at ff_hot_low), about 5 degrees below the schematic, because the nulling zero sat too high for the extracted second pole.
+     - serious
+     - Rz is 1 um by 6 um and Cc 1.2 pF in core_a and in the ota cell. A longer Rz alone peaked at 55.5 degrees (six attempts recorded in the OTA A margin note). core_a still passes DRC and LVS, and the planted fault of the ota cell was rebased on the new Cc.
+     - Loop, settle and memory benches on the extraction at the seven crossing conditions (crossing-run note) and at the four corners in CI.

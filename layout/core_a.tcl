@@ -463,8 +463,8 @@ device swop  sg13_lv_pmos w 9.6  l 0.13 nf 1 topc 1 botc 0
 device tsp   sg13_lv_pmos w 1.2  l 0.13 nf 1 topc 1 botc 0
 device tv    sg13_lv_pmos w 0.6  l 0.13 nf 1 topc 1 botc 0
 device rbias rppd w 2 l 48 bar 0
-device rz    rppd w 1 l 5 bar 0
-device cc    cap_cmim w 25.77 l 25.77
+device rz    rppd w 1 l 6 bar 0
+device cc    cap_cmim w 28.23 l 28.23
 device sense cap_cmim w 8.891 l 8.891
 device step  cap_cmim w 16.28 l 16.28
 device unit_big   cap_cmim w 9.0 l 9.0

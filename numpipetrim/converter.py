@@ -235,6 +235,37 @@ def read_codes(analog, logic, vdd, period=levels.PERIOD):
     return samples
 
 
+def strobe_edge(bit):
+    """Clock edge after which raw bit BIT changes: even stages decide after the rise, the rest after the fall."""
+    if not 0 <= bit < 15:
+        raise RampError(f"no raw bit {bit}")
+    stage = bit // 2 + 1
+    return "rise" if bit < 12 and stage % 2 == 0 else "fall"
+
+
+def decision_delays(analog, vdd, skip_cycles=STARTUP_CYCLES):
+    """Delay from the strobing clock edge to every raw edge after start-up, by that edge, in s."""
+    time, clock = analog["time"], analog["v(clk)"]
+    edges = {edge: spice.crossings(time, clock, vdd / 2, edge) for edge in ("rise", "fall")}
+    if len(edges["rise"]) <= skip_cycles:
+        raise RampError(f"only {len(edges['rise'])} rising clock edges in the record")
+    start = edges["rise"][skip_cycles]
+    delays = {"rise": [], "fall": []}
+    for bit in range(15):
+        strobe = strobe_edge(bit)
+        value = analog[f"v(raw{bit})"]
+        for direction in ("rise", "fall"):
+            for when in spice.crossings(time, value, vdd / 2, direction):
+                if when <= start:
+                    continue
+                before = [edge for edge in edges[strobe] if edge <= when]
+                delays[strobe].append(when - before[-1])
+    for strobe, found in delays.items():
+        if not found:
+            raise RampError(f"no raw edge after a {strobe} of the clock")
+    return delays
+
+
 def power_mw(values):
     """Power drawn from every supply and reference source, in mW."""
     total = 0.0

@@ -168,8 +168,13 @@ def measure(header, netlist, code, folder, vdd):
     return points
 
 
-def search(header_path, netlist, folder, vdd=levels.VDD, temp=27):
-    """Measure at code 8, pick the code, confirm it with one run; all in one mismatch draw."""
+def expected_error(untrimmed, code, measured_code=levels.TRIM_NOMINAL, step=levels.TRIM_STEP):
+    """Gain error at CODE expected from the one measured at MEASURED_CODE, one step a code."""
+    return untrimmed + (code - measured_code) * step
+
+
+def pick(header_path, netlist, folder, vdd=levels.VDD, temp=27):
+    """Measure at code 8 and pick the code, without the confirming run."""
     header = spice.header_text(header_path, temp=temp, vdd=vdd)
     print(f"trim search at {vdd:g} V, {temp:g} C", flush=True)
     points = measure(header, netlist, levels.TRIM_NOMINAL, folder, vdd)
@@ -177,8 +182,18 @@ def search(header_path, netlist, folder, vdd=levels.VDD, temp=27):
     code = choose_code(untrimmed)
     print(f"  gain error at code {levels.TRIM_NOMINAL}: {untrimmed * 100:+.3f} %, chosen code {code}",
           flush=True)
+    return header, points, {"code": code, "untrimmed": untrimmed, "trimmed": None,
+                            "expected": expected_error(untrimmed, code),
+                            "residue_mismatch_mv": points[0].residue * 1e3}
+
+
+def search(header_path, netlist, folder, vdd=levels.VDD, temp=27):
+    """Measure at code 8, pick the code, confirm it with one run; all in one mismatch draw."""
+    header, points, picked = pick(header_path, netlist, folder, vdd, temp)
+    code = picked["code"]
+    untrimmed = picked["untrimmed"]
     confirm = measure(header, netlist, code, folder, vdd)
     trimmed = gain_error(confirm)
     print(f"  gain error at code {code}: {trimmed * 100:+.3f} %", flush=True)
     return {"code": code, "untrimmed": untrimmed, "trimmed": trimmed,
-            "residue_mismatch_mv": points[0].residue * 1e3}
+            "expected": picked["expected"], "residue_mismatch_mv": points[0].residue * 1e3}

@@ -179,3 +179,53 @@ def test_centred_check_needs_every_sample():
     samples = [(vin, 0) for vin in converter.sample_levels()]
     with pytest.raises(converter.RampError, match="127 samples"):
         converter.check_centred(samples[:-1])
+
+
+def logic_wave(times, edges, vdd=1.2, ramp=20e-12):
+    """Samples of a logic signal that starts low and toggles at EDGES (crossing times)."""
+    values = []
+    for when in times:
+        level = 0.0
+        for count, edge in enumerate(edges):
+            share = min(1.0, max(0.0, (when - edge + ramp / 2) / ramp))
+            if share == 0.0:
+                break
+            high = count % 2 == 0
+            level = vdd * share if high else vdd * (1 - share)
+        values.append(level)
+    return values
+
+
+def decision_record(raw_edges, cycles=13, period=100e-9):
+    clock = [edge for cycle in range(cycles) for edge in (cycle * period + 1e-9, cycle * period + 51e-9)]
+    points = {round(step * 0.5e-9, 15) for step in range(int(cycles * period / 0.5e-9))}
+    for edge in clock + [edge for edges in raw_edges.values() for edge in edges]:
+        points.update({edge - 10e-12, edge + 10e-12})
+    times = sorted(points)
+    analog = {"time": times, "v(clk)": logic_wave(times, clock)}
+    for bit in range(15):
+        analog[f"v(raw{bit})"] = logic_wave(times, raw_edges.get(bit, []))
+    return analog
+
+
+def test_decision_delays_known_answer():
+    # bit 0 (stage 1) after a fall, bit 2 (stage 2) after two rises, bit 13 (flash) after a fall
+    analog = decision_record({0: [1152e-9], 2: [1101.5e-9, 1201.7e-9], 13: [1151.4e-9],
+                              4: [500.3e-9]})
+    delays = converter.decision_delays(analog, 1.2)
+    assert sorted(round(value * 1e9, 2) for value in delays["fall"]) == [0.4, 1.0]
+    assert sorted(round(value * 1e9, 2) for value in delays["rise"]) == [0.5, 0.7]
+
+
+def test_strobe_edges_by_stage():
+    assert [converter.strobe_edge(bit) for bit in (0, 1, 2, 3, 10, 11, 12, 14)] == \
+        ["fall", "fall", "rise", "rise", "rise", "rise", "fall", "fall"]
+    with pytest.raises(converter.RampError):
+        converter.strobe_edge(15)
+
+
+def test_decision_delays_without_edges_fail():
+    with pytest.raises(converter.RampError):
+        converter.decision_delays(decision_record({0: [1152e-9]}), 1.2)
+    with pytest.raises(converter.RampError):
+        converter.decision_delays(decision_record({0: [351e-9], 2: [401.5e-9]}, cycles=5), 1.2)

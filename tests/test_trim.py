@@ -123,3 +123,13 @@ def test_header_without_temperature_fails(tmp_path):
     header.write_text(".lib x mos_ss\n.param vdd=1.08\n")
     with pytest.raises(spice.SimulationError):
         spice.header_text(header, temp=27, vdd=1.2)
+
+
+def test_expected_error_one_step_a_code():
+    step = levels.TRIM_STEP
+    assert trim.expected_error(0.0, 8) == 0.0
+    assert trim.expected_error(1.2 * step, 7) == pytest.approx(0.2 * step)
+    assert trim.expected_error(-1.6 * step, 10) == pytest.approx(0.4 * step)
+    # the chosen code leaves at most half a step
+    for error in (-3.4 * step, -0.6 * step, 0.2 * step, 2.7 * step):
+        assert abs(trim.expected_error(error, trim.choose_code(error))) <= step / 2 + 1e-12

@@ -1,7 +1,7 @@
 v {xschem version=3.4.8RC file_version=1.3}
 G {}
 K {type=subcircuit
-template="name=x1 scale=1"
+template="name=x1 scale=1 load_length=190u"
 }
 V {}
 S {}
@@ -42,11 +42,11 @@ C {sg13g2_pr/rppd.sym} -100 1000 0 0 {name=R1 w=0.5u l=76u model=rppd body=vss s
 C {lab_pin.sym} -100 970 0 1 {name=l33 sig_type=std_logic lab=ptail}
 C {lab_pin.sym} -100 1030 0 1 {name=l34 sig_type=std_logic lab=vss}
 T {tail: 39 kohm, 7 uA to 10 uA at tt for every scale} -40 990 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} -400 600 0 0 {name=R2 w=0.5u l=190u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -400 600 0 0 {name=R2 w=0.5u l=load_length model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -400 570 0 1 {name=l37 sig_type=std_logic lab=vddd}
 C {lab_pin.sym} -400 630 0 1 {name=l38 sig_type=std_logic lab=da}
-T {loads: 99 kohm, outputs near 0.87 V for the latch pair} -340 590 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 200 600 0 0 {name=R3 w=0.5u l=190u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {loads: 99 kohm at the default length, outputs near 0.87 V for the latch pair; the flash shortens them to keep its pair saturated fast, hot and at 1.08 V} -340 590 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 200 600 0 0 {name=R3 w=0.5u l=load_length model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 570 0 1 {name=l41 sig_type=std_logic lab=vddd}
 C {lab_pin.sym} 200 630 0 1 {name=l42 sig_type=std_logic lab=db}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 600 0 0 {name=M5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}

@@ -262,7 +262,7 @@ C {lab_pin.sym} 800 600 0 1 {name=l70 lab=vdda}
 T {second-stage source, as M_load_p} 720 645 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1040 600 0 0 {name=R_z_p
 w=1u
-l='5u/scale'
+l='6u/scale'
 model=rppd
 body=vss
 spiceprefix=X
@@ -271,10 +271,10 @@ m=1
 }
 C {lab_pin.sym} 1040 570 0 1 {name=l71 lab=xp}
 C {lab_pin.sym} 1040 630 0 1 {name=l72 lab=zp}
-T {nulling resistor, about 1.4 kohm at scale 1: left-half-plane zero near 160 MHz, under the second pole} 980 645 0 0 0.2 0.2 {}
+T {nulling resistor, about 1.7 kohm at scale 1: left-half-plane zero under the second pole} 980 645 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1300 600 0 0 {name=R_z_n
 w=1u
-l='5u/scale'
+l='6u/scale'
 model=rppd
 body=vss
 spiceprefix=X
@@ -286,17 +286,17 @@ C {lab_pin.sym} 1300 630 0 1 {name=l74 lab=zn}
 T {nulling resistor, as R_z_p} 1240 645 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1560 600 0 0 {name=C_c_p
 model=cap_cmim
-w='25.77u*sqrt(scale)'
-l='25.77u*sqrt(scale)'
+w='28.23u*sqrt(scale)'
+l='28.23u*sqrt(scale)'
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 1560 570 0 1 {name=l75 lab=zp}
 C {lab_pin.sym} 1560 630 0 1 {name=l76 lab=outp}
-T {Miller 1 pF at scale 1: loop crossover about 100 MHz at tt and 75 MHz at ss_hot} 1500 645 0 0 0.2 0.2 {}
+T {Miller 1.2 pF at scale 1} 1500 645 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1820 600 0 0 {name=C_c_n
 model=cap_cmim
-w='25.77u*sqrt(scale)'
-l='25.77u*sqrt(scale)'
+w='28.23u*sqrt(scale)'
+l='28.23u*sqrt(scale)'
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 1820 570 0 1 {name=l77 lab=zn}

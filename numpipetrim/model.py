@@ -1,0 +1,208 @@
+"""Real-number model: parameter file, runs in Icarus, linearity from its codes."""
+
+import cmath
+import math
+import shutil
+import subprocess
+import tempfile
+from pathlib import Path
+
+from . import levels, spice
+
+STAGES = 6
+STAGE_NAMES = ("gain", "step", "offset", "mismatch", "settling", "memory", "noise",
+               "high_offset", "low_offset")
+GLOBAL_NAMES = ("flash_offset_0", "flash_offset_1", "flash_offset_2", "trim_step", "trim_shift",
+                "swing", "decision_delay", "seed")
+NAMES = tuple(f"{name}_{stage}" for stage in range(1, STAGES + 1) for name in STAGE_NAMES) \
+    + GLOBAL_NAMES
+SOURCES = ("model/numpipetrim_model.sv", "model/numpipetrim_model_run.sv")
+
+# Histogram ramp: two codes beyond each end of the range
+RAMP_OVERRANGE_CODES = 2
+HITS_PER_CODE = 32
+
+# Sine: 409 cycles (prime) in 4096 samples, 0.9985 MHz at 10 MS/s
+SINE_SAMPLES = 4096
+SINE_CYCLES = 409
+SINE_DBFS = -1.0
+SINE_PHASE = 0.3
+
+
+class ModelError(RuntimeError):
+    """The model can't be run or its codes can't be read."""
+
+
+def ideal_parameters():
+    values = {}
+    for stage in range(1, STAGES + 1):
+        values.update({f"gain_{stage}": 2.0, f"step_{stage}": levels.VREF, f"offset_{stage}": 0.0,
+                       f"mismatch_{stage}": 0.0, f"settling_{stage}": 0.0, f"memory_{stage}": 0.0,
+                       f"noise_{stage}": 0.0, f"high_offset_{stage}": 0.0,
+                       f"low_offset_{stage}": 0.0})
+    values.update({"flash_offset_0": 0.0, "flash_offset_1": 0.0, "flash_offset_2": 0.0,
+                   "trim_step": levels.TRIM_STEP, "trim_shift": 0.0, "swing": 1.0,
+                   "decision_delay": 1.0, "seed": 1})
+    return values
+
+
+def write_parameters(parameters, path, noise=True):
+    """Write every model parameter as a 'name value' line; noise off zeroes the noise."""
+    missing = [name for name in NAMES if name not in parameters]
+    unknown = [name for name in parameters if name not in NAMES]
+    if missing or unknown:
+        raise ModelError(f"parameters missing: {', '.join(missing) or 'none'}; "
+                         f"unknown: {', '.join(unknown) or 'none'}")
+    lines = []
+    for name in NAMES:
+        value = float(parameters[name])
+        if not math.isfinite(value):
+            raise ModelError(f"parameter {name} is {value}")
+        if name.startswith("noise_") and not noise:
+            value = 0.0
+        lines.append(f"{name} {value:.9e}")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def compile_model(folder):
+    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
+        raise ModelError("Icarus Verilog (iverilog, vvp) is not on PATH")
+    root = spice.project_root()
+    binary = Path(folder) / "model.vvp"
+    result = subprocess.run(["iverilog", "-g2012", "-o", str(binary)]
+                            + [str(root / source) for source in SOURCES],
+                            capture_output=True, text=True)
+    if result.returncode != 0:
+        raise ModelError(f"iverilog failed: {result.stderr.strip() or result.stdout.strip()}")
+    return binary
+
+
+def read_codes(path, count):
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"no code file at {path}")
+    codes = []
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        text = line.strip()
+        if not text.isdigit() or int(text) > 255:
+            raise ModelError(f"{path}:{number}: '{text}' is not a code")
+        codes.append(int(text))
+    if len(codes) != count:
+        raise ModelError(f"{path}: {len(codes)} codes for {count} samples")
+    return codes
+
+
+def codes(parameters, inputs, noise=False, folder=None):
+    """Codes of the model for each input (differential volts), with or without kT/C noise."""
+    inputs = [float(value) for value in inputs]
+    if not inputs:
+        raise ModelError("no input samples")
+    if not all(math.isfinite(value) for value in inputs):
+        raise ModelError("an input sample is not a finite number")
+    with tempfile.TemporaryDirectory(prefix="numpipetrim_model_") as scratch:
+        work = Path(folder) if folder is not None else Path(scratch)
+        work.mkdir(parents=True, exist_ok=True)
+        binary = compile_model(work)
+        write_parameters(parameters, work / "parameters.txt", noise=noise)
+        (work / "inputs.txt").write_text("".join(f"{value:.9e}\n" for value in inputs))
+        result = subprocess.run(["vvp", "-n", str(binary),
+                                 f"+numpipetrim_params={work / 'parameters.txt'}",
+                                 f"+inputs={work / 'inputs.txt'}", f"+codes={work / 'codes.txt'}"],
+                                capture_output=True, text=True)
+        (work / "vvp.log").write_text(result.stdout + result.stderr)
+        if result.returncode != 0 or "FATAL" in result.stdout.upper():
+            raise ModelError(f"vvp failed: {(result.stdout + result.stderr).strip()[-400:]}")
+        return read_codes(work / "codes.txt", len(inputs))
+
+
+# Histogram linearity
+
+def ramp_inputs(hits_per_code=HITS_PER_CODE, overrange=RAMP_OVERRANGE_CODES):
+    """Slow ramp across the range and OVERRANGE codes beyond each end."""
+    codes_total = 2 ** levels.BITS + 2 * overrange
+    count = codes_total * hits_per_code
+    start = -levels.FULL_SCALE / 2 - overrange * levels.LSB
+    span = codes_total * levels.LSB
+    return [start + span * (index + 0.5) / count for index in range(count)]
+
+
+def histogram(code_list, bits=levels.BITS):
+    counts = [0] * 2 ** bits
+    for code in code_list:
+        if not 0 <= code < len(counts):
+            raise ModelError(f"code {code} outside 0 to {len(counts) - 1}")
+        counts[code] += 1
+    return counts
+
+
+def dnl(counts):
+    """DNL of each inner code (1 to 254) from a ramp histogram, against the mean inner count."""
+    if len(counts) < 4:
+        raise ModelError(f"histogram of {len(counts)} codes")
+    inner = counts[1:-1]
+    mean = sum(inner) / len(inner)
+    if mean <= 0:
+        raise ModelError("no hits in the inner codes")
+    return [count / mean - 1.0 for count in inner]
+
+
+def worst_dnl(counts):
+    """Largest |DNL| and the code that has it."""
+    values = dnl(counts)
+    index = max(range(len(values)), key=lambda i: abs(values[i]))
+    return abs(values[index]), index + 1
+
+
+def missing_codes(counts):
+    return sum(1 for count in counts if count == 0)
+
+
+# Sine spectrum
+
+def sine_inputs(samples=SINE_SAMPLES, cycles=SINE_CYCLES, dbfs=SINE_DBFS, phase=SINE_PHASE):
+    amplitude = levels.FULL_SCALE / 2 * 10 ** (dbfs / 20)
+    return [amplitude * math.sin(2 * math.pi * cycles * index / samples + phase)
+            for index in range(samples)]
+
+
+def fft(values):
+    """Radix-2 FFT of a list whose length is a power of two."""
+    count = len(values)
+    if count == 0 or count & (count - 1):
+        raise ModelError(f"FFT length {count} is not a power of two")
+    data = [complex(value) for value in values]
+    bits = count.bit_length() - 1
+    for index in range(count):
+        other = int(f"{index:0{bits}b}"[::-1], 2) if bits else 0
+        if other > index:
+            data[index], data[other] = data[other], data[index]
+    size = 2
+    while size <= count:
+        twiddle = cmath.exp(-2j * math.pi / size)
+        for start in range(0, count, size):
+            factor = 1.0 + 0j
+            for offset in range(size // 2):
+                even = data[start + offset]
+                odd = data[start + offset + size // 2] * factor
+                data[start + offset] = even + odd
+                data[start + offset + size // 2] = even - odd
+                factor *= twiddle
+        size *= 2
+    return data
+
+
+def spectrum_figures(values, cycles):
+    """SNDR and SFDR in dB of a coherently sampled sine in bin CYCLES, DC left out."""
+    count = len(values)
+    if not 0 < cycles < count // 2:
+        raise ModelError(f"signal bin {cycles} outside 1 to {count // 2 - 1}")
+    mean = sum(values) / count
+    spectrum = fft([value - mean for value in values])
+    power = [abs(spectrum[k]) ** 2 * (1 if k == count // 2 else 2) for k in range(count // 2 + 1)]
+    signal = power[cycles]
+    others = [power[k] for k in range(1, count // 2 + 1) if k != cycles]
+    if signal <= 0 or sum(others) <= 0:
+        raise ModelError("no signal or no noise in the spectrum")
+    sndr = 10 * math.log10(signal / sum(others))
+    sfdr = 10 * math.log10(signal / max(others))
+    return sndr, sfdr

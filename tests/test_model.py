@@ -1,0 +1,292 @@
+"""Model measurements, parameter file and the SystemVerilog model with known answers."""
+
+import math
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from numpipetrim import levels, model, model_runs
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def flat_histogram(inner=20, ends=60):
+    return [ends] + [inner] * 254 + [ends]
+
+
+# Histogram DNL and missing codes
+
+def test_dnl_of_a_known_histogram():
+    counts = flat_histogram()
+    counts[10], counts[11], counts[12] = 32, 12, 16
+    values = model.dnl(counts)
+    print("DNL at codes 10 to 12:", values[9:12])
+    assert values[9] == pytest.approx(0.6)
+    assert values[10] == pytest.approx(-0.4)
+    assert values[11] == pytest.approx(-0.2)
+    assert model.worst_dnl(counts) == (pytest.approx(0.6), 10)
+    assert model.missing_codes(counts) == 0
+
+
+@pytest.mark.parametrize("three, worst, at", [
+    ((34, 10, 16), 0.7, 10), ((16, 10, 34), 0.7, 12),
+    ((6, 30, 24), 0.7, 10), ((24, 30, 6), 0.7, 12)])
+def test_worst_dnl_in_both_orders(three, worst, at):
+    counts = flat_histogram()
+    counts[10:13] = three
+    print("counts", three, "worst", model.worst_dnl(counts))
+    assert model.worst_dnl(counts) == (pytest.approx(worst), at)
+
+
+def test_missing_codes_are_counted():
+    counts = flat_histogram()
+    counts[0] = 0
+    counts[100], counts[101] = 0, 40
+    assert model.missing_codes(counts) == 2
+    assert model.dnl(counts)[99] == pytest.approx(-1.0)
+
+
+def test_histogram_rejects_a_code_out_of_range():
+    with pytest.raises(model.ModelError):
+        model.histogram([0, 12, 256])
+    with pytest.raises(model.ModelError):
+        model.histogram([-1])
+
+
+def test_dnl_needs_hits():
+    with pytest.raises(model.ModelError):
+        model.dnl([5, 0, 0, 0, 5])
+    with pytest.raises(model.ModelError):
+        model.dnl([1, 2])
+
+
+def test_ramp_gives_the_hits_asked_for():
+    inputs = model.ramp_inputs(hits_per_code=16)
+    assert len(inputs) == 16 * (256 + 2 * model.RAMP_OVERRANGE_CODES)
+    assert inputs[0] < -levels.FULL_SCALE / 2 and inputs[-1] > levels.FULL_SCALE / 2
+
+
+# Sine figures
+
+def tones(parts, samples=4096):
+    return [sum(amplitude * math.sin(2 * math.pi * bin_ * n / samples + phase)
+                for amplitude, bin_, phase in parts) for n in range(samples)]
+
+
+def test_sndr_and_sfdr_of_a_known_sine():
+    values = tones([(1.0, 409, 0.3), (0.01, 1000, 1.0), (0.005, 1500, 2.0)])
+    sndr, sfdr = model.spectrum_figures(values, 409)
+    print(f"SNDR {sndr:.3f} dB, SFDR {sfdr:.3f} dB")
+    assert sndr == pytest.approx(10 * math.log10(1 / (0.01 ** 2 + 0.005 ** 2)), abs=0.1)
+    assert sfdr == pytest.approx(40.0, abs=0.1)
+
+
+@pytest.mark.parametrize("low, high", [(0.01, 0.002), (0.002, 0.01)])
+def test_sfdr_takes_the_larger_spur_in_either_order(low, high):
+    values = tones([(1.0, 409, 0.0), (low, 700, 0.5), (high, 1900, 0.7)])
+    assert model.spectrum_figures(values, 409)[1] == pytest.approx(40.0, abs=0.1)
+
+
+def test_spectrum_rejects_a_bad_record():
+    with pytest.raises(model.ModelError):
+        model.spectrum_figures([0.0] * 1000, 41)
+    with pytest.raises(model.ModelError):
+        model.spectrum_figures(tones([(1.0, 409, 0.0)]), 2048)
+    with pytest.raises(model.ModelError):
+        model.spectrum_figures([1.0] * 4096, 409)
+
+
+def test_ideal_quantizer_sndr():
+    codes = [min(255, max(0, math.floor((vin + 0.4) / levels.LSB))) for vin in model.sine_inputs()]
+    sndr, _ = model.spectrum_figures(codes, model.SINE_CYCLES)
+    print(f"ideal 8-bit quantizer at -1 dBFS: {sndr:.2f} dB")
+    assert sndr == pytest.approx(6.02 * 8 + 1.76 - 1.0, abs=0.5)
+
+
+# Parameter file and code file
+
+def test_parameter_file_needs_every_name(tmp_path):
+    parameters = model.ideal_parameters()
+    model.write_parameters(parameters, tmp_path / "ok.txt")
+    assert len((tmp_path / "ok.txt").read_text().splitlines()) == len(model.NAMES)
+    del parameters["gain_3"]
+    with pytest.raises(model.ModelError):
+        model.write_parameters(parameters, tmp_path / "missing.txt")
+    parameters = model.ideal_parameters()
+    parameters["gain_7"] = 2.0
+    with pytest.raises(model.ModelError):
+        model.write_parameters(parameters, tmp_path / "unknown.txt")
+    parameters = model.ideal_parameters()
+    parameters["step_2"] = float("nan")
+    with pytest.raises(model.ModelError):
+        model.write_parameters(parameters, tmp_path / "nan.txt")
+
+
+def test_noise_off_zeroes_the_noise(tmp_path):
+    parameters = model.ideal_parameters()
+    parameters["noise_1"] = 1e-4
+    model.write_parameters(parameters, tmp_path / "quiet.txt", noise=False)
+    assert "noise_1 0.000000000e+00" in (tmp_path / "quiet.txt").read_text()
+
+
+def test_code_file_must_be_whole(tmp_path):
+    (tmp_path / "codes.txt").write_text("12\n255\n0\n")
+    assert model.read_codes(tmp_path / "codes.txt", 3) == [12, 255, 0]
+    with pytest.raises(model.ModelError):
+        model.read_codes(tmp_path / "codes.txt", 4)
+    (tmp_path / "bad.txt").write_text("12\n2x5\n")
+    with pytest.raises(model.ModelError):
+        model.read_codes(tmp_path / "bad.txt", 2)
+    (tmp_path / "big.txt").write_text("256\n")
+    with pytest.raises(model.ModelError):
+        model.read_codes(tmp_path / "big.txt", 1)
+    with pytest.raises(model.ModelError):
+        model.read_codes(tmp_path / "absent.txt", 1)
+
+
+# Fits of the block runs
+
+def test_stage_fit_recovers_known_parameters():
+    inputs = [0.01, -0.3, 0.19, 0.075, -0.16, 0.35, -0.01, -0.075, 0.16, -0.12]
+    decisions = [0, -1, 1, 0, -1, 1, 0, 0, 1, -1]
+    previous = [0.1, -0.2, 0.05, 0.3, -0.1, 0.0, 0.2, -0.3, 0.15, -0.05]
+    residues = [1.99 * x - 0.398 * d + 0.001 + 0.002 * p
+                for x, d, p in zip(inputs, decisions, previous)]
+    fitted = model_runs.stage_fit(inputs, decisions, residues, previous)
+    assert fitted["gain"] == pytest.approx(1.99)
+    assert fitted["step"] == pytest.approx(0.398)
+    assert fitted["offset"] == pytest.approx(0.001)
+    assert fitted["share"] == pytest.approx(0.002)
+    assert fitted["rms"] < 1e-9
+
+
+def test_stage_fit_needs_two_decisions():
+    with pytest.raises(model_runs.ParameterError):
+        model_runs.stage_fit([0.1, 0.2, 0.3, 0.4, 0.5], [0] * 5, [0.2, 0.4, 0.6, 0.8, 1.0])
+
+
+def test_settling_is_taken_out_of_the_fit():
+    gain, step, offset, share, error = 1.99, 0.398, 0.001, 0.002, 0.01
+    fitted = {"gain": (1 - error) * gain, "step": (1 - error) * step,
+              "offset": (1 - error) * offset, "share": (1 - error) * share + error, "rms": 0.0}
+    result = model_runs.unsettled(fitted, error, previous_is_input=False)
+    assert result["gain"] == pytest.approx(gain)
+    assert result["step"] == pytest.approx(step)
+    assert result["memory"] == pytest.approx(share)
+    assert model_runs.settling_error(0.099, 0.1, -0.2) == pytest.approx(0.001 / 0.3)
+    assert model_runs.settling_error(-0.099, -0.1, 0.2) == pytest.approx(0.001 / 0.3)
+    with pytest.raises(model_runs.ParameterError):
+        model_runs.settling_error(0.1, 0.1, 0.12)
+
+
+def test_chain_decisions_keep_every_residue_in_range():
+    inputs, decisions, long_cycle = model_runs.chain_schedule()
+    for x, row in zip(inputs, decisions):
+        for decision in row:
+            x = 2 * x - decision * levels.VREF
+            assert abs(x) <= model_runs.RESIDUE_LIMIT + 1e-12
+    for stage in range(4):
+        assert {row[stage] for row in decisions[model_runs.STARTUP_CYCLES:long_cycle]} == {-1, 0, 1}
+
+
+def test_mim_matching_is_read_from_the_kit(tmp_path):
+    coefficient, path = model_runs.mim_matching("/opt/pdk")
+    print(f"MIM matching {coefficient} from {path}")
+    assert coefficient == pytest.approx(0.01)
+    library = tmp_path / "ihp-sg13g2" / model_runs.MIM_MATCHING_PATH
+    library.parent.mkdir(parents=True)
+    library.write_text(".param cap_carea_mm='agauss(1, 0.01, 3)'\n")
+    with pytest.raises(model_runs.ParameterError):
+        model_runs.mim_matching(tmp_path)
+    with pytest.raises(model_runs.ParameterError):
+        model_runs.mim_matching(tmp_path / "nokit")
+
+
+def test_ratio_sigma_of_one_square():
+    assert model_runs.ratio_sigma(0.01, 10.0, 1) == pytest.approx(0.001)
+    assert model_runs.ratio_sigma(0.01, 9.0, 8) == pytest.approx(0.01 / 9 / math.sqrt(8))
+
+
+def runs_for_signs():
+    parameters = model.ideal_parameters()
+    parameters["high_offset_1"] = 0.002
+    parameters["flash_offset_2"] = -0.001
+    return {"parameters": parameters, "ratio_sigma": {stage: 0.001 for stage in range(1, 7)},
+            "search": {"code": 8, "trimmed": 0.0005}}
+
+
+def test_random_parts_take_their_signs():
+    signs = {name: 1 for name in model_runs.element_names()}
+    signs["high_offset_1"] = -1
+    signs["mismatch_2"] = -1
+    parameters = model_runs.with_random_parts(runs_for_signs(), signs)
+    assert parameters["high_offset_1"] == pytest.approx(0.002 - 0.050)
+    assert parameters["flash_offset_2"] == pytest.approx(-0.001 + 0.020)
+    assert parameters["mismatch_2"] == pytest.approx(-0.003)
+    assert parameters["mismatch_3"] == pytest.approx(0.003)
+    # 0.05 % + 0.3 % of gap error is 1.6 trim steps, so the part is trimmed two codes down
+    assert parameters["trim_shift"] == -2
+    signs["flash_offset_0"] = 0
+    with pytest.raises(model_runs.ParameterError):
+        model_runs.with_random_parts(runs_for_signs(), signs)
+
+
+# SystemVerilog model
+
+def icarus():
+    assert shutil.which("iverilog") and shutil.which("vvp"), "Icarus Verilog is not installed"
+
+
+def test_ideal_model_converts_code_centres(tmp_path):
+    icarus()
+    wanted = [0, 1, 2, 63, 64, 65, 127, 128, 129, 191, 192, 200, 253, 254, 255]
+    inputs = [-0.4 + (code + 0.5) * levels.LSB for code in wanted] + [-0.45, 0.45]
+    codes = model.codes(model.ideal_parameters(), inputs, folder=tmp_path)
+    print("codes", codes)
+    assert codes == wanted + [0, 255]
+
+
+def test_model_decisions_drive_the_correction_logic(tmp_path):
+    icarus()
+    binary = tmp_path / "check.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(binary),
+                    str(ROOT / "model" / "numpipetrim_model.sv"), str(ROOT / "rtl" / "correction.sv"),
+                    str(ROOT / "tests" / "cases" / "model_correction_tb.sv")], check=True)
+    parameters = model.ideal_parameters()
+    parameters.update({"high_offset_2": 0.045, "low_offset_3": -0.048, "gain_1": 2.01,
+                       "step_1": 0.401, "flash_offset_1": 0.015, "memory_3": 0.001})
+    model.write_parameters(parameters, tmp_path / "parameters.txt")
+    result = subprocess.run(["vvp", "-n", str(binary),
+                             f"+numpipetrim_params={tmp_path / 'parameters.txt'}"],
+                            capture_output=True, text=True)
+    print(result.stdout)
+    assert result.returncode == 0
+    assert "2000 cycles checked, 0 differ" in result.stdout
+
+
+@pytest.mark.parametrize("text", ["gain_1 2.0\nnonsense\n", "gain_9 2.0\n", "speed 3\n"])
+def test_model_stops_on_a_bad_parameter_file(tmp_path, text):
+    icarus()
+    binary = model.compile_model(tmp_path)
+    (tmp_path / "parameters.txt").write_text(text)
+    (tmp_path / "inputs.txt").write_text("0.0\n")
+    result = subprocess.run(["vvp", "-n", str(binary), f"+numpipetrim_params={tmp_path / 'parameters.txt'}",
+                             f"+inputs={tmp_path / 'inputs.txt'}", f"+codes={tmp_path / 'codes.txt'}"],
+                            capture_output=True, text=True)
+    print(result.stdout)
+    assert result.returncode != 0 or "FATAL" in result.stdout.upper()
+
+
+def test_model_stops_without_its_files(tmp_path):
+    icarus()
+    binary = model.compile_model(tmp_path)
+    result = subprocess.run(["vvp", "-n", str(binary), f"+numpipetrim_params={tmp_path / 'absent.txt'}",
+                             f"+inputs={tmp_path / 'absent_inputs.txt'}", f"+codes={tmp_path / 'c.txt'}"],
+                            capture_output=True, text=True)
+    assert result.returncode != 0 or "FATAL" in result.stdout.upper()
+    with pytest.raises(model.ModelError):
+        model.codes(model.ideal_parameters(), [])
+    with pytest.raises(model.ModelError):
+        model.codes(model.ideal_parameters(), [0.0, float("inf")])

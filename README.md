@@ -65,7 +65,7 @@ The iteration and rejection budgets are not met after three recorded attempts an
 
 ## Set-up and use
 
-The project needs these tools on the machine: ngspice 45 with XSPICE and the Icarus shim (`ivlng`), xschem, Magic, Netgen, KLayout with its Python module, Icarus Verilog, Python 3 with pytest, the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`), and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list in `signoff/pending`.
+The project needs these tools on the machine: ngspice 45 with XSPICE and the Icarus shim (`ivlng`), xschem, Magic, Netgen, KLayout with its Python module, Icarus Verilog, Yosys with read_slang, OpenROAD and the OpenROAD flow scripts under `$FLOW_HOME` (default `/opt/orfs/flow`), Python 3 with pytest (and matplotlib from `requirements-plots.txt` for `make plots` alone), the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`), and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list in `signoff/pending`.
 
 Run the typical ramp (trim search, then the whole converter through 128 samples, printing every code and its error):
 
@@ -130,8 +130,11 @@ p1 is high while clk is high and p2 while clk is low. The early phases p1e and p
 | spice | hand-written levels above the leaves: sub-ADC, flash, stage pairs, converter core |
 | layout | Magic script of core_a, its EXTBlock step and its plot |
 | rtl | correction logic |
+| model | real-number SystemVerilog model of the converter and its runner |
+| flow | OpenROAD flow configuration and constraints of the correction logic |
 | benches | ngspice decks and command benches of `signoff` |
-| numpipetrim | Python trim procedure and ramp judgement |
+| numpipetrim | Python trim procedure, ramp judgement, the model's parameter runs and its measurements |
+| tools | crossing table, datasheet table and plots |
 | signoff | sign-off configurations of the converter and of core_a, the locked limits, the crossing configuration and the pending list |
 | tests | pytest cases, the Icarus bench of the correction logic, planted faults |
 | doc | design review, notes on design failures, the core_a layout plot |

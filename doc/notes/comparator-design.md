@@ -10,7 +10,7 @@ Each side of the SR latch is a NAND gate whose input from the StrongARM drives a
 |---|---|---|---|
 | sub-ADC, upper | subadc xhigh | 1 | r650, r550 |
 | sub-ADC, lower | subadc xlow | 1 | r550, r650 |
-| flash f2, f1, f0 | flash xtop, xmid, xbottom | 6 | r700 and r500, r600 and r600, r500 and r700 |
+| flash f2, f1, f0 | flash xtop, xmid, xbottom | 8, with 150 um loads | r700 and r500, r600 and r600, r500 and r700 |
 
 ## Decoder
 
@@ -63,7 +63,7 @@ The following checks were run once in stand-alone ngspice decks, which are not p
 | Threshold after a decision 30 mV above it, against one 30 mV below it, 100 ns strobe period, seeds 1 to 4 at ss_cold and ff_cold | differences of 0 mV to 0.4 mV in search steps of 0.19 mV (0 mV to 0.2 mV for the earlier cell) |
 | Threshold error without mismatch for other input sources than 1 kohm with 500 fF | not run for this cell; the preamplifier that sets it is unchanged |
 
-The decoder delays were taken with pa and pab as ideal complementary pulses with 100 ps edges. In the converter they depend on the edge of p2b or p1b from the clock generator. The flash input capacitance loads the outputs of OTA C, so the benches of that OTA must include it. The crossing corners (fast and hot at low supply, passives against transistors) have not been run for these cells.
+The decoder delays were taken with pa and pab as ideal complementary pulses with 100 ps edges. In the converter they depend on the edge of p2b or p1b from the clock generator. The flash input capacitance loads the outputs of OTA C, so the benches of that OTA must include it. The crossing conditions are in the crossing-run note.
 
 ## Transistor count
 
@@ -80,3 +80,7 @@ The converter holds 15 comparators and 6 decoders, which gives 417 MOS and 45 rp
 ## Present cell
 
 The latch and preamplifier nets now carry 0.5 fF to 2 fF of estimated wiring (outa, outb, xa, xb, tail, sq, sqb, ptail), and the decoder's stack nodes 1 fF, because the converter's Newton iteration diverged across decisions on nets with device capacitance alone (see the ramp run-time note). In `.ci/run` on a clean clone of commit 1859191, decision_ns is 0.78 (tt), 1.30 (ss_cold), 1.37 (ss_hot) and 0.50 (ff_cold), the sub-ADC offset lies between -28.7 mV and +33.5 mV and the flash offset between -16.9 mV and +14.1 mV at 3 sigma over all four corners.
+
+## Flash at scale 8
+
+The flash comparators were scale 6 with 190 um loads when the figures above were taken. They are now scale 8 with 150 um loads (cell parameter load_length), because the scale 6 flash missed its budget at ff, 1.08 V and 85 C (flash offset note). The flash figures above, its 0.71 V outputs, its power and its input capacitance (89 fF, about 119 fF at scale 8 by area, not measured) are those of the scale 6 flash and were not run again. The CI comparator rows of the present cells are in the README.

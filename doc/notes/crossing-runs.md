@@ -27,17 +27,34 @@ From `signoff sim signoff/crossing/crossing.toml loop settle memory comparator c
 | memory_stage1 | 0.02236 | 0.0379 | 0.007549 | 0.02279 | 0.009779 | 0.02302 | 0.00815 |
 | comparator_offset_subadc_high | -28.12, 32.67 | -26.45, 30.35 | -30.53, 36.43 | -27.16, 31.56 | -28.64, 33.74 | -28.87, 33.87 | -27.97, 32.77 |
 | comparator_offset_subadc_low | -15.79, 21.04 | -16.05, 21.25 | -18.3, 22.45 | -17.22, 21.87 | -16.67, 21.47 | -18.28, 22.58 | -18.69, 22.24 |
-| comparator_offset_flash_f2 | -17.85, 14.75 | -23.99, 20.82 | -17.26, 14.21 | -16.2, 13.8 | -17.58, 14.45 | -16.19, 13.62 | -16.66, 13.91 |
-| comparator_offset_flash_f1 | -14.24, 11.72 | -13.25, 11.05 | -13.65, 11.45 | -12.45, 10.5 | -13.73, 11.36 | -12.41, 10.51 | -11.81, 10.01 |
-| comparator_offset_flash_f0 | -13.65, 15.88 | -23.98, 27.73 | -13.36, 15.01 | -13.05, 14.25 | -13.65, 15.55 | -13.01, 14.21 | -12.84, 14.16 |
+| comparator_offset_flash_f2 | -19.19, 15.36 | -17.57, 14.42 | -17.27, 13.78 | -16.06, 13.11 | -18.22, 14.55 | -15.6, 12.73 | -16.24, 13.14 |
+| comparator_offset_flash_f1 | -16.55, 13.5 | -14.99, 12.34 | -15.41, 12.73 | -14.39, 11.99 | -16.11, 13.21 | -13.88, 11.66 | -12.78, 10.65 |
+| comparator_offset_flash_f0 | -14.83, 18.25 | -14.95, 17.7 | -13.82, 16.27 | -13.32, 15.35 | -14.51, 17.41 | -12.93, 14.83 | -12.67, 14.74 |
 | comparator_decision | 0.6406 | 0.9039 | 0.7629 | 1.063 | 0.6822 | 1.371 | 0.5299 |
 | nonoverlap_min | 1.709 | 1.779 | 1.957 | 1.979 | 1.813 | 2.115 | 1.938 |
 | nonoverlap_max | 1.721 | 1.794 | 1.97 | 1.996 | 1.826 | 2.135 | 1.948 |
 | stage2_sample_delay | 45.65 | 45.45 | 45.11 | 45.03 | 45.42 | 44.78 | 45.27 |
 
-Every row holds at every condition except the flash offsets at ff_hot_low, where f2 reaches -24.0 mV and f0 +27.7 mV against the 20 mV budget. The run printed it as missed, and `signoff/pending` lists it. The flash threshold error grows at fast process, low supply and high temperature together, which none of the four CI corners combines. No attempt to fix it was made in this tree. Its likely levers are the flash comparator's input pair (its overdrive at 1.08 V) and the ladder taps.
+The three flash rows come from the flash with scale 8 and 150 um loads, rerun with `signoff sim signoff/crossing/crossing.toml comparator --corner CONDITION --schematic -j 2 --out /tmp/flash/a1/CONDITION` at all seven conditions. The other rows are those of the runs above, and the comparator bench reproduced its sub-ADC rows unchanged.
 
-The OTA A margin in the stage-1 configuration is lowest fast and hot (56.8 degrees at ff_hot_low, 57.3 at ff_hot). On the extracted core it is 57.5 degrees at ff_cold, so the crossing conditions must be run again on the extraction before that margin is relied on. They were not run on the extraction in this tree.
+Every row now holds at every condition. The flash missed its 20 mV budget at ff_hot_low on the scale 6 flash (f2 -24.0 mV, f0 +27.7 mV), because the pair device at the 0.7 V input ran in triode at fast process, 85 C and 1.08 V and the preamplifier gain fell to 1.4. The flash offset note gives the cause and the fix. The worst flash bound is now f2 at ff_hot, -19.2 mV, so that condition has the least margin.
+
+The rows of OTA margins, settling and memory above are from the schematic of core_a with the compensation it had then (Rz 1 um by 5 um, Cc 1 pF).
+
+## On the extracted core_a
+
+The loop, settle and memory benches depend on core_a, so they were run again at the seven conditions on its extraction, with `signoff sim signoff/crossing/crossing.toml loop settle memory --corner CONDITION -j 3 --out DIR` (no `--schematic`). The first such run, on the compensation above, missed ota_a_pm_stage1 at ff_hot (52.3 degrees) and at ff_hot_low (52.0 degrees), and every other row held. The OTA A margin note gives the cause and the attempts. With Rz 1 um by 6 um and Cc 1.2 pF in core_a and in the ota cell, the same command gave the table below, and every row holds.
+
+| Row | ff_hot | ff_hot_low | ss_cold_high | tt_low | tt_high | ss_bcs | ff_wcs |
+|---|---|---|---|---|---|---|---|
+| ota_a_pm_stage1 | 62.75 | 62.41 | 66.78 | 69.36 | 68.01 | 70.42 | 61.63 |
+| ota_a_pm_stage2 | 86.06 | 84.85 | 96.61 | 93.74 | 94.89 | 96.52 | 88.16 |
+| ota_b_pm | 76.96 | 75.94 | 87.14 | 83.33 | 83.94 | 86.12 | 82.39 |
+| ota_c_pm | 68.12 | 66.32 | 73.81 | 73.95 | 74.96 | 76.7 | 66.3 |
+| cmfb_pm | 99.42 | 101.5 | 102.1 | 103.2 | 100.9 | 101 | 103.2 |
+| residue_settling | 0.001076 | 0.0003697 | 0.02624 | 0.0001454 | 0.0004588 | 0.01866 | 0.0007605 |
+| memory_stage1 | 0.02344 | 0.03664 | 0.02268 | 0.02219 | 0.01139 | 0.0353 | 0.009554 |
+
 
 ## Whole converter under mismatch
 
@@ -53,4 +70,4 @@ The OTA A margin in the stage-1 configuration is lowest fast and hot (56.8 degre
 | ss_cold_sample_1 | 9 | 1 | 2.2256 |
 | ss_cold_sample_2 | 9 | 1 | 2.2263 |
 
-Every sample converts every code of the ramp within one code of ideal, against the 1.5 LSB limit of ramp_corners, while the nominal runs are exact. The mismatch ramps were not run on the extracted core.
+Every sample converts every code of the ramp within one code of ideal, against the 1.5 LSB limit of ramp_corners, while the nominal runs are exact. The mismatch ramps were made on the cells of commit a33c41e, before the flash and OTA compensation changes, and were not run again on the present cells or on the extracted core.

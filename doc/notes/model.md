@@ -1,0 +1,91 @@
+# Real-number model
+
+The model in model/numpipetrim_model.sv converts each sample through six 1.5-bit stages and the 2-bit flash with the equations of the circuit, one function for each effect. A stage adds its sampled noise to its input, decides with its two comparators (each threshold moved by its own offset), and forms its residue as gain times input less the DAC step times the decision plus an output offset. Capacitor mismatch scales Cs/Cf, so it moves the gain above one and the DAC step together, and the stage-1 trim does the same in steps of one trim unit. The residue then carries a share of the OTA's previous residue (memory) and settles toward its final value from that previous output by the settling error. Residues are clipped at 1 V, so over-range inputs give 0 or 255 as the macro does.
+
+The model samples vin at the falling clock edge, where stage 1 samples. It drives the raw bus 1 ns after the edge at which the macro's comparators fire (odd stages and the flash after the falling edge, even stages after the rising edge), in the bit order that rtl/correction.sv reads. Its own code leaves on the rising edge on which correction's d gives the same sample, 4 cycles after the sample.
+
+| Port | Direction | Use |
+|---|---|---|
+| clk | in | conversion clock, 10 MHz, high while p1 is |
+| vin | in, real | differential input in volts |
+| raw[14:0] | out | comparator decisions: raw[2k-1] upper and raw[2k-2] lower of stage k, raw[14:12] flash f2, f1, f0 |
+| code[7:0] | out | overlap add of the model's stage codes, clipped to 0 to 255 |
+
+## Parameters
+
+You give the parameter file with the plusarg `+numpipetrim_params=FILE`. Without it the converter is ideal. Each line holds a name and a number, and a line starting with # is a comment. An unknown name or an unreadable line stops the simulation with $fatal. numpipetrim/model.py writes every name and refuses an incomplete or non-finite set.
+
+| Name (k = 1 to 6) | Meaning | Run that gives it |
+|---|---|---|
+| gain_k, step_k, offset_k | residue = gain x - step d + offset, in volts | stage12 (stages 1 and 2), chain (3 to 6) |
+| memory_k | share of the previous residue of the same OTA | stage12 and chain, odd stages |
+| settling_k | share of the step from the previous output left when the next stage samples | long phases of stage12 and chain |
+| noise_k | rms noise added at the stage input, volts | noise (.noise estimate) |
+| high_offset_k, low_offset_k, flash_offset_0 to 2 | threshold errors, volts | thresholds, plus the budget at its worst sign |
+| mismatch_k | Cs/Cf ratio error | 3 sigma of the kit's MIM matching, worst sign |
+| trim_step, trim_shift | stage-1 trim unit and the code shift of the mismatched part | levels.py, and the trim of the part |
+| swing, decision_delay, seed | residue clip (V), raw delay (ns), noise seed | fixed |
+
+For an even stage the OTA last held that stage's own input, so its memory can't be told apart from its gain and stays in the gain.
+
+## Block runs
+
+Every run uses $SIGNOFF_HEADER and $SIGNOFF_NETLIST of the corner, so core_a is simulated extracted.
+
+| Run | What it simulates | Parameters |
+|---|---|---|
+| trim | the trim search at 1.2 V and 27 C of the corner's process, as the ramp does | trim code |
+| stage12 | the stage-1 bench at that code and the corner's own supply and temperature: 16 inputs of one cycle each (the four trim points among them), then a 150 ns p2 and a 150 ns p1 | stage 1 and 2 by a least-squares fit, settling |
+| chain | pairs B and C with the flash as load; the bench sets every decision through the real decoders, cycling through the decisions that keep the residue within 0.32 V | stages 3 to 6 by fit, settling |
+| thresholds | the threshold search of the comparator bench, without mismatch | systematic threshold error of each comparator position |
+| noise | .noise of each stage's sampling network, and open-loop input noise and unity-gain frequency of each OTA | noise_k |
+
+The stage-1 gain error from the four trim points in stage12 differs from the trim bench (at tt -0.159 % against -0.084 %). The trim bench holds each point for three cycles, so OTA A carries the stage-2 residue of the same point into the next one, and that memory term adds to the gap (0.00014 of a 0.8 V jump of the stage-2 residue is 0.11 mV, about 0.03 %). The fit carries memory as its own term.
+
+The noise figures are estimates, because ngspice has no periodic noise analysis. A sampling network is simulated with its switches on, and the integrated noise across Cs is taken as the sampled noise. Cs and Cf sample through separate switches, so the input sees half the power of one capacitor on each side and the two sides add it back. An OTA's contribution to the next stage is its input density at 1 MHz times the square root of the noise bandwidth (pi/2 of beta times the unity-gain frequency) over beta, with beta taken as 0.5. The OTA of pair A is the ota cell at scale 1, which the core_a copy equals, and the OTAs are loaded by 200 fF times their scale. The noise deck sets `.option sparse`, because KLU breaks .noise. The stage-1 network is the bootstrap's sampling transistor (read from the netlist) with its gate held at input plus supply, onto 8 + 8 units of 9 um.
+
+## Random parts
+
+A run without mismatch samples can't draw the random parts, so the bench takes them at 3 sigma or at their budget. Each comparator threshold is the systematic error from the thresholds run plus 50 mV (sub-ADC) or 20 mV (flash). Each stage's Cs/Cf ratio error is 3 sigma of the kit's matching law, read from libs.tech/ngspice/models/capacitors_mod_mismatch.lib under $PDK_ROOT/ihp-sg13g2 (cap_cmim: sigma of dC/C = 0.01 / sqrt(area in um2)). For one square of side a on each of Cs and Cf of both sides, sigma of the differential ratio is 0.01 / a, and stage 1 has 8 units of 9 um in each. Stage 1 is then trimmed again at 1.2 V and 27 C, as production trim would trim that part.
+
+The signs are searched for the largest |DNL| on a ramp of 16 hits a code without noise. The eight combinations of the flash signs are tried first, because flash errors add on the same codes, and then each part is flipped in turn while that makes the DNL worse, for at most two passes. This is a search, not a proof of the worst case.
+
+## Measurement
+
+DNL comes from the histogram of a slow ramp that runs two codes past each end of the range with 32 hits a code, against the mean count of codes 1 to 254. A code with no hit is missing. SNDR and SFDR come from a -1 dBFS sine of 409 cycles in 4096 samples (0.9985 MHz at 10 MS/s), coherently sampled with no window, with DC left out. Both records run with seeded kT/C noise.
+
+## Results
+
+Each row is `signoff sim signoff/numpipetrim.toml model --corner CORNER --out /tmp/model_CORNER`, with core_a extracted and every other block as schematic. The trim code was 8 at every corner. The search column is the sign search's figure (16 hits a code, no noise).
+
+| Corner | dnl_lsb | missing_codes | sndr_db | sfdr_db | Search | Worst code | cpu_minutes |
+|---|---|---|---|---|---|---|---|
+| tt | 0.4078 | 0 | 47.789 | 67.984 | 0.3764 | 111 | 5.86 |
+| ss_cold | 0.4706 | 0 | 47.775 | 68.311 | 0.4393 | 111 | 6.32 |
+| ss_hot | 0.4075 | 0 | 47.792 | 68.300 | 0.3760 | 111 | 5.53 |
+| ff_cold | 0.4393 | 0 | 47.824 | 67.207 | 0.3767 | 111 | 6.03 |
+
+The tt, ss_cold and ff_cold runs used a thresholds deck whose flash searches spanned 64 mV either way (0.25 mV steps). The ss_hot run and the fault run below used the present deck (128 mV, 0.5 mV steps). The thresholds found at the first three corners lay within 0.25 mV of zero, so the wider search moves no figure by more than its step.
+
+The DNL sits at the same code at every corner. The flash errors at their budget give about 0.25 LSB, and the 3 sigma ratio error of stage 2 (0.23 %) adds about 0.12 LSB on a neighbouring transition. At ss_cold the stage-4 ratio error joins them. The noise of the final ramp adds 0.03 to 0.06 LSB over the noiseless search.
+
+With the planted fault model_flash_tap applied to a copy of the repository and `make netlist` run there, `signoff sim signoff/numpipetrim.toml model --corner tt --out /tmp/model_fault_tt` gave dnl_lsb = 0.5573, so model_dnl is missed, as it must be. The first try of that run stopped with no figure, because the threshold search of the flash spanned only 64 mV and the faulty thresholds lay outside it, so the search now spans 128 mV.
+
+These four runs were made while the flash comparators (now scale 8 with 150 um loads) and the OTA compensation (now Rz 1 um by 6 um, Cc 1.2 pF) were being changed, so they do not all hold the present cells. On the present cells, `signoff sim signoff/numpipetrim.toml model --corner ss_cold` gave dnl_lsb 0.4704 at code 111, no missing code, sndr_db 47.70 and sfdr_db 67.46. The CI figures of the four corners are in the README with the run that made them.
+
+## Design failures met
+
+| Failure | Cause | Fix |
+|---|---|---|
+| Icarus stopped with "Unpacked structs not supported", then failed an assertion on a packed struct member | Icarus 13 takes neither an unpacked struct nor a part-select of a packed struct member in an array | the decision pipeline is three plain arrays of vectors |
+| The chain gave settling errors of 1.8 and gains of -1505 | the bench decisions changed on their usual schedule inside the 150 ns phases, so the DAC switched halfway | every decision is held through the two long phases |
+| The chain run stopped with "the settling step is under 1 mV" at stage 5 | the stage-6 residue before the long phase was within 0.6 mV of the stage-5 result, so the step to settle was nil | the last two chain inputs and the settling input were chosen for a step of at least 0.24 V into every long phase, and a step under 50 mV now stops the run |
+| The chain start-up at plus and minus 0.39 V found no decision that kept stage 3 in range | stage 3 in the converter never sees more than the stage-2 residue range | the chain starts at plus and minus 0.15 V |
+| The model bench gave no figure under the planted ladder fault ("expected one value of offset_subadc_high_mv, found 0") | the thresholds deck searched the flash only 64 mV either way, and the faulty f2 and f0 thresholds lay about 100 mV off | every threshold search spans 128 mV |
+| Stage 3 took decision 0 on every measured sample | the decision cycled by sample parity, which lined up with the alternating input signs | the preferred decision rotates through -1, 0, +1 |
+| The noise run printed no totals | after `noise`, `setplot previous` selected the spectrum plot, which has no onoise_total | totals are read from the plot that `noise` leaves current |
+| The one-pass sign search found 0.281 LSB at ss_hot (tt: 0.313 LSB), in the first runs of each | a single greedy pass from all positive signs stops at the first local worst | all eight flash combinations first, then up to two passes |
+
+## Cost
+
+The bench takes 5.5 to 6.3 minutes of one core a corner on this machine with other runs on it, against a target of 3. The parts, from the file times of the first tt run: trim search about 3.5 minutes (two stage-1 runs of 22 cycles), stage12 about 2 minutes (32 cycles), chain about 1.1 minutes (31 cycles), thresholds and noise 0.2 minutes, and the model runs in Icarus (sign search and measurement) 0.7 minutes. The trim search alone is more than the target. The bench now takes the code from the run at code 8 alone (trim.pick), because the confirming run moves no code, and expects the trimmed error from one trim step a code. The ramp bench at tt passes its full search. On the present cells the ss_cold run then took 6.8 CPU minutes with other runs on the machine: 2.0 for the trim run, 2.6 for stage12, 1.4 for the chain, 0.2 for thresholds and noise and 0.6 in Icarus. The 3-minute target is not met.
