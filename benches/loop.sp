@@ -493,7 +493,7 @@ echo "dc_gain_a_stage2_db = $&dc_gain_a2"
 * clocked run: output common mode at the end of each phase of the tenth cycle
 alterparam force = 0
 reset
-tran 0.1n 1u 0 0.2n
+tran 0.1n 1u 0 0.5n
 meas tran vop_a_p1 avg outap from=940n to=948n
 meas tran von_a_p1 avg outan from=940n to=948n
 meas tran vcm_a_p1 avg vcm from=940n to=948n

@@ -14,54 +14,20 @@ One fully differential two-stage Miller OTA serves two consecutive stages. It am
 
 ## Results
 
-core_a (OTA A, its sharing switches, the stage-1 summing-node switches and the common-centroid stage-1 array with the trim bank) is drawn in Magic, and every bench below simulates its extraction (capacitance only). The other cells are schematics with estimated wire loads. Rows of the model, the logic bench and the flow have no figure yet and are listed in `signoff/pending`. Every figure comes from run S, `.ci/run` on a clean clone of commit a33c41e (`signoff run signoff/numpipetrim.toml` and `signoff run signoff/core_a.toml`), read from its report and run logs.
+The figures of every row at every corner, power by supply, the noise estimate, the trim procedure and what was not verified are in `doc/datasheet.md`. They come from run T, `.ci/run` on a clean clone of commit feaa0d6. It gave `SIGNOFF PASS core_a`, and every one of the 28 items of the numpipetrim spec check passed, but `signoff run signoff/numpipetrim.toml` ended in `SIGNOFF FAIL`, because the planted fault ota_b_compensation was not caught: the loop bench's clocked common-mode run stopped with "timestep too small" at tt on the faulty OTA B, so its row gave no value. The clocked run's largest step was then moved from 0.2 ns to 0.5 ns, with which `signoff sim` of the loop bench completes at the four corners (the same margins) and catches the fault at all four (doc/notes/ota-a-margin-extracted.md). No clean-clone run with that change is recorded here. Every locked row is met in run T: the ramp converts all 128 samples to the ideal code at every corner with core_a extracted, the model agrees with it on every sample, the model's DNL is at most 0.47 LSB (ss_cold) with no missing code, every phase margin is at least 64.8 degrees, and the correction logic routes with no violation and positive slack at both corners. The crossing conditions and the whole converter under mismatch, which CI does not run, are in `doc/notes/crossing-runs.md`.
 
-| Row | Limit | tt | ss_cold | ss_hot | ff_cold |
+core_a (OTA A, its sharing switches, the stage-1 summing-node switches and the common-centroid stage-1 array with the trim bank) is drawn in Magic and passes DRC, LVS and extraction in `signoff run signoff/core_a.toml` (69,727 um2, OTA A 1.29 mW at tt). Every bench simulates its extraction (capacitance only). The other cells are schematics with estimated wire loads. The layout is shown in `doc/core_a.png` and described in `doc/notes/core_a-layout.md`.
+
+The ramp bench counts 936 transistors in the simulated netlists, against the plan's 800, because the extracted core_a holds the dummy devices of its matched rows and splits even finger counts into two-finger units (762 transistors in the schematic converter).
+
+| Ramp run cost in run T | tt | ss_cold | ss_hot | ff_cold | Plan's budget |
 |---|---|---|---|---|---|
-| ramp_typical at tt, ramp_corners at every corner: worst code error over the 128-sample ramp (LSB) | at most 1 at tt, 1.5 extracted | 0 | 0 | 0 | 0 |
-| power, all supply and reference sources during the ramp (mW) | at most 7 at tt | 2.656 | 2.229 | 2.190 | 3.204 |
-| ota_a_pm_stage1 (deg) | at least 55 | 59.1 | 70.1 | 60.1 | 57.5 |
-| ota_a_pm_stage2 (deg) | at least 55 | 83.7 | 96.7 | 82.8 | 84.5 |
-| ota_b_pm (deg) | at least 55 | 72.8 | 85.3 | 72.5 | 73.1 |
-| ota_c_pm (deg) | at least 55 | 64.3 | 76.1 | 64.0 | 63.9 |
-| cmfb_pm (deg) | at least 55 | 97.5 | 100.7 | 99.2 | 96.5 |
-| residue_settling, error at 40 ns at stage 2's sampling plate (%) | at most 0.1 | 0.0003 | 0.022 | 0.0019 | 0.0002 |
-| memory_stage1 (LSB) | at most 0.1 | 0.017 | 0.037 | 0.024 | 0.010 |
-| comparator_offset_subadc_high, mean minus and plus 3 sigma of 20 samples (mV) | within 50 | -27.7, 32.4 | -28.5, 33.4 | -28.1, 32.5 | -27.9, 32.8 |
-| comparator_offset_subadc_low (mV) | within 50 | -16.9, 21.7 | -18.9, 22.8 | -16.4, 21.9 | -17.9, 21.9 |
-| comparator_offset_flash_f2 (mV) | within 20 | -16.8, 14.0 | -16.0, 13.5 | -16.6, 14.1 | -17.0, 14.1 |
-| comparator_offset_flash_f1 (mV) | within 20 | -13.0, 10.9 | -12.0, 10.3 | -13.7, 11.4 | -12.2, 10.3 |
-| comparator_offset_flash_f0 (mV) | within 20 | -13.4, 15.0 | -12.8, 13.9 | -13.7, 15.1 | -12.9, 14.4 |
-| comparator_decision, worst position (ns) | at most 2 | 0.82 | 1.37 | 1.45 | 0.53 |
-| nonoverlap_min and nonoverlap_max, each phase on its converter fan-out (ns) | 1.5 to 2.5 | 1.868, 1.882 | 2.397, 2.416 | 2.239, 2.260 | 1.652, 1.663 |
-| stage2_sample_delay (ns) | at least 42 | 45.28 | 44.27 | 44.50 | 45.73 |
-| trim code chosen at 1.2 V and 27 C | | 8 | 8 | 8 | 8 |
+| Newton iterations a cycle | 1308 | 1318 | 1554 | 1425 | 800 |
+| rejected timepoints (%) | 17.1 | 16.8 | 19.7 | 19.2 | 10 |
+| reltol that completed | 1e-3 | 1e-3 | 5e-4 | 1e-3 | |
+| CPU minutes, trim search (and at tt the model's block runs) included | 31.9 | 27.7 | 32.1 | 30.1 | 25 |
 
-Every row above is met. The crossing conditions outside CI and the whole converter under mismatch are in `doc/notes/crossing-runs.md`: every row holds at seven crossing conditions except the flash offsets at ff with 1.08 V and 85 C (-24.0 mV and +27.7 mV), which is listed in `signoff/pending`, and the ramp on five mismatch samples gives every code within one code of ideal. Those runs were made on the schematic of core_a, not on its extraction.
-
-The twenty mismatch samples of trim_mc at tt give a stage-1 gain error of 0.022 % to 0.189 % at code 8 and 0.022 % to 0.123 % after trim (row gain_error_trimmed, at most 0.15 %).
-
-| Sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
-|---|---|---|---|---|---|---|---|---|---|---|
-| untrimmed (%) | 0.074 | 0.031 | 0.056 | 0.166 | 0.189 | 0.059 | 0.083 | 0.031 | 0.057 | 0.087 |
-| trimmed (%) | 0.074 | 0.031 | 0.056 | 0.104 | 0.123 | 0.059 | 0.083 | 0.031 | 0.057 | 0.087 |
-
-| Sample | 11 | 12 | 13 | 14 | 15 | 16 | 17 | 18 | 19 | 20 |
-|---|---|---|---|---|---|---|---|---|---|---|
-| untrimmed (%) | 0.108 | 0.144 | 0.022 | 0.085 | 0.138 | 0.116 | 0.113 | 0.037 | 0.051 | 0.064 |
-| trimmed (%) | 0.044 | 0.078 | 0.022 | 0.085 | 0.072 | 0.052 | 0.048 | 0.037 | 0.051 | 0.064 |
-
-core_a passes DRC, LVS and extraction in `signoff run signoff/core_a.toml` (SIGNOFF PASS), with an area of 69,322 um2 (164.4 um by 421.7 um) and 1.29 mW of OTA A power at tt against the architecture's 1.5 mW. Its planted fault, one trim unit's bottom plate on the wrong trim node, is caught by LVS. The layout is shown in `doc/core_a.png`, drawn by `layout/plot.py`, and described in `doc/notes/core_a-layout.md`.
-
-The ramp bench counts 936 transistors in the simulated netlists, against the plan's 800. The extracted core_a holds the dummy devices of its matched rows and splits even finger counts into two-finger units, so it counts more devices than its schematic (762 transistors in the schematic converter). The ramp of each corner runs the trim search at 1.2 V and 27 C of its process, then the whole converter from a supply ramp through 10 start-up cycles, 128 samples and 4 latency cycles, with the correction logic, and it completed at reltol 1e-3 at every corner.
-
-| Ramp run cost in run S | tt | ss_cold | ss_hot | ff_cold | Plan's budget |
-|---|---|---|---|---|---|
-| Newton iterations a cycle | 1311 | 1322 | 1219 | 1421 | 800 |
-| rejected timepoints (%) | 17.1 | 16.6 | 14.8 | 19.1 | 10 |
-| CPU minutes, trim search included | 16.6 | 16.7 | 15.7 | 18.0 | 25 |
-
-The iteration and rejection budgets are not met after three recorded attempts and stay in `signoff/pending` with their best figure (see `doc/notes/ramp-runtime.md`).
+The iteration and rejection budgets are not met after three recorded attempts and stay in `signoff/pending` with their best figure (see `doc/notes/ramp-runtime.md`). The iteration counts at tt, ss_cold and ff_cold are those of run S on commit a33c41e within 0.5 %, but each iteration took about 1.7 times as long on this machine in run T, so the CPU minutes, which the budget counts, exceed 25. At ss_hot the first try stopped with "timestep too small" and the retry at reltol 5e-4 completed.
 
 ## Set-up and use
 
@@ -81,6 +47,12 @@ make test
 
 `.ci/run` installs the packages and then runs `make test`. `make layout` draws core_a in Magic and writes build/layout/core_a.gds, and `make test` builds it first.
 
+Draw the datasheet plots and its figure table from the run folders of a sign-off run (`RUN` defaults to `build/signoff/numpipetrim`, and `MODEL_CORNER` names the corner of the model plots):
+
+```
+make plots RUN=build/signoff/numpipetrim MODEL_CORNER=ss_cold
+```
+
 Run the crossing conditions and the whole converter under mismatch, which CI does not run (results in `doc/notes/crossing-runs.md`):
 
 ```
@@ -88,20 +60,25 @@ make crossing
 make mismatch
 ```
 
-In run S, `.ci/run` took 40 minutes on eight cores. Each simulation runs on one thread, so the core-minutes below are the summed run times of each bench's runs, taken from the times of their run folders.
+In run T, `.ci/run` took about 50 minutes on eight cores. Each simulation runs on one thread, so the core-minutes below are the summed run times of each bench's runs, taken from the times of their run folders. The benches that run S also had took about 164 core-minutes in run S on commit a33c41e, without the model, logic and flow benches. Iteration counts did not change between the two runs, so most of the rise is the machine's speed in run T, and the rest is the model bench, the model fault and the loop bench's shorter step.
 
-| Bench | Runs | Core-minutes |
+| Bench | Runs | Core-minutes in run T |
 |---|---|---|
-| ramp (trim search and whole converter) | 4 corners | 68.2 |
-| trim_mc | 20 mismatch samples | 44.5 |
-| settle | 4 corners | 15.4 |
-| memory | 4 corners | 13.5 |
-| comparator | 20 samples and a nominal run at each of 4 corners | 13.2 |
-| loop | 4 corners | 4.2 |
-| clkgen | 4 corners | 3.3 |
-| planted fault ota_b_compensation (loop rerun) | | 1.2 |
-| core_a: DRC, LVS, extraction, supply bench, planted layout fault | | under 0.3 |
-| in all | | about 164 |
+| ramp (trim search and whole converter, model block runs at tt) | 4 corners | 123.2 |
+| trim_mc | 20 mismatch samples | 71.6 |
+| settle | 4 corners | 27.1 |
+| model (block runs and model) | 4 corners | 20.6 |
+| memory | 4 corners | 16.0 |
+| comparator | 20 samples and a nominal run at each of 4 corners | 15.1 |
+| loop | 4 corners | 11.8 |
+| clkgen | 4 corners | 3.5 |
+| flow (OpenROAD on 2 threads) | | 1.2 |
+| logic | | under 0.1 |
+| planted faults (loop and model at 4 corners each, logic) | | 26.5 |
+| core_a: DRC, LVS, extraction, supply bench, planted layout fault | | under 0.5 |
+| in all | | about 317 |
+
+This is above the plan's 200 core-minutes, and on a machine of two cores at run T's speed CI would not finish within its 120 minutes.
 
 ## Macro ports
 

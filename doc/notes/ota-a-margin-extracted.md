@@ -28,4 +28,4 @@ A larger Rz alone lowers the zero but also lifts the gain near crossover, so the
 
 Rz is 1 um by 6 um (about 1.7 kohm) and Cc is 28.23 um square (about 1.2 pF) in core_a and in ota, scaled as before. With the fix, the loop bench on the extraction gave 68.9 degrees at tt, 64.8 degrees at ff_cold, 62.8 degrees at ff_hot and 62.4 degrees at ff_hot_low, and beta times unity-gain frequency stayed at 91 MHz at tt and 65 MHz at ss_hot (90 and 66 before). Settling at ss_cold improved from 0.022 % to 0.011 %. core_a still passes DRC and LVS (`signoff run signoff/core_a.toml`), with an area of 69,727 um2. The planted fault of the ota cell was rebased on the new Cc and still takes pm_b_deg to 28.8 degrees at tt.
 
-The loop bench's clocked run, which checks each output common mode, stopped with "timestep too small" at ff_hot_low after the change. Its largest step is now 0.2 ns, which moves no figure, because the phase margins come from the AC runs.
+The loop bench's clocked run, which checks each output common mode, stopped with "timestep too small" at ff_hot_low after the change, with no largest step set. A largest step of 0.2 ns made it complete, but in `.ci/run` on a clean clone of commit feaa0d6 (run T) the planted fault of the ota cell then stopped the same clocked run at 15.7 ns at tt, where the faulty OTA B rings, so the fault was not caught and CI failed. With a largest step of 0.5 ns, `signoff sim` of the loop bench completes at the four corners with the present cells (the same margins as run T), at ff_hot_low on the crossing configuration, and at the four corners with the fault applied to a copy of the tree, where ota_b_pm falls to 25.3 to 40.1 degrees. The step moves no figure, because the phase margins come from the AC runs. Run T was made before this change, and no clean-clone run with the 0.5 ns step is recorded here.

@@ -79,3 +79,7 @@ The whole ramps of 3b and 3c are `signoff sim signoff/numpipetrim.toml ramp --co
 The charge tolerance is what holds the step down. Its floor of 1e-14 C applies to every charge of every device, and most of the converter's devices are small logic and switch transistors whose charges are a few femtocoulombs, so they set the step at every edge. Raising the floor removes a third of the iterations and most rejected points without moving the power, but it lets the step grow again across the phase edges, and the whole ramp then stops where the first converter did. None of the three attempts is taken, and the deck keeps ngspice's default tolerances.
 
 The budget needs fewer switching events one after another at each edge, most of all in the clock generator, whose 42 lone timepoints a cycle come from its buffer, its two RC receivers and its NAND gates. Such a clock generator must hold the non-overlap between 1.5 ns and 2.5 ns, which it meets at ss_cold by 0.09 ns, and it was not attempted here. The best figure is that of the clean-clone run of commit a33c41e, with core_a extracted: 1311 iterations and 17.1 % rejected a cycle at tt (1219 to 1421 and 14.8 % to 19.1 % over the corners, 15.7 to 18.0 CPU minutes a corner), in `signoff/pending`.
+
+### Clean-clone run of commit feaa0d6
+
+In `.ci/run` on a clean clone of commit feaa0d6 (run T), with the flash comparators at scale 8 and the OTA compensation changed, the ramp took 1308, 1318, 1554 and 1425 iterations a cycle and 17.1 %, 16.8 %, 19.7 % and 19.2 % rejected timepoints at tt, ss_cold, ss_hot and ff_cold. At ss_hot the run at reltol 1e-3 stopped with "timestep too small" and the retry at 5e-4 completed, which accounts for its higher count. The ramp took 27.7 to 32.1 CPU minutes a corner, against 15.7 to 18.0 in run S with nearly the same counts, so each iteration cost about 1.7 times as much on the machine that day. The tt figure includes about 4 minutes of the model's block runs.
