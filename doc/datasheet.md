@@ -34,12 +34,12 @@ The input is sampled by bootstrapped NMOS switches directly onto the stage-1 cap
 |---|---|
 | input sampled | fall of p1e, just after the fall of clk |
 | stage 1 amplifies | while clk is low (p2) |
-| odd stages and flash decide | 0.44 ns to 1.60 ns after the fall of clk |
-| even stages decide | 0.47 ns to 1.49 ns after the rise of clk |
+| odd stages and flash decide | 0.44 ns to 1.63 ns after the fall of clk |
+| even stages decide | 0.47 ns to 1.48 ns after the rise of clk |
 | d and valid | registered on the rise of clk, 4 cycles after the sample |
 | start-up | correct codes within 10 clock cycles of a supply ramp with every capacitor discharged |
 
-The decision times are the spread over every raw edge of the whole-converter ramp at the slow corners (latest) and the fast corner (earliest), and the correction logic's constraints take them as input delays. After rst_n is released, valid rises on the fourth rising edge of clk, and the codes before it must be discarded.
+The decision times are the spread over every raw edge of the whole-converter ramp of run T at the slow corners (latest) and the fast corner (earliest). The correction logic's constraints take them as input delays from an earlier run, as its section says. After rst_n is released, valid rises on the fourth rising edge of clk, and the codes before it must be discarded.
 
 ## Operating conditions
 
