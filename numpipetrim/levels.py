@@ -20,3 +20,19 @@ CF_TOTAL_F = 8 * LARGE_UNIT_F + 8 * SMALL_UNIT_F
 TRIM_STEP = SMALL_UNIT_F / CF_TOTAL_F
 TRIM_NOMINAL = 8
 TRIM_MAX = 15
+
+
+def supply_sources(vdd_expression="{vdd}"):
+    """Supplies from a ramp, references and bias through their source resistances."""
+    return f"""vdda vdda 0 pwl(0 0 20n {vdd_expression})
+vddd vddd 0 pwl(0 0 20n {vdd_expression})
+vrefp vrefp_src 0 {VREFP}
+rrefp vrefp_src vrefp 10
+vrefn vrefn_src 0 {VREFN}
+rrefn vrefn_src vrefn 10
+vcm vcm_src 0 {VCM}
+rcm vcm_src vcm 10
+vcmi vcmi_src 0 {VCMI}
+rcmi vcmi_src vcmi 10
+ibias vdda ibias {IBIAS}
+rbias vdda ibias 1meg"""

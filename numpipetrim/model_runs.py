@@ -41,18 +41,7 @@ class ParameterError(RuntimeError):
 # Shared pieces of the decks
 
 def supplies(vdd_expression="{vdd}"):
-    return f"""vdda vdda 0 pwl(0 0 20n {vdd_expression})
-vddd vddd 0 pwl(0 0 20n {vdd_expression})
-vrefp vrefp_src 0 {levels.VREFP}
-rrefp vrefp_src vrefp 10
-vrefn vrefn_src 0 {levels.VREFN}
-rrefn vrefn_src vrefn 10
-vcm vcm_src 0 {levels.VCM}
-rcm vcm_src vcm 10
-vcmi vcmi_src 0 {levels.VCMI}
-rcmi vcmi_src vcmi 10
-ibias vdda ibias {levels.IBIAS}
-rbias vdda ibias 1meg"""
+    return levels.supply_sources(vdd_expression)
 
 
 def clock_source(long_high_cycle, long_low_cycle, period=levels.PERIOD):

@@ -92,18 +92,7 @@ def stage1_deck(header, netlist, code, reltol=1e-3):
 .include {root}/benches/stage1.spice
 
 * supplies from a ramp with every capacitor discharged
-vdda vdda 0 pwl(0 0 20n {{vdd}})
-vddd vddd 0 pwl(0 0 20n {{vdd}})
-vrefp vrefp_src 0 {levels.VREFP}
-rrefp vrefp_src vrefp 10
-vrefn vrefn_src 0 {levels.VREFN}
-rrefn vrefn_src vrefn 10
-vcm vcm_src 0 {levels.VCM}
-rcm vcm_src vcm 10
-vcmi vcmi_src 0 {levels.VCMI}
-rcmi vcmi_src vcmi 10
-ibias vdda ibias {levels.IBIAS}
-rbias vdda ibias 1meg
+{levels.supply_sources()}
 vclk clk_src 0 pulse(0 {{vdd}} 0 100p 100p {high - 100e-12:.4e} {period:.4e})
 rclk clk_src clk 50
 vinp vinp_src 0 pwl({pwl_p})
