@@ -4,9 +4,9 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/schematic/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all netlist layout cosim test pytest signoff ramp crossing mismatch plots clean
+.PHONY: all netlist layout extraction cosim test pytest signoff ramp crossing mismatch plots clean
 
-all: netlist layout cosim
+all: netlist layout extraction cosim
 
 netlist: $(NETLISTS)
 
@@ -18,6 +18,13 @@ layout: build/layout/core_a.gds
 build/layout/core_a.gds: layout/core_a.tcl layout/extblock.py
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/core_a.tcl
 	$${PYTHON_EXE:-python3} layout/extblock.py $@
+
+# Join the parallel fingers of the extraction, which the benches simulate
+extraction: build/extracted/core_a_reduced.spice
+
+build/extracted/core_a_reduced.spice: build/layout/core_a.gds build/schematic/core_a.spice layout/reduce.py
+	signoff extract signoff/core_a.toml core_a
+	python3 layout/reduce.py build/extracted/core_a.spice $@
 
 cosim: build/cosim/correction
 
