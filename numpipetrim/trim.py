@@ -181,8 +181,16 @@ def search(header_path, netlist, folder, vdd=levels.VDD, temp=27):
     header, points, picked = pick(header_path, netlist, folder, vdd, temp)
     code = picked["code"]
     untrimmed = picked["untrimmed"]
-    confirm = measure(header, netlist, code, folder, vdd)
-    trimmed = gain_error(confirm)
-    print(f"  gain error at code {code}: {trimmed * 100:+.3f} %", flush=True)
+
+    # Take the run at code 8 as the confirmation when the code stays there, since a second
+    # run of the same deck in the same draw would give the same figure.
+    if code == levels.TRIM_NOMINAL:
+        trimmed = untrimmed
+        print(f"  gain error at code {code}: {trimmed * 100:+.3f} % (the run at code "
+              f"{levels.TRIM_NOMINAL} confirms it)", flush=True)
+    else:
+        confirm = measure(header, netlist, code, folder, vdd)
+        trimmed = gain_error(confirm)
+        print(f"  gain error at code {code}: {trimmed * 100:+.3f} %", flush=True)
     return {"code": code, "untrimmed": untrimmed, "trimmed": trimmed,
             "expected": picked["expected"], "residue_mismatch_mv": points[0].residue * 1e3}

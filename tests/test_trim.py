@@ -133,3 +133,42 @@ def test_expected_error_one_step_a_code():
     # the chosen code leaves at most half a step
     for error in (-3.4 * step, -0.6 * step, 0.2 * step, 2.7 * step):
         assert abs(trim.expected_error(error, trim.choose_code(error))) <= step / 2 + 1e-12
+
+
+def fake_search(monkeypatch, tmp_path, errors):
+    """Run trim.search with ngspice replaced: each code's deck gives the points of ERRORS[code]."""
+    decks = []
+    header = tmp_path / "header.spice"
+    header.write_text(".lib x mos_tt\n.temp 27\n.param vdd=1.2\n")
+
+    def run_with_retry(make_deck, folder, name):
+        decks.append(make_deck(1e-3))
+        return "", 1e-3
+
+    def read_points(table, vdd):
+        code = int(decks[-1].splitlines()[0].split()[-1])
+        return points_for(errors[code])
+
+    monkeypatch.setattr(spice, "run_with_retry", run_with_retry)
+    monkeypatch.setattr(spice, "read_table", lambda path, columns: {})
+    monkeypatch.setattr(trim, "read_points", read_points)
+    result = trim.search(header, tmp_path / "netlist.spice", tmp_path)
+    print(f"decks run: {[deck.splitlines()[0] for deck in decks]}")
+    return result, decks
+
+
+def test_search_runs_no_deck_twice_when_code_8_is_chosen(monkeypatch, tmp_path):
+    result, decks = fake_search(monkeypatch, tmp_path, {8: 0.3 * levels.TRIM_STEP})
+    assert len(decks) == len(set(decks)) == 1
+    assert result["code"] == 8
+    assert result["trimmed"] == result["untrimmed"] == pytest.approx(0.3 * levels.TRIM_STEP)
+
+
+def test_search_confirms_another_code_with_its_own_run(monkeypatch, tmp_path):
+    step = levels.TRIM_STEP
+    result, decks = fake_search(monkeypatch, tmp_path, {8: -2.2 * step, 10: 0.1 * step})
+    assert len(decks) == len(set(decks)) == 2
+    assert decks[1].startswith("* stage-1 trim bench at code 10")
+    assert result["code"] == 10
+    assert result["untrimmed"] == pytest.approx(-2.2 * step)
+    assert result["trimmed"] == pytest.approx(0.1 * step)
