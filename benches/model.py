@@ -83,6 +83,15 @@ def main():
           f"(no confirming run): {runs['search']['expected'] * 100:+.3f} %")
     print(f"stage 1 gain error at this corner by the trim points: "
           f"{runs['trim_gap_error_corner'] * 100:+.3f} %")
+    weights = runs["weights"]
+    print(f"trim weights at this corner, from the weights run (codes "
+          f"{' '.join(str(code) for code in weights['codes'])}, {weights['cycles']} cycles, "
+          f"reltol {weights['reltol']:g}):")
+    for code in weights["codes"]:
+        print(f"  gain error at code {code:2d}: {weights['errors'][code] * 100:+.4f} %")
+    for bit, weight in enumerate(weights["weights"]):
+        print(f"  trim_weight_{bit} = {weight * 100:.4f} % ({weight / 2 ** bit * 100:.4f} % a unit, "
+              f"drawn {levels.TRIM_STEP * 100:.4f} %)")
 
     # Take every random part at its worst sign
     work = folder / "model"
@@ -96,7 +105,18 @@ def main():
         else:
             budget = "20 mV" if name.startswith("flash_") else "50 mV"
             sources[name] = f"thresholds plus the {budget} budget, sign {signs[name]:+d}"
-    sources["trim_shift"] = "trim of the mismatched stage 1 at 1.2 V and 27 C"
+    sources["trim_code"] = "trim of the mismatched stage 1 at 1.2 V and 27 C"
+    for sign in (-1, 1):
+        part = dict(parameters)
+        part["mismatch_1"] = sign * model_runs.CAPACITOR_SIGMAS * runs["ratio_sigma"][1]
+        part["trim_code"] = float(trim.choose_code(model_runs.part_untrimmed(runs, part)))
+        print(f"trim of a stage 1 at {sign * model_runs.CAPACITOR_SIGMAS:+.0f} sigma: gain error "
+              f"at code {levels.TRIM_NOMINAL} {model_runs.part_untrimmed(runs, part) * 100:+.3f} %, "
+              f"code {int(part['trim_code'])}, left at {model_runs.part_trimmed(runs, part) * 100:+.3f} %")
+    print(f"trim of the mismatched part: gain error at code {levels.TRIM_NOMINAL} "
+          f"{model_runs.part_untrimmed(runs, parameters) * 100:+.3f} %, code "
+          f"{int(parameters['trim_code'])}, left at "
+          f"{model_runs.part_trimmed(runs, parameters) * 100:+.3f} % by the measured weights")
 
     # Measure the model with seeded kT/C noise
     print(f"model: ramp of {model.HITS_PER_CODE} hits a code and a sine of "

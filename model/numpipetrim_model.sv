@@ -23,8 +23,9 @@ module numpipetrim_model (
   real high_offset [1:STAGES];
   real low_offset [1:STAGES];
   real flash_offset [0:2];
-  real trim_step;
-  real trim_shift;
+  real trim_weight [0:3];
+  integer trim_code;
+  integer trim_reference;
   real swing;
   real decision_delay;
   integer seed;
@@ -42,8 +43,9 @@ module numpipetrim_model (
       low_offset[k] = 0.0;
     end
     for (int f = 0; f < 3; f++) flash_offset[f] = 0.0;
-    trim_step = 0.0;
-    trim_shift = 0.0;
+    for (int b = 0; b < 4; b++) trim_weight[b] = 0.0;
+    trim_code = 8;
+    trim_reference = 8;
     swing = 1.0;
     decision_delay = 1.0;
     seed = 1;
@@ -73,7 +75,7 @@ module numpipetrim_model (
     $display("numpipetrim_model: parameters from %s", path);
   endtask
 
-  // Names are NAME or NAME_K for stage K (flash_offset_0 to _2)
+  // Names are NAME or NAME_K for stage K (flash_offset_0 to _2, trim_weight_0 to _3)
   task automatic set_parameter(input string name, input real value);
     int k;
     string base;
@@ -85,8 +87,9 @@ module numpipetrim_model (
       base = name.substr(0, name.len() - 3);
     end
     if (base == "flash_offset" && k <= 2) flash_offset[k] = value;
-    else if (base == "trim_step") trim_step = value;
-    else if (base == "trim_shift") trim_shift = value;
+    else if (base == "trim_weight" && k <= 3) trim_weight[k] = value;
+    else if (base == "trim_code") trim_code = $rtoi(value);
+    else if (base == "trim_reference") trim_reference = $rtoi(value);
     else if (base == "swing") swing = value;
     else if (base == "decision_delay") decision_delay = value;
     else if (base == "seed") seed = $rtoi(value);
@@ -116,6 +119,16 @@ module numpipetrim_model (
 
   function automatic real ratio_step(input real s, input real ratio_error);
     return s * (1.0 + ratio_error);
+  endfunction
+
+  // Stage-1 trim from the code of the block runs to the code of this part, each bit
+  // with its measured weight
+  function automatic real trim_ratio(input int to_code, input int from_code);
+    real change;
+    change = 0.0;
+    for (int b = 0; b < 4; b++)
+      change += trim_weight[b] * (((to_code >> b) & 1) - ((from_code >> b) & 1));
+    return change;
   endfunction
 
   // Flip-around MDAC: gain, DAC step and output offset from the block runs
@@ -166,7 +179,7 @@ module numpipetrim_model (
       low = compare(x, -VREF / 4, low_offset[k]);
       bits[2*k-1 -: 2] = {high, low};
       decision = int'(high) + int'(low) - 1;
-      ratio = mismatch[k] + ((k == 1) ? trim_shift * trim_step : 0.0);
+      ratio = mismatch[k] + ((k == 1) ? trim_ratio(trim_code, trim_reference) : 0.0);
       g = ratio_gain(gain[k], ratio);
       s = ratio_step(step[k], ratio);
       // the OTA last drove the even stage of the previous sample before an odd stage,

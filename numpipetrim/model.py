@@ -12,7 +12,8 @@ from . import levels, spice
 STAGES = 6
 STAGE_NAMES = ("gain", "step", "offset", "mismatch", "settling", "memory", "noise",
                "high_offset", "low_offset")
-GLOBAL_NAMES = ("flash_offset_0", "flash_offset_1", "flash_offset_2", "trim_step", "trim_shift",
+GLOBAL_NAMES = ("flash_offset_0", "flash_offset_1", "flash_offset_2", "trim_weight_0",
+                "trim_weight_1", "trim_weight_2", "trim_weight_3", "trim_code", "trim_reference",
                 "swing", "decision_delay", "seed")
 NAMES = tuple(f"{name}_{stage}" for stage in range(1, STAGES + 1) for name in STAGE_NAMES) \
     + GLOBAL_NAMES
@@ -41,8 +42,9 @@ def ideal_parameters():
                        f"noise_{stage}": 0.0, f"high_offset_{stage}": 0.0,
                        f"low_offset_{stage}": 0.0})
     values.update({"flash_offset_0": 0.0, "flash_offset_1": 0.0, "flash_offset_2": 0.0,
-                   "trim_step": levels.TRIM_STEP, "trim_shift": 0.0, "swing": 1.0,
-                   "decision_delay": 1.0, "seed": 1})
+                   "trim_code": levels.TRIM_NOMINAL, "trim_reference": levels.TRIM_NOMINAL,
+                   "swing": 1.0, "decision_delay": 1.0, "seed": 1})
+    values.update({f"trim_weight_{bit}": levels.TRIM_STEP * 2 ** bit for bit in range(4)})
     return values
 
 

@@ -681,6 +681,9 @@ def parameter_runs(header_path, netlist, folder, vdd, search=None, pdk_root=None
 
     print(f"model runs: stages 1 and 2 at trim code {code}", flush=True)
     front = run_stage12(header, netlist, code, folder / "stage12", vdd)
+    print(f"model runs: trim weights at codes {' '.join(str(c) for c in trim.WEIGHT_CODES)}",
+          flush=True)
+    weights = trim.measure_weights(header, netlist, folder / "weights", vdd)
     print("model runs: stages 3 to 6", flush=True)
     back = run_chain(header, netlist, folder / "chain", vdd)
     print("model runs: comparator thresholds", flush=True)
@@ -708,12 +711,19 @@ def parameter_runs(header_path, netlist, folder, vdd, search=None, pdk_root=None
         sources[f"flash_offset_{position}"] = "thresholds (no mismatch)"
     for stage in (2, 4, 6):
         sources[f"memory_{stage}"] = "left in the gain (the OTA last held this stage's input)"
+    run = (f"weights (codes {' '.join(str(c) for c in weights['codes'])}, "
+           f"{weights['cycles']} cycles, reltol {weights['reltol']:g})")
+    for bit, weight in enumerate(weights["weights"]):
+        parameters[f"trim_weight_{bit}"] = weight
+        sources[f"trim_weight_{bit}"] = run
+    parameters["trim_code"] = parameters["trim_reference"] = float(code)
+    sources["trim_reference"] = "code of the trim search, at which stage12 ran"
 
     coefficient, library = mim_matching(pdk_root or os.environ.get("PDK_ROOT", "/opt/pdk"))
     capacitors = stage_capacitors(netlist_text)
     sigmas = {stage: ratio_sigma(coefficient, side, units)
               for stage, (side, units) in capacitors.items()}
-    return {"parameters": parameters, "sources": sources, "search": search,
+    return {"parameters": parameters, "sources": sources, "search": search, "weights": weights,
             "trim_gap_error_corner": front["trim_gap_error"], "ratio_sigma": sigmas,
             "mim_coefficient": coefficient, "mim_library": library, "noise": noise}
 
@@ -741,12 +751,19 @@ def with_random_parts(runs, signs):
             parameters[name] += sign * FLASH_BUDGET
         else:
             parameters[name] += sign * SUBADC_BUDGET
-    # production trim of this part: the code that brings its stage-1 gap nearest to zero
-    # at 1.2 V and 27 C, from the chosen code
-    trimmed = runs["search"]["trimmed"]
-    error = (runs["search"]["expected"] if trimmed is None else trimmed) + parameters["mismatch_1"]
-    shift = -round(error / parameters["trim_step"])
-    code = runs["search"]["code"]
-    shift = max(-code, min(levels.TRIM_MAX - code, shift))
-    parameters["trim_shift"] = float(shift)
+    # Trim this part as production does: its error at code 8 (1.2 V, 27 C) is the search's
+    # plus its ratio error, and the code is picked by the nominal step, as trim.search does.
+    parameters["trim_code"] = float(trim.choose_code(part_untrimmed(runs, parameters)))
     return parameters
+
+
+def part_untrimmed(runs, parameters):
+    """Stage-1 gain error of the mismatched part at code 8, at 1.2 V and 27 C."""
+    return runs["search"]["untrimmed"] + parameters["mismatch_1"]
+
+
+def part_trimmed(runs, parameters):
+    """Stage-1 gain error of the mismatched part at its trim code, from the measured weights."""
+    weights = [parameters[f"trim_weight_{bit}"] for bit in range(4)]
+    return part_untrimmed(runs, parameters) + trim.trim_change(
+        weights, int(parameters["trim_code"]), levels.TRIM_NOMINAL)

@@ -1,5 +1,6 @@
 """Stage-1 gain trim: residue gap at the upper transition and the code that cancels it."""
 
+import math
 from dataclasses import dataclass
 
 from . import levels, spice
@@ -72,19 +73,19 @@ def input_pwl(sign, edge, period=levels.PERIOD):
     return " ".join(f"{time:.4e} {value:.6f}" for time, value in rows)
 
 
-def stage1_deck(header, netlist, code, reltol=1e-3):
-    """Deck of the stage-1 bench, loaded by stage 2, stepping through the four DC points."""
+def trim_sources(code):
+    """Static trim bits of CODE, each through 1 kohm."""
+    return "\n".join(
+        f"vtrim{bit} trim{bit}_src 0 {{{'vdd' if value else '0'}}}\nrtrim{bit} trim{bit}_src trim{bit} 1k"
+        for bit, value in enumerate(code_bits(code)))
+
+
+def fixture_deck(header, netlist, title, pwl_p, pwl_n, sources, stop, reltol, table, usage=False):
+    """Deck of the stage-1 bench, loaded by stage 2, with the given inputs and trim sources."""
     root = spice.project_root()
     period = levels.PERIOD
     high = period * 0.5
-    edge = 1e-9
-    pwl_p, pwl_n = input_pwl(1, edge), input_pwl(-1, edge)
-    stop = (STARTUP_CYCLES + CYCLES_PER_POINT * len(POINTS)) * period + 5e-9
-    bits = code_bits(code)
-    trim_sources = "\n".join(
-        f"vtrim{bit} trim{bit}_src 0 {{{'vdd' if value else '0'}}}\nrtrim{bit} trim{bit}_src trim{bit} 1k"
-        for bit, value in enumerate(bits))
-    return f"""* stage-1 trim bench at code {code}
+    return f"""* {title}
 {header}
 .include {netlist}
 .include {root}/spice/numpipetrim.spice
@@ -99,7 +100,7 @@ vinp vinp_src 0 pwl({pwl_p})
 rinp vinp_src vinp 50
 vinn vinn_src 0 pwl({pwl_n})
 rinn vinn_src vinn 50
-{trim_sources}
+{sources}
 
 xdut vinp vinn clk vrefp vrefn vcm vcmi ibias trim0 trim1 trim2 trim3 outp outn qh ql
 + vdda vddd 0 stage1_fixture
@@ -113,33 +114,47 @@ xdut vinp vinn clk vrefp vrefn vcm vcmi ibias trim0 trim1 trim2 trim3 outp outn 
 .control
 save v(outp) v(outn) v(qh) v(ql) v(xdut.p2e)
 tran 1n {stop:.4e} 0 {spice.MAX_STEP} uic
-set wr_singlescale
+{'rusage totiter' + chr(10) if usage else ''}set wr_singlescale
 set wr_vecnames
-wrdata stage1.txt v(outp) v(outn) v(qh) v(ql) v(xdut.p2e)
+wrdata {table} v(outp) v(outn) v(qh) v(ql) v(xdut.p2e)
 .endc
 .end
 """
 
 
+def stage1_deck(header, netlist, code, reltol=1e-3):
+    """Deck of the stage-1 bench, loaded by stage 2, stepping through the four DC points."""
+    period = levels.PERIOD
+    edge = 1e-9
+    pwl_p, pwl_n = input_pwl(1, edge), input_pwl(-1, edge)
+    stop = (STARTUP_CYCLES + CYCLES_PER_POINT * len(POINTS)) * period + 5e-9
+    return fixture_deck(header, netlist, f"stage-1 trim bench at code {code}", pwl_p, pwl_n,
+                        trim_sources(code), stop, reltol, "stage1.txt")
+
+
+def cycle_point(table, ends, cycle, vin, vdd, name, period=levels.PERIOD):
+    """Residue and stage-1 decision of CYCLE, read just before its amplifying phase ends."""
+    time = table["time"]
+    # the amplifying phase of a cycle ends at the next rising edge of clk
+    window = [t for t in ends if (cycle + 0.9) * period < t < (cycle + 1.2) * period]
+    if len(window) != 1:
+        raise TrimError(f"{name}: found {len(window)} ends of the amplifying phase "
+                        f"near {(cycle + 1) * period * 1e9:.0f} ns")
+    when = window[0] - 0.2e-9
+    residue = (spice.value_at(time, table["v(outp)"], when)
+               - spice.value_at(time, table["v(outn)"], when))
+    high = spice.value_at(time, table["v(qh)"], when) > vdd / 2
+    low = spice.value_at(time, table["v(ql)"], when) > vdd / 2
+    return Point(vin, residue, int(high) + int(low) - 1)
+
+
 def read_points(table, vdd, period=levels.PERIOD):
     """Residue and stage-1 decision at the end of the last amplifying phase of each point."""
-    time = table["time"]
-    ends = spice.crossings(time, table["v(xdut.p2e)"], vdd / 2, "fall")
+    ends = spice.crossings(table["time"], table["v(xdut.p2e)"], vdd / 2, "fall")
     points = []
     for index, vin in enumerate(POINTS):
         last_cycle = STARTUP_CYCLES + CYCLES_PER_POINT * (index + 1) - 1
-        # the amplifying phase of a cycle ends at the next rising edge of clk
-        window = [t for t in ends if (last_cycle + 0.9) * period < t < (last_cycle + 1.2) * period]
-        if len(window) != 1:
-            raise TrimError(f"point {index}: found {len(window)} ends of the amplifying phase "
-                            f"near {(last_cycle + 1) * period * 1e9:.0f} ns")
-        when = window[0] - 0.2e-9
-        residue = (spice.value_at(time, table["v(outp)"], when)
-                   - spice.value_at(time, table["v(outn)"], when))
-        high = spice.value_at(time, table["v(qh)"], when) > vdd / 2
-        low = spice.value_at(time, table["v(ql)"], when) > vdd / 2
-        decision = int(high) + int(low) - 1
-        points.append(Point(vin, residue, decision))
+        points.append(cycle_point(table, ends, last_cycle, vin, vdd, f"point {index}", period))
     return points
 
 
@@ -194,3 +209,209 @@ def search(header_path, netlist, folder, vdd=levels.VDD, temp=27):
         print(f"  gain error at code {code}: {trimmed * 100:+.3f} %", flush=True)
     return {"code": code, "untrimmed": untrimmed, "trimmed": trimmed,
             "expected": picked["expected"], "residue_mismatch_mv": points[0].residue * 1e3}
+
+
+# Bank weights: one run that steps the trim code. Every code gets one point on each side
+# of the transition, and the last code two more that give the slope.
+
+WEIGHT_CODES = (9, 10, 12, 0, 8)
+PAIR = (POINTS[1], POINTS[2])
+SLOPE_POINTS = (POINTS[0], POINTS[3])
+STEP_AT = 0.75
+CODE_CHANGE_AT = 5e-9
+WEIGHT_COLUMNS = ["time", "v(outp)", "v(outn)", "v(qh)", "v(ql)", "v(xdut.p2e)"]
+
+
+def weight_schedule(codes=WEIGHT_CODES):
+    """Trim code and DC input of every cycle: start-up, the pair at each code, then the
+    slope points at the last code.
+
+    The start-up ends on the upper point of the pair, so that every pair follows the same
+    input and OTA A carries the same residue into it.
+    """
+    if len(set(codes)) != len(codes) or not codes:
+        raise TrimError(f"the codes {list(codes)} must be given once each")
+    for code in codes:
+        code_bits(code)
+    rows = [(codes[0], PAIR[1])] * STARTUP_CYCLES
+    for code in codes:
+        rows += [(code, vin) for vin in PAIR]
+    rows += [(codes[-1], vin) for vin in SLOPE_POINTS]
+    return rows
+
+
+def staircase(values, sign, period=levels.PERIOD, edge=1e-9):
+    """One input side, a value a cycle, each set in the amplifying phase before its cycle."""
+    def level(vin):
+        return levels.VCM + sign * vin / 2
+
+    rows = [(0.0, level(values[0]))]
+    for index in range(1, len(values)):
+        if values[index] == values[index - 1]:
+            continue
+        start = (index - 1 + STEP_AT) * period
+        rows.append((start, level(values[index - 1])))
+        rows.append((start + edge, level(values[index])))
+    return " ".join(f"{time:.6e} {value:.6f}" for time, value in rows)
+
+
+def bit_pwl(bits, period=levels.PERIOD, edge=1e-9):
+    """One trim bit, a level a cycle, each change early in that cycle's sampling phase."""
+    def level(bit):
+        return "{vdd}" if bit else "0"
+
+    rows = [(0.0, level(bits[0]))]
+    for index in range(1, len(bits)):
+        if bits[index] == bits[index - 1]:
+            continue
+        start = index * period + CODE_CHANGE_AT
+        rows.append((start, level(bits[index - 1])))
+        rows.append((start + edge, level(bits[index])))
+    return " ".join(f"{time:.6e} {value}" for time, value in rows)
+
+
+def weights_deck(header, netlist, codes=WEIGHT_CODES, reltol=1e-3, period=levels.PERIOD):
+    """Deck of the stage-1 bench that steps the trim code, with a point each side of the
+    transition at every code."""
+    schedule = weight_schedule(codes)
+    inputs = [vin for _, vin in schedule]
+    stop = len(schedule) * period + 5e-9
+    sources = []
+    for bit in range(4):
+        levels_of_bit = [code_bits(code)[bit] for code, _ in schedule]
+        sources.append(f"vtrim{bit} trim{bit}_src 0 pwl({bit_pwl(levels_of_bit, period)})\n"
+                       f"rtrim{bit} trim{bit}_src trim{bit} 1k")
+    title = f"stage-1 trim weights at codes {' '.join(str(code) for code in codes)}"
+    return fixture_deck(header, netlist, title, staircase(inputs, 1, period),
+                        staircase(inputs, -1, period), "\n".join(sources), stop, reltol,
+                        "weights.txt", usage=True)
+
+
+def read_code_points(table, vdd, codes=WEIGHT_CODES, period=levels.PERIOD):
+    """The points of each code, read at the end of each cycle's amplifying phase."""
+    schedule = weight_schedule(codes)
+    ends = spice.crossings(table["time"], table["v(xdut.p2e)"], vdd / 2, "fall")
+    found = {code: [] for code in codes}
+    for cycle in range(STARTUP_CYCLES, len(schedule)):
+        code, vin = schedule[cycle]
+        name = f"code {code} point {len(found[code])}"
+        found[code].append(cycle_point(table, ends, cycle, vin, vdd, name, period))
+    return found
+
+
+def least_squares(rows, targets, what="the measured codes don't give every bit's weight"):
+    """Coefficients of TARGETS on the columns of ROWS, by the normal equations."""
+    width = len(rows[0])
+    matrix = [[sum(row[i] * row[j] for row in rows) for j in range(width)]
+              + [sum(row[i] * target for row, target in zip(rows, targets))] for i in range(width)]
+    for column in range(width):
+        pivot = max(range(column, width), key=lambda r: abs(matrix[r][column]))
+        if abs(matrix[pivot][column]) < 1e-9:
+            raise TrimError(what)
+        matrix[column], matrix[pivot] = matrix[pivot], matrix[column]
+        for other in range(width):
+            if other != column:
+                factor = matrix[other][column] / matrix[column][column]
+                matrix[other] = [a - factor * b for a, b in zip(matrix[other], matrix[column])]
+    return [matrix[i][width] / matrix[i][i] for i in range(width)]
+
+
+def code_errors(found, vref=levels.VREF):
+    """Stage-1 gain error at each code, from the points of one run through the codes.
+
+    The slope and the DAC step of the flip-around stage both follow (Cs + trim)/Cf, so at
+    every code the residue is (1 + k + S/Vref) x - S d + o, with the loop-gain factor k
+    shared by all codes and the step S and offset o of each code. The gap at the
+    transition is S. Each point must lie on its side of the transition by its decision.
+    Returns the error S/Vref - 1 of each code, k and the rms residual of the fit.
+    """
+    codes = list(found)
+    for code in codes:
+        for index, point in enumerate(found[code]):
+            wanted = 0 if point.vin < TRANSITION * vref / levels.VREF else 1
+            if point.decision != wanted:
+                side = "below" if wanted == 0 else "above"
+                raise TrimError(f"code {code} point {index} at {point.vin * 1e3:.1f} mV decided "
+                                f"{point.decision}, but it lies {side} the transition and must "
+                                f"decide {wanted}")
+    rows, targets = [], []
+    for position, code in enumerate(codes):
+        for point in found[code]:
+            steps = [0.0] * len(codes)
+            offsets = [0.0] * len(codes)
+            steps[position] = point.vin / vref - point.decision
+            offsets[position] = 1.0
+            rows.append([point.vin] + steps + offsets)
+            targets.append(point.residue - point.vin)
+    if len(rows) <= len(rows[0]) - 1:
+        raise TrimError(f"{len(rows)} points for {len(rows[0])} unknowns; no code has its slope")
+    solution = least_squares(rows, targets, "the points don't give the slope and every step")
+    errors = {code: solution[1 + position] / vref - 1.0 for position, code in enumerate(codes)}
+    misfit = [sum(c * x for c, x in zip(solution, row)) - target for row, target in zip(rows, targets)]
+    return errors, solution[0], math.sqrt(sum(e * e for e in misfit) / len(misfit))
+
+
+def bit_weights(errors):
+    """Gain-error weight of each trim bit and the error at code 0, from the errors by code.
+
+    The fit is error = base + sum of weight times bit, which holds where the bank adds its
+    groups linearly. It needs at least five codes that set and clear every bit. Returns the
+    weights (bit 0 first), the base and the largest departure of a measured code from the fit.
+    """
+    codes = sorted(errors)
+    if len(codes) < 5:
+        raise TrimError(f"{len(codes)} codes measured, at least 5 needed for four weights")
+    rows = [[1.0] + [float(bit) for bit in code_bits(code)] for code in codes]
+    targets = [errors[code] for code in codes]
+    coefficients = least_squares(rows, targets)
+    departure = max(abs(sum(c * x for c, x in zip(coefficients, row)) - target)
+                    for row, target in zip(rows, targets))
+    return coefficients[1:], coefficients[0], departure
+
+
+def code_steps(weights):
+    """Change of gain error from each code to the next, 0 to 1 up to 14 to 15, from the weights."""
+    if len(weights) != 4:
+        raise TrimError(f"{len(weights)} bit weights, expected 4")
+    steps = []
+    for code in range(levels.TRIM_MAX):
+        now, after = code_bits(code), code_bits(code + 1)
+        steps.append(sum(weight * (b - a) for weight, a, b in zip(weights, now, after)))
+    return steps
+
+
+def binary_shares(weights):
+    """Each bit's weight over its binary share, in gain error a code."""
+    return [weight / 2 ** bit for bit, weight in enumerate(weights)]
+
+
+def trim_change(weights, code, reference):
+    """Gain-error change from code REFERENCE to CODE, from the bit weights."""
+    return sum(weight * (b - a) for weight, a, b in zip(weights, code_bits(reference), code_bits(code)))
+
+
+def measure_weights(header, netlist, folder, vdd, codes=WEIGHT_CODES):
+    """Gain error at each code and each bit's weight, from one run of the weights deck."""
+    text, reltol = spice.run_with_retry(
+        lambda tolerance: weights_deck(header, netlist, codes, tolerance), folder, "weights")
+    iterations = spice.printed_values(text, ["Total iterations"])["Total iterations"]
+    table = spice.read_table(f"{folder}/weights.txt", WEIGHT_COLUMNS)
+    found = read_code_points(table, vdd, codes)
+    for code in codes:
+        for index, point in enumerate(found[code]):
+            print(f"  code {code:2d} point {index}: vin {point.vin * 1e3:7.1f} mV, "
+                  f"residue {point.residue * 1e3:9.3f} mV, decision {point.decision:+d}", flush=True)
+    errors, factor, rms = code_errors(found)
+    for code in codes:
+        print(f"  gain error at code {code:2d}: {errors[code] * 100:+.4f} %", flush=True)
+    print(f"  loop-gain factor {factor:+.6f}, fit rms {rms * 1e6:.2f} uV", flush=True)
+    weights, base, departure = bit_weights(errors)
+    return {"errors": errors, "weights": weights, "base": base, "departure": departure,
+            "factor": factor, "rms": rms, "codes": tuple(codes), "cycles": len(weight_schedule(codes)),
+            "reltol": reltol, "iterations": iterations}
+
+
+def step_figures(weights):
+    """Smallest and largest of the 15 code steps and the four weights over their binary shares."""
+    values = code_steps(weights) + binary_shares(weights)
+    return min(values), max(values)

@@ -214,7 +214,7 @@ def runs_for_signs():
     parameters["high_offset_1"] = 0.002
     parameters["flash_offset_2"] = -0.001
     return {"parameters": parameters, "ratio_sigma": {stage: 0.001 for stage in range(1, 7)},
-            "search": {"code": 8, "trimmed": 0.0005}}
+            "search": {"code": 8, "untrimmed": 0.0005}}
 
 
 def test_random_parts_take_their_signs():
@@ -226,8 +226,12 @@ def test_random_parts_take_their_signs():
     assert parameters["flash_offset_2"] == pytest.approx(-0.001 + 0.020)
     assert parameters["mismatch_2"] == pytest.approx(-0.003)
     assert parameters["mismatch_3"] == pytest.approx(0.003)
-    # 0.05 % + 0.3 % of gap error is 1.6 trim steps, so the part is trimmed two codes down
-    assert parameters["trim_shift"] == -2
+    # 0.05 % + 0.3 % of gap error at code 8 is 1.6 drawn steps, so the part is trimmed to code 6
+    assert parameters["trim_code"] == 6
+    assert model_runs.part_untrimmed(runs_for_signs(), parameters) == pytest.approx(0.0035)
+    # code 6 sets bits 1 and 2 and clears bit 3: by the ideal weights two steps less
+    assert model_runs.part_trimmed(runs_for_signs(), parameters) == pytest.approx(
+        0.0035 - 2 * levels.TRIM_STEP)
     signs["flash_offset_0"] = 0
     with pytest.raises(model_runs.ParameterError):
         model_runs.with_random_parts(runs_for_signs(), signs)
@@ -290,3 +294,15 @@ def test_model_stops_without_its_files(tmp_path):
         model.codes(model.ideal_parameters(), [])
     with pytest.raises(model.ModelError):
         model.codes(model.ideal_parameters(), [0.0, float("inf")])
+
+
+def test_part_trim_takes_the_measured_weights():
+    runs = runs_for_signs()
+    runs["parameters"].update({"trim_weight_0": 0.0006, "trim_weight_1": 0.0050,
+                               "trim_weight_2": 0.0085, "trim_weight_3": 0.0170})
+    signs = {name: 1 for name in model_runs.element_names()}
+    signs["mismatch_1"] = -1
+    parameters = model_runs.with_random_parts(runs, signs)
+    # 0.05 % - 0.3 % at code 8 is -1.15 drawn steps: code 9, which adds bit 0 alone
+    assert parameters["trim_code"] == 9
+    assert model_runs.part_trimmed(runs, parameters) == pytest.approx(0.0005 - 0.003 + 0.0006)

@@ -172,3 +172,221 @@ def test_search_confirms_another_code_with_its_own_run(monkeypatch, tmp_path):
     assert result["code"] == 10
     assert result["untrimmed"] == pytest.approx(-2.2 * step)
     assert result["trimmed"] == pytest.approx(0.1 * step)
+
+
+# Bank weights from one run through several codes
+
+WEIGHTS = [0.0021, 0.0044, 0.0086, 0.0175]
+
+
+def errors_from(weights, base=-0.017, codes=trim.WEIGHT_CODES):
+    return {code: base + sum(w * b for w, b in zip(weights, trim.code_bits(code))) for code in codes}
+
+
+def test_bit_weights_known_answer():
+    weights, base, departure = trim.bit_weights(errors_from(WEIGHTS))
+    print("weights", weights, "base", base)
+    assert weights == pytest.approx(WEIGHTS, abs=1e-12)
+    assert base == pytest.approx(-0.017, abs=1e-12)
+    assert departure < 1e-12
+
+
+def test_bit_weights_see_a_factor_of_two_and_a_sign():
+    doubled = trim.bit_weights(errors_from([2 * w for w in WEIGHTS]))[0]
+    assert doubled == pytest.approx([2 * w for w in WEIGHTS], abs=1e-12)
+    flipped = trim.bit_weights(errors_from([WEIGHTS[0], -WEIGHTS[1], WEIGHTS[2], WEIGHTS[3]]))[0]
+    assert flipped[1] == pytest.approx(-WEIGHTS[1], abs=1e-12)
+
+
+def test_bit_weights_report_a_code_off_the_superposition():
+    errors = errors_from(WEIGHTS, codes=trim.WEIGHT_CODES + (7, 15))
+    errors[7] += 0.0007
+    _, _, departure = trim.bit_weights(errors)
+    print(f"departure {departure}")
+    assert 0.0002 < departure < 0.0007
+
+
+def test_bit_weights_need_every_bit():
+    with pytest.raises(TrimError, match="at least 5"):
+        trim.bit_weights(errors_from(WEIGHTS, codes=(8, 9, 10, 12)))
+    with pytest.raises(TrimError, match="every bit"):
+        trim.bit_weights(errors_from(WEIGHTS, codes=(8, 9, 10, 11, 0)))
+
+
+def test_steps_of_a_binary_bank_are_equal():
+    step = levels.TRIM_STEP
+    steps = trim.code_steps([step * 2 ** bit for bit in range(4)])
+    assert len(steps) == 15
+    assert steps == pytest.approx([step] * 15)
+    assert trim.binary_shares([step * 2 ** bit for bit in range(4)]) == pytest.approx([step] * 4)
+
+
+def test_steps_follow_each_bit():
+    steps = trim.code_steps(WEIGHTS)
+    assert steps[0] == pytest.approx(WEIGHTS[0])
+    assert steps[1] == pytest.approx(WEIGHTS[1] - WEIGHTS[0])
+    assert steps[7] == pytest.approx(WEIGHTS[3] - WEIGHTS[2] - WEIGHTS[1] - WEIGHTS[0])
+    assert steps[8] == pytest.approx(WEIGHTS[0])
+    with pytest.raises(TrimError):
+        trim.code_steps(WEIGHTS[:3])
+
+
+@pytest.mark.parametrize("weights, low, high", [
+    # smallest step last (7 to 8), largest first (0 to 1)
+    ([0.0030, 0.0050, 0.0090, 0.0170], 0.0, 0.0030),
+    # smallest step first, largest later (1 to 2, 3 to 4, 7 to 8)
+    ([0.0010, 0.0030, 0.0060, 0.0120], 0.0010, 0.0020),
+    # a falling step
+    ([0.0022, 0.0044, 0.0110, 0.0170], 0.0170 - 0.0110 - 0.0044 - 0.0022, 0.0110 - 0.0066)])
+def test_step_figures_pick_the_smallest_and_largest(weights, low, high):
+    found = trim.step_figures(weights)
+    print("steps", trim.code_steps(weights), "figures", found)
+    assert found == (pytest.approx(low, abs=1e-12), pytest.approx(high, abs=1e-12))
+
+
+def test_trim_change_between_codes():
+    assert trim.trim_change(WEIGHTS, 9, 8) == pytest.approx(WEIGHTS[0])
+    assert trim.trim_change(WEIGHTS, 7, 8) == pytest.approx(sum(WEIGHTS[:3]) - WEIGHTS[3])
+    assert trim.trim_change(WEIGHTS, 8, 8) == 0
+
+
+def test_weight_schedule_gives_every_pair_the_same_input_before_it():
+    schedule = trim.weight_schedule((9, 10, 12, 0, 8))
+    start = trim.STARTUP_CYCLES
+    assert len(schedule) == start + 2 * 5 + 2
+    assert schedule[start - 1] == (9, trim.PAIR[1])
+    for index, code in enumerate((9, 10, 12, 0, 8)):
+        cycle = start + 2 * index
+        assert schedule[cycle:cycle + 2] == [(code, trim.PAIR[0]), (code, trim.PAIR[1])]
+        assert schedule[cycle - 1][1] == trim.PAIR[1]
+    assert schedule[-2:] == [(8, trim.SLOPE_POINTS[0]), (8, trim.SLOPE_POINTS[1])]
+    assert trim.PAIR == (trim.TRANSITION - 0.060, trim.TRANSITION + 0.060)
+    with pytest.raises(TrimError):
+        trim.weight_schedule((8, 9, 8, 12, 0))
+    with pytest.raises(TrimError):
+        trim.weight_schedule((8, 16))
+
+
+def test_weights_deck_changes_code_in_sampling_and_input_in_amplifying():
+    deck = trim.weights_deck("* header", "cells.spice", (9, 10, 12, 0, 8))
+    period = levels.PERIOD
+    first_change = trim.STARTUP_CYCLES + 2
+    line = next(line for line in deck.splitlines() if line.startswith("vtrim1 "))
+    print(line)
+    # code 9 to 10: bit 1 rises early in the sampling phase of code 10's first cycle
+    assert f"{first_change * period + trim.CODE_CHANGE_AT:.6e} 0 " in line
+    assert f"{first_change * period + trim.CODE_CHANGE_AT + 1e-9:.6e} {{vdd}}" in line
+    line = next(line for line in deck.splitlines() if line.startswith("vinp "))
+    # the first pair follows the start-up on its upper point, its lower point set at 0.75
+    # of the cycle before
+    assert line.startswith(f"vinp vinp_src 0 pwl(0.000000e+00 {levels.VCM + trim.PAIR[1] / 2:.6f} "
+                           f"{(trim.STARTUP_CYCLES - 1 + 0.75) * period:.6e} "
+                           f"{levels.VCM + trim.PAIR[1] / 2:.6f} "
+                           f"{(trim.STARTUP_CYCLES - 1 + 0.75) * period + 1e-9:.6e} "
+                           f"{levels.VCM + trim.PAIR[0] / 2:.6f}")
+    line = next(line for line in deck.splitlines() if line.startswith("vinn "))
+    assert f"{levels.VCM - trim.PAIR[0] / 2:.6f}" in line
+    assert "wrdata weights.txt" in deck and "rusage totiter" in deck
+
+
+def stage_points(errors, factor=-0.0003, offset=-0.0005, codes=trim.WEIGHT_CODES):
+    """Points of a flip-around stage whose gain error at each code is ERRORS[code]."""
+    schedule = trim.weight_schedule(codes)[trim.STARTUP_CYCLES:]
+    found = {code: [] for code in codes}
+    for code, vin in schedule:
+        step = levels.VREF * (1 + errors[code])
+        decision = 0 if vin < trim.TRANSITION else 1
+        residue = (1 + factor + step / levels.VREF) * vin - step * decision + offset
+        found[code].append(Point(vin, residue, decision))
+    return found
+
+
+def test_code_errors_known_answer():
+    errors = errors_from(WEIGHTS)
+    found, factor, rms = trim.code_errors(stage_points(errors))
+    print({code: round(value * 100, 5) for code, value in found.items()}, factor, rms)
+    assert found == pytest.approx(errors, abs=1e-12)
+    assert factor == pytest.approx(-0.0003, abs=1e-12)
+    assert rms < 1e-12
+
+
+def test_code_errors_see_a_factor_of_two_and_a_sign():
+    errors = errors_from(WEIGHTS)
+    doubled = {code: 2 * value for code, value in errors.items()}
+    assert trim.code_errors(stage_points(doubled))[0] == pytest.approx(doubled, abs=1e-12)
+    flipped = {code: -value for code, value in errors.items()}
+    assert trim.code_errors(stage_points(flipped))[0] == pytest.approx(flipped, abs=1e-12)
+
+
+@pytest.mark.parametrize("code, index, wrong", [(9, 0, 1), (12, 1, 0), (8, 2, 1), (8, 3, -1)])
+def test_code_errors_name_a_point_on_the_wrong_side(code, index, wrong):
+    found = stage_points(errors_from(WEIGHTS))
+    point = found[code][index]
+    found[code][index] = Point(point.vin, point.residue, wrong)
+    with pytest.raises(TrimError, match=f"code {code} point {index} "):
+        trim.code_errors(found)
+
+
+def test_code_errors_need_a_slope():
+    found = stage_points(errors_from(WEIGHTS))
+    found[8] = found[8][:2]
+    with pytest.raises(TrimError, match="slope"):
+        trim.code_errors(found)
+
+
+def weights_table(errors, codes=trim.WEIGHT_CODES, vdd=1.2, skip=None):
+    """Record of the weights run of an ideal stage whose gain error at each code is ERRORS[code]."""
+    period = levels.PERIOD
+    schedule = trim.weight_schedule(codes)
+    table = {name: [] for name in trim.WEIGHT_COLUMNS}
+    for cycle, (code, vin) in enumerate(schedule):
+        made = points_for(errors[code])
+        point = next(p for p in made if abs(p.vin - vin) < 1e-12)
+        high, low = (vdd, vdd) if point.decision == 1 else (0.0, vdd)
+        fall = (cycle + 1) * period - 1e-9
+        for when, p2e in ((cycle * period + 1e-9, vdd), (fall - 0.1e-9, vdd), (fall + 0.1e-9, 0.0),
+                          (fall + 0.5e-9, 0.0)):
+            if cycle == skip and p2e == 0.0:
+                p2e = vdd
+            table["time"].append(when)
+            table["v(xdut.p2e)"].append(p2e)
+            table["v(outp)"].append(0.6 + point.residue / 2)
+            table["v(outn)"].append(0.6 - point.residue / 2)
+            table["v(qh)"].append(high)
+            table["v(ql)"].append(low)
+    return table
+
+
+def test_read_code_points_gives_the_weights_of_a_known_bank():
+    errors = errors_from(WEIGHTS)
+    found = trim.read_code_points(weights_table(errors), 1.2)
+    measured = trim.code_errors(found)[0]
+    print({code: round(value * 100, 4) for code, value in measured.items()})
+    assert measured == pytest.approx(errors, abs=1e-9)
+    assert trim.bit_weights(measured)[0] == pytest.approx(WEIGHTS, abs=1e-9)
+
+
+def test_read_code_points_missing_edge_names_the_code_and_point():
+    errors = errors_from(WEIGHTS)
+    cycle = trim.STARTUP_CYCLES + 2 * 4 + 3
+    with pytest.raises(TrimError, match="code 8 point 3"):
+        trim.read_code_points(weights_table(errors, skip=cycle), 1.2)
+
+
+def test_read_code_points_wrong_decision_fails_through_the_gap():
+    errors = errors_from(WEIGHTS)
+    table = weights_table(errors)
+    found = trim.read_code_points(table, 1.2)
+    found[12][1] = Point(found[12][1].vin, found[12][1].residue, 0)
+    with pytest.raises(TrimError, match="code 12 point 1 "):
+        trim.code_errors(found)
+
+
+def test_garbled_weights_table_fails(tmp_path):
+    path = tmp_path / "weights.txt"
+    path.write_text(" ".join(trim.WEIGHT_COLUMNS) + "\n1e-9 0.6 0.6 0 1.2 1.2\n2e-9 0.6 x 0 1.2 1.2\n")
+    with pytest.raises(spice.SimulationError, match="unreadable"):
+        spice.read_table(path, trim.WEIGHT_COLUMNS)
+    path.write_text("time v(outp)\n1e-9 0.6\n2e-9 0.6\n")
+    with pytest.raises(spice.SimulationError, match="lacks"):
+        spice.read_table(path, trim.WEIGHT_COLUMNS)
