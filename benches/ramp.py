@@ -63,14 +63,31 @@ def main():
     if os.environ.get("SIGNOFF_CORNER") == "tt":
         print("ramp: model block runs at this corner", flush=True)
         runs = model_runs.parameter_runs(header_path, netlist, folder / "model", vdd, search=result)
-        modelled = model.codes(runs["parameters"], [vin for vin, _ in samples], noise=False,
-                               folder=folder / "model")
+        inputs = [vin for vin, _ in samples]
+        modelled, rows = model.run_model(runs["parameters"], inputs, noise=False,
+                                         folder=folder / "model", decisions=True)
         for index, (got, want) in enumerate(zip(codes, modelled)):
             if got != want:
                 print(f"  sample {index:3d}: transistors {got:3d}  model {want:3d}")
         agreement, at = converter.worst_error(modelled, codes)
         print(f"largest model difference at sample {at}")
         print(f"model_agreement_lsb = {agreement}")
+
+        # Compare every stage decision and the stage-1 residue as stage 2 samples it
+        compared = model.compare_stages(inputs, converter.read_stages(analog, vdd), rows,
+                                        model_runs.SUBADC_BUDGET, model_runs.FLASH_BUDGET)
+        for entry in compared["first"]:
+            verdict = "within" if entry["distance"] <= entry["budget"] else "beyond"
+            print(f"  sample {entry['sample']:3d}: stage {entry['stage']} decides otherwise at "
+                  f"{entry['input'] * 1e3:+.1f} mV in the model, {entry['distance'] * 1e3:.1f} mV "
+                  f"from its threshold, {verdict} the {entry['budget'] * 1e3:.0f} mV budget")
+        worst = compared["residue_worst"]
+        print(f"stage-1 residues compared on {compared['residues']} samples, largest difference "
+              f"(transistors less model) {worst * 1e3:+.3f} mV at sample {compared['residue_at']}")
+        print(f"model_decisions_differing = {compared['differing']}")
+        print(f"model_decisions_unexplained = {len(compared['unexplained'])}")
+        print(f"model_residue_mv = {abs(worst) * 1e3:.4f}")
+        print(f"model_residue_lsb = {abs(worst) / model.RESIDUE_LSB:.4f}")
 
     delays = converter.decision_delays(analog, vdd)
     for strobe, found in delays.items():

@@ -6,7 +6,9 @@ module numpipetrim_model (
     input  logic        clk,
     input  real         vin,
     output logic [14:0] raw,
-    output logic [7:0]  code
+    output logic [7:0]  code,
+    output logic [14:0] decisions,
+    output real         residues [1:6]
 );
 
   localparam int STAGES = 6;
@@ -204,6 +206,7 @@ module numpipetrim_model (
   logic [2:0] flash_line [0:4];
   logic [2*STAGES-1:0] bits_line [0:4];
   logic [7:0] code_line [0:4];
+  real residue_line [0:4][1:STAGES];
 
   initial begin
     for (int k = 1; k <= STAGES; k++) held[k] = 0.0;
@@ -211,9 +214,12 @@ module numpipetrim_model (
       flash_line[n] = '0;
       bits_line[n] = '0;
       code_line[n] = '0;
+      for (int k = 1; k <= STAGES; k++) residue_line[n][k] = 0.0;
     end
     raw = '0;
     code = 8'd0;
+    decisions = '0;
+    for (int k = 1; k <= STAGES; k++) residues[k] = 0.0;
   end
 
   // Sample at the falling clock edge, where stage 1 samples, and fire odd stages and flash
@@ -222,20 +228,25 @@ module numpipetrim_model (
       flash_line[n] = flash_line[n - 1];
       bits_line[n] = bits_line[n - 1];
       code_line[n] = code_line[n - 1];
+      for (int k = 1; k <= STAGES; k++) residue_line[n][k] = residue_line[n - 1][k];
     end
     {flash_line[0], bits_line[0], code_line[0]} = convert(vin);
+    for (int k = 1; k <= STAGES; k++) residue_line[0][k] = held[k];
     raw[1:0] <= #(decision_delay) bits_line[0][1:0];
     raw[5:4] <= #(decision_delay) bits_line[1][5:4];
     raw[9:8] <= #(decision_delay) bits_line[2][9:8];
     raw[14:12] <= #(decision_delay) flash_line[3];
   end
 
-  // Even stages fire after the rising edge, and the code leaves with correction's d
+  // Even stages fire after the rising edge, and the code leaves with correction's d,
+  // together with every decision and residue of its sample
   always @(posedge clk) begin
     raw[3:2] <= #(decision_delay) bits_line[0][3:2];
     raw[7:6] <= #(decision_delay) bits_line[1][7:6];
     raw[11:10] <= #(decision_delay) bits_line[2][11:10];
     code <= code_line[3];
+    decisions <= {flash_line[3], bits_line[3]};
+    for (int k = 1; k <= STAGES; k++) residues[k] <= residue_line[3][k];
   end
 
 endmodule

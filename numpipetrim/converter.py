@@ -16,8 +16,8 @@ CENTRE_TOLERANCE_LSB = 0.05
 SOURCES = ("vdda", "vddd", "vrefp", "vrefn", "vcm", "vcmi")
 SOURCE_NODES = {"vdda": "vdda", "vddd": "vddd", "vrefp": "vrefp_src", "vrefn": "vrefn_src",
                 "vcm": "vcm_src", "vcmi": "vcmi_src"}
-ANALOG_COLUMNS = (["time", "v(vinp_src)", "v(vinn_src)", "v(clk)", "v(xdut.p1e)"]
-                  + [f"v(raw{bit})" for bit in range(15)])
+ANALOG_COLUMNS = (["time", "v(vinp_src)", "v(vinn_src)", "v(clk)", "v(xdut.p1e)", "v(xdut.p2e)",
+                   "v(xdut.outap)", "v(xdut.outan)"] + [f"v(raw{bit})" for bit in range(15)])
 LOGIC_COLUMNS = ["time", "v(valid)"] + [f"v(d{bit})" for bit in range(8)]
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
 
@@ -195,6 +195,19 @@ wrdata logic.txt {saves}
 """
 
 
+def sampling_instants(analog, vdd, period=levels.PERIOD):
+    """Fall of p1e, where stage 1 samples, in the cycle of each ramp sample."""
+    instants = spice.crossings(analog["time"], analog["v(xdut.p1e)"], vdd / 2, "fall")
+    found = []
+    for index in range(SAMPLES):
+        cycle = STARTUP_CYCLES + index
+        window = [t for t in instants if (cycle + 0.3) * period < t < (cycle + 0.8) * period]
+        if len(window) != 1:
+            raise RampError(f"sample {index}: found {len(window)} falls of p1e in cycle {cycle}")
+        found.append(window[0])
+    return found
+
+
 def read_codes(analog, logic, vdd, period=levels.PERIOD):
     """Source input at each stage-1 sampling instant and the code that the logic gives for it.
 
@@ -202,15 +215,11 @@ def read_codes(analog, logic, vdd, period=levels.PERIOD):
     carries the sampler's own kick at the instant it opens (up to 0.06 LSB at ff_cold).
     """
     time = analog["time"]
-    instants = spice.crossings(time, analog["v(xdut.p1e)"], vdd / 2, "fall")
     samples = []
-    for index in range(SAMPLES):
+    for index, instant in enumerate(sampling_instants(analog, vdd, period)):
         cycle = STARTUP_CYCLES + index
-        window = [t for t in instants if (cycle + 0.3) * period < t < (cycle + 0.8) * period]
-        if len(window) != 1:
-            raise RampError(f"sample {index}: found {len(window)} falls of p1e in cycle {cycle}")
-        vin = (spice.value_at(time, analog["v(vinp_src)"], window[0])
-               - spice.value_at(time, analog["v(vinn_src)"], window[0]))
+        vin = (spice.value_at(time, analog["v(vinp_src)"], instant)
+               - spice.value_at(time, analog["v(vinn_src)"], instant))
         when = (cycle + LATENCY) * period + READ_DELAY
         if spice.value_at(logic["time"], logic["v(valid)"], when) < vdd / 2:
             raise RampError(f"sample {index}: valid is low when its code is read")
@@ -222,6 +231,47 @@ def read_codes(analog, logic, vdd, period=levels.PERIOD):
             code |= int(level > vdd / 2) << bit
         samples.append((vin, code))
     return samples
+
+
+# Raw bits of each stage (upper, lower comparator), then the flash (f2, f1, f0)
+STAGE_BITS = tuple((2 * stage + 1, 2 * stage) for stage in range(6)) + ((14, 13, 12),)
+# Stage 2 reads the stage-1 residue as p2e falls; read it this long before, as the trim does
+RESIDUE_BEFORE = 0.2e-9
+DECISION_AFTER = 25e-9
+
+
+def read_stages(analog, vdd, period=levels.PERIOD):
+    """Raw bits of every stage and the flash for each sample, and its stage-1 residue.
+
+    Stage k decides (k - 1) half cycles after stage 1 samples, and the flash three cycles
+    after, so each group of raw bits is read DECISION_AFTER its strobe, well before the
+    next. The stage-1 residue is read on OTA A's outputs just before p2e falls in the
+    sample's cycle, when stage 2 samples it. The raw bits come as one 15-bit number in
+    the order of the raw bus.
+    """
+    time = analog["time"]
+    falls = spice.crossings(time, analog["v(xdut.p2e)"], vdd / 2, "fall")
+    rows = []
+    for index, instant in enumerate(sampling_instants(analog, vdd, period)):
+        raw = 0
+        for group, bits in enumerate(STAGE_BITS):
+            when = instant + group * period / 2 + DECISION_AFTER
+            for bit in bits:
+                level = spice.value_at(time, analog[f"v(raw{bit})"], when)
+                if 0.2 * vdd < level < 0.8 * vdd:
+                    raise RampError(f"sample {index}: raw bit {bit} is at {level:.2f} V "
+                                    f"{when * 1e9:.1f} ns into the record")
+                raw |= int(level > vdd / 2) << bit
+        cycle = STARTUP_CYCLES + index
+        window = [t for t in falls if (cycle + 0.8) * period < t < (cycle + 1.2) * period]
+        if len(window) != 1:
+            raise RampError(f"sample {index}: found {len(window)} falls of p2e at the end of "
+                            f"cycle {cycle}")
+        when = window[0] - RESIDUE_BEFORE
+        residue = (spice.value_at(time, analog["v(xdut.outap)"], when)
+                   - spice.value_at(time, analog["v(xdut.outan)"], when))
+        rows.append({"raw": raw, "residue": residue})
+    return rows
 
 
 def strobe_edge(bit):

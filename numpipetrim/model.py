@@ -94,8 +94,32 @@ def read_codes(path, count):
     return codes
 
 
-def codes(parameters, inputs, noise=False, folder=None):
-    """Codes of the model for each input (differential volts), with or without kT/C noise."""
+def read_decisions(path, count):
+    """Raw bits (flash first, as a 15-bit number) and the six stage residues of each sample."""
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"no decision file at {path}")
+    found = []
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        fields = line.split()
+        if len(fields) != 1 + STAGES or len(fields[0]) != 15 or set(fields[0]) - {"0", "1"}:
+            raise ModelError(f"{path}:{number}: '{line.strip()}' is not 15 raw bits and "
+                             f"{STAGES} residues")
+        try:
+            residues = [float(field) for field in fields[1:]]
+        except ValueError:
+            raise ModelError(f"{path}:{number}: unreadable residue in '{line.strip()}'") from None
+        if not all(math.isfinite(value) for value in residues):
+            raise ModelError(f"{path}:{number}: a residue is not a finite number")
+        found.append({"raw": int(fields[0], 2), "residues": residues})
+    if len(found) != count:
+        raise ModelError(f"{path}: {len(found)} rows for {count} samples")
+    return found
+
+
+def run_model(parameters, inputs, noise=False, folder=None, decisions=False):
+    """Codes of the model for each input (differential volts), and with DECISIONS its raw
+    bits and stage residues too."""
     inputs = [float(value) for value in inputs]
     if not inputs:
         raise ModelError("no input samples")
@@ -107,14 +131,24 @@ def codes(parameters, inputs, noise=False, folder=None):
         binary = compile_model(work)
         write_parameters(parameters, work / "parameters.txt", noise=noise)
         (work / "inputs.txt").write_text("".join(f"{value:.9e}\n" for value in inputs))
-        result = subprocess.run(["vvp", "-n", str(binary),
-                                 f"+numpipetrim_params={work / 'parameters.txt'}",
-                                 f"+inputs={work / 'inputs.txt'}", f"+codes={work / 'codes.txt'}"],
-                                capture_output=True, text=True)
+        arguments = ["vvp", "-n", str(binary), f"+numpipetrim_params={work / 'parameters.txt'}",
+                     f"+inputs={work / 'inputs.txt'}", f"+codes={work / 'codes.txt'}"]
+        if decisions:
+            (work / "decisions.txt").unlink(missing_ok=True)
+            arguments.append(f"+decisions={work / 'decisions.txt'}")
+        result = subprocess.run(arguments, capture_output=True, text=True)
         (work / "vvp.log").write_text(result.stdout + result.stderr)
         if result.returncode != 0 or "FATAL" in result.stdout.upper():
             raise ModelError(f"vvp failed: {(result.stdout + result.stderr).strip()[-400:]}")
-        return read_codes(work / "codes.txt", len(inputs))
+        found = read_codes(work / "codes.txt", len(inputs))
+        if not decisions:
+            return found
+        return found, read_decisions(work / "decisions.txt", len(inputs))
+
+
+def codes(parameters, inputs, noise=False, folder=None):
+    """Codes of the model for each input (differential volts), with or without kT/C noise."""
+    return run_model(parameters, inputs, noise=noise, folder=folder)
 
 
 # Histogram linearity
@@ -208,3 +242,60 @@ def spectrum_figures(values, cycles):
     sndr = 10 * math.log10(signal / sum(others))
     sfdr = 10 * math.log10(signal / max(others))
     return sndr, sfdr
+
+
+# Agreement of every stage decision and the stage-1 residue with the transistors
+
+# LSB of the stage-1 residue: one converter LSB at the input, times the stage gain of 2
+RESIDUE_LSB = 2 * levels.LSB
+
+def stage_comparators(vref=levels.VREF):
+    """Raw bit and threshold of each comparator, by stage (1 to 6, then the flash as 7)."""
+    stages = [((2 * k - 1, vref / 4), (2 * k - 2, -vref / 4)) for k in range(1, STAGES + 1)]
+    return stages + [((14, vref / 2), (13, 0.0), (12, -vref / 2))]
+
+
+def compare_stages(inputs, transistors, modelled, subadc_budget, flash_budget, vref=levels.VREF):
+    """Every stage decision and the stage-1 residue of the model against the transistors.
+
+    INPUTS are the sampled inputs, TRANSISTORS rows of raw bits and stage-1 residue read
+    from the converter run, MODELLED the model's rows of raw bits and stage residues. In each
+    sample the stages are compared in pipeline order. The first stage that decides otherwise
+    is explained if every comparator that differs has its threshold within its offset budget
+    of that stage's input in the model. Later stages of that sample see a residue a DAC step
+    apart and are counted but not judged. The residue is compared where stage 1 agrees.
+    """
+    if not len(inputs) == len(transistors) == len(modelled) or not inputs:
+        raise ModelError(f"{len(inputs)} inputs, {len(transistors)} transistor rows and "
+                         f"{len(modelled)} model rows")
+    comparators = stage_comparators(vref)
+    result = {"differing": 0, "first": [], "unexplained": [], "residues": 0,
+              "residue_worst": 0.0, "residue_at": None}
+    for index, (vin, real, model_row) in enumerate(zip(inputs, transistors, modelled)):
+        stage_inputs = [vin] + list(model_row["residues"])
+        first = None
+        for stage, group in enumerate(comparators, start=1):
+            differ = [(bit, threshold) for bit, threshold in group
+                      if (real["raw"] >> bit & 1) != (model_row["raw"] >> bit & 1)]
+            if not differ:
+                continue
+            result["differing"] += 1
+            if first is not None:
+                continue
+            first = stage
+            x = stage_inputs[stage - 1]
+            budget = flash_budget if stage == len(comparators) else subadc_budget
+            distance = max(abs(x - threshold) for _, threshold in differ)
+            entry = {"sample": index, "stage": stage, "input": x, "distance": distance,
+                     "budget": budget}
+            result["first"].append(entry)
+            if distance > budget:
+                result["unexplained"].append(entry)
+        if first != 1:
+            difference = real["residue"] - model_row["residues"][0]
+            result["residues"] += 1
+            if result["residue_at"] is None or abs(difference) > abs(result["residue_worst"]):
+                result["residue_worst"], result["residue_at"] = difference, index
+    if result["residues"] == 0:
+        raise ModelError("stage 1 decided otherwise on every sample; no residue to compare")
+    return result

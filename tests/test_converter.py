@@ -1,5 +1,7 @@
 """Ramp judgement: ideal codes, worst error, power and transistor count."""
 
+import math
+
 import pytest
 
 from numpipetrim import converter, levels
@@ -229,3 +231,57 @@ def test_decision_delays_without_edges_fail():
         converter.decision_delays(decision_record({0: [1152e-9]}), 1.2)
     with pytest.raises(converter.RampError):
         converter.decision_delays(decision_record({0: [351e-9], 2: [401.5e-9]}, cycles=5), 1.2)
+
+
+def stage_record(raw_of, residue_of, vdd=1.2, mid_bit=None, drop_p2e=None):
+    """Record whose raw bits hold RAW_OF(sample) from each stage's strobe, and whose OTA A
+    outputs carry RESIDUE_OF(sample) through the sample's amplifying phase."""
+    period = levels.PERIOD
+    cycles = converter.STARTUP_CYCLES + converter.SAMPLES + converter.LATENCY + 1
+    step = period / 20
+    names = ["time", "v(xdut.p1e)", "v(xdut.p2e)", "v(xdut.outap)", "v(xdut.outan)"]
+    analog = {name: [] for name in names + [f"v(raw{bit})" for bit in range(15)]}
+    for index in range(cycles * 20):
+        time = index * step
+        cycle, phase = divmod(index, 20)
+        sample = cycle - converter.STARTUP_CYCLES
+        residue = residue_of(sample) if 0 <= sample < converter.SAMPLES else 0.0
+        analog["time"].append(time)
+        analog["v(xdut.p1e)"].append(vdd if phase < 10 else 0.0)
+        high = 10 <= phase < 19 and sample != drop_p2e
+        analog["v(xdut.p2e)"].append(vdd if high else 0.0)
+        analog["v(xdut.outap)"].append(0.6 + residue / 2)
+        analog["v(xdut.outan)"].append(0.6 - residue / 2)
+        for group, bits in enumerate(converter.STAGE_BITS):
+            # stage 1 strobes at 0.475 of the sample's cycle, each later group half a cycle on
+            held = math.floor(time / period - 0.475 - group / 2 - 0.02) - converter.STARTUP_CYCLES
+            raw = raw_of(held) if 0 <= held < converter.SAMPLES else 0
+            for bit in bits:
+                level = vdd * (raw >> bit & 1)
+                if bit == mid_bit and held == 3:
+                    level = vdd / 2
+                analog[f"v(raw{bit})"].append(level)
+    return analog
+
+
+def pattern(sample):
+    return (sample * 2654435761 + 12345) % 2 ** 15
+
+
+def test_read_stages_known_answer():
+    analog = stage_record(pattern, lambda sample: 0.001 * sample - 0.05)
+    rows = converter.read_stages(analog, 1.2)
+    assert len(rows) == converter.SAMPLES
+    assert [row["raw"] for row in rows] == [pattern(n) for n in range(converter.SAMPLES)]
+    assert [row["residue"] for row in rows] == pytest.approx(
+        [0.001 * n - 0.05 for n in range(converter.SAMPLES)], abs=1e-12)
+
+
+def test_read_stages_half_level_bit_fails():
+    with pytest.raises(converter.RampError, match="sample 3: raw bit 9"):
+        converter.read_stages(stage_record(pattern, lambda sample: 0.0, mid_bit=9), 1.2)
+
+
+def test_read_stages_missing_p2e_fall_fails():
+    with pytest.raises(converter.RampError, match="sample 6: found 0 falls of p2e"):
+        converter.read_stages(stage_record(pattern, lambda sample: 0.0, drop_p2e=6), 1.2)

@@ -306,3 +306,154 @@ def test_part_trim_takes_the_measured_weights():
     # 0.05 % - 0.3 % at code 8 is -1.15 drawn steps: code 9, which adds bit 0 alone
     assert parameters["trim_code"] == 9
     assert model_runs.part_trimmed(runs, parameters) == pytest.approx(0.0005 - 0.003 + 0.0006)
+
+
+def test_model_gives_every_decision_and_residue_of_a_sample(tmp_path):
+    icarus()
+    inputs = [0.03, -0.17, 0.33]
+    codes, found = model.run_model(model.ideal_parameters(), inputs, folder=tmp_path, decisions=True)
+    print(codes, [f"{row['raw']:015b}" for row in found])
+    assert codes == [converter_code(x) for x in inputs]
+    assert f"{found[0]['raw']:015b}" == "001" "11" "01" "00" "11" "01" "01"
+    assert found[0]["residues"] == pytest.approx([0.06, 0.12, -0.16, 0.08, 0.16, -0.08], abs=1e-9)
+    # -0.17 V: stage 1 decides -1 (both comparators low), residue -0.34 + 0.4
+    assert found[1]["raw"] & 0b11 == 0b00
+    assert found[1]["residues"][0] == pytest.approx(0.06, abs=1e-9)
+    assert found[2]["raw"] & 0b11 == 0b11
+    assert found[2]["residues"][0] == pytest.approx(0.26, abs=1e-9)
+
+
+def converter_code(vin):
+    return min(255, max(0, math.floor((vin + 0.4) / levels.LSB)))
+
+
+@pytest.mark.parametrize("code, change", [
+    (9, 0.010), (7, 0.010 + 0.002 + 0.004 - 0.020), (12, 0.004), (8, 0.0)])
+def test_model_trims_stage_1_by_the_bit_weights(tmp_path, code, change):
+    icarus()
+    parameters = model.ideal_parameters()
+    parameters.update({"trim_weight_0": 0.010, "trim_weight_1": 0.002, "trim_weight_2": 0.004,
+                       "trim_weight_3": 0.020, "trim_code": code, "trim_reference": 8})
+    _, found = model.run_model(parameters, [0.05, 0.15], folder=tmp_path, decisions=True)
+    low, high = found[0]["residues"][0], found[1]["residues"][0]
+    print(f"code {code}: residues {low:.6f} {high:.6f}")
+    # the ratio error moves both the gain above one and the DAC step
+    assert low == pytest.approx((1 + (1 + change)) * 0.05, abs=1e-9)
+    assert high == pytest.approx((1 + (1 + change)) * 0.15 - 0.4 * (1 + change), abs=1e-9)
+
+
+def test_decision_file_must_be_whole(tmp_path):
+    path = tmp_path / "decisions.txt"
+    row = "001110100110101 0.06 0.12 -0.16 0.08 0.16 -0.08\n"
+    path.write_text(row * 2)
+    assert len(model.read_decisions(path, 2)) == 2
+    with pytest.raises(model.ModelError, match="2 rows for 3"):
+        model.read_decisions(path, 3)
+    for bad in ("00111010011010 0.06 0.12 -0.16 0.08 0.16 -0.08\n",
+                "001110100110102 0.06 0.12 -0.16 0.08 0.16 -0.08\n",
+                "001110100110101 0.06 0.12 -0.16 0.08 0.16\n",
+                "001110100110101 0.06 0.12 -0.16 0.08 0.16 x\n",
+                "001110100110101 0.06 0.12 -0.16 0.08 0.16 nan\n"):
+        path.write_text(bad)
+        with pytest.raises(model.ModelError):
+            model.read_decisions(path, 1)
+    with pytest.raises(model.ModelError):
+        model.read_decisions(tmp_path / "absent.txt", 1)
+
+
+# Stage decisions and residue against the transistors
+
+def raw_of(decisions, flash):
+    """Raw bus of six stage decisions (-1, 0, +1) and a flash level (0 to 3)."""
+    raw = 0
+    for stage, decision in enumerate(decisions):
+        high, low = decision == 1, decision >= 0
+        raw |= int(high) << (2 * stage + 1) | int(low) << (2 * stage)
+    thermometer = [0b000, 0b001, 0b011, 0b111][flash]
+    return raw | thermometer << 12
+
+
+def model_row(decisions, flash, residues):
+    return {"raw": raw_of(decisions, flash), "residues": residues}
+
+
+RESIDUES = [0.06, 0.12, -0.16, 0.08, 0.16, -0.08]
+DECISIONS = [0, 0, 1, -1, 0, 1]
+
+
+def compare(inputs, transistors, modelled):
+    result = model.compare_stages(inputs, transistors, modelled, 0.050, 0.020)
+    print(result)
+    return result
+
+
+@pytest.mark.parametrize("differences, worst, at", [
+    ((0.001, -0.003), -0.003, 1), ((-0.003, 0.001), -0.003, 0), ((0.0004, 0.0002), 0.0004, 0)])
+def test_residue_difference_takes_the_largest_in_either_order(differences, worst, at):
+    rows = [model_row(DECISIONS, 1, RESIDUES)] * 2
+    real = [{"raw": raw_of(DECISIONS, 1), "residue": 0.06 + d} for d in differences]
+    result = compare([0.03, 0.03], real, rows)
+    assert result["differing"] == 0 and not result["unexplained"]
+    assert result["residue_worst"] == pytest.approx(worst)
+    assert result["residue_at"] == at
+    assert result["residues"] == 2
+
+
+def test_a_decision_near_its_threshold_is_explained_and_later_ones_follow():
+    # stage 3 sees 0.12 V in the model, 20 mV from its upper threshold
+    row = model_row(DECISIONS, 1, RESIDUES)
+    real = {"raw": raw_of([0, 0, 0, 1, 1, -1], 2), "residue": 0.0601}
+    result = compare([0.03], [real], [row])
+    assert result["differing"] == 5
+    assert [(e["stage"], round(e["distance"], 6)) for e in result["first"]] == [(3, 0.02)]
+    assert not result["unexplained"]
+    assert result["residue_worst"] == pytest.approx(0.0001)
+
+
+def test_a_decision_far_from_its_threshold_is_unexplained():
+    residues = [0.06, 0.25, 0.1, 0.2, 0.0, 0.0]
+    row = model_row([0, 1, 1, 1, 0, 1], 1, residues)
+    real = {"raw": raw_of([0, 1, 0, 1, 0, 1], 1), "residue": 0.06}
+    result = compare([0.03], [real], [row])
+    assert [(e["stage"], round(e["distance"], 6)) for e in result["unexplained"]] == [(3, 0.15)]
+
+
+@pytest.mark.parametrize("flash_input, explained", [(0.215, True), (0.23, False), (-0.185, True),
+                                                     (-0.17, False)])
+def test_the_flash_is_held_to_its_own_budget(flash_input, explained):
+    residues = RESIDUES[:5] + [flash_input]
+    level = 3 if flash_input > 0 else 1
+    row = model_row(DECISIONS, level, residues)
+    real = {"raw": raw_of(DECISIONS, level - 1 if flash_input > 0 else 0), "residue": 0.06}
+    result = compare([0.03], [real], [row])
+    assert result["differing"] == 1
+    assert result["first"][0]["stage"] == 7
+    assert (not result["unexplained"]) == explained
+
+
+def test_stage_1_disagreement_leaves_the_residue_out():
+    rows = [model_row([1] + DECISIONS[1:], 1, [-0.198] + RESIDUES[1:]),
+            model_row(DECISIONS, 1, RESIDUES)]
+    real = [{"raw": raw_of([0] + DECISIONS[1:], 1), "residue": 0.202},
+            {"raw": raw_of(DECISIONS, 1), "residue": 0.0605}]
+    result = compare([0.101, 0.03], real, rows)
+    assert result["first"][0]["stage"] == 1 and not result["unexplained"]
+    assert result["residues"] == 1 and result["residue_at"] == 1
+    assert result["residue_worst"] == pytest.approx(0.0005)
+    with pytest.raises(model.ModelError, match="no residue"):
+        compare([0.101], real[:1], rows[:1])
+
+
+def test_stage_comparison_needs_whole_records():
+    row = model_row(DECISIONS, 1, RESIDUES)
+    real = {"raw": raw_of(DECISIONS, 1), "residue": 0.06}
+    with pytest.raises(model.ModelError):
+        compare([0.03, 0.03], [real], [row, row])
+    with pytest.raises(model.ModelError):
+        compare([], [], [])
+
+
+def test_raw_bits_of_the_model_match_the_comparison_order(tmp_path):
+    icarus()
+    _, found = model.run_model(model.ideal_parameters(), [0.03], folder=tmp_path, decisions=True)
+    assert found[0]["raw"] == raw_of(DECISIONS, 1)
