@@ -1,8 +1,8 @@
 # Real-number model
 
-The model in model/numpipetrim_model.sv converts each sample through six 1.5-bit stages and the 2-bit flash with the equations of the circuit, one function for each effect. A stage adds its sampled noise to its input, decides with its two comparators (each threshold moved by its own offset), and forms its residue as gain times input less the DAC step times the decision plus an output offset. Capacitor mismatch scales Cs/Cf, so it moves the gain above one and the DAC step together, and the stage-1 trim does the same in steps of one trim unit. The residue then carries a share of the OTA's previous residue (memory) and settles toward its final value from that previous output by the settling error. Residues are clipped at 1 V, so over-range inputs give 0 or 255 as the macro does.
+The model in model/numpipetrim_model.sv converts each sample through six 1.5-bit stages and the 2-bit flash with the equations of the circuit, one function for each effect. A stage adds its sampled noise to its input, decides with its two comparators (each threshold moved by its own offset), and forms its residue as gain times input less the DAC step times the decision plus an output offset. Capacitor mismatch scales Cs/Cf, so it moves the gain above one and the DAC step together, and the stage-1 trim does the same, each bit of the code with its own measured weight. The residue then carries a share of the OTA's previous residue (memory) and settles toward its final value from that previous output by the settling error. Residues are clipped at 1 V, so over-range inputs give 0 or 255 as the macro does.
 
-The model samples vin at the falling clock edge, where stage 1 samples. It drives the raw bus 1 ns after the edge at which the macro's comparators fire (odd stages and the flash after the falling edge, even stages after the rising edge), in the bit order that rtl/correction.sv reads. Its own code leaves on the rising edge on which correction's d gives the same sample, 4 cycles after the sample.
+The model samples vin at the falling clock edge, where stage 1 samples. It drives the raw bus 1 ns after the edge at which the macro's comparators fire (odd stages and the flash after the falling edge, even stages after the rising edge), in the bit order that rtl/correction.sv reads. Its own code leaves on the rising edge on which correction's d gives the same sample, 4 cycles after the sample, together with all 15 decisions of that sample and the residue of each stage.
 
 | Port | Direction | Use |
 |---|---|---|
@@ -10,6 +10,10 @@ The model samples vin at the falling clock edge, where stage 1 samples. It drive
 | vin | in, real | differential input in volts |
 | raw[14:0] | out | comparator decisions: raw[2k-1] upper and raw[2k-2] lower of stage k, raw[14:12] flash f2, f1, f0 |
 | code[7:0] | out | overlap add of the model's stage codes, clipped to 0 to 255 |
+| decisions[14:0] | out | the raw bits of the sample whose code leaves, in the order of raw |
+| residues[1:6] | out, real | the residue of each stage for that sample, as the next stage samples it |
+
+The runner model/numpipetrim_model_run.sv writes a code a line to `+codes=FILE`, and with `+decisions=FILE` also a line a sample of the 15 raw bits (flash first) and the six residues. numpipetrim/model.py reads both (model.run_model).
 
 ## Parameters
 
@@ -23,7 +27,8 @@ You give the parameter file with the plusarg `+numpipetrim_params=FILE`. Without
 | noise_k | rms noise added at the stage input, volts | noise (.noise estimate) |
 | high_offset_k, low_offset_k, flash_offset_0 to 2 | threshold errors, volts | thresholds, plus the budget at its worst sign |
 | mismatch_k | Cs/Cf ratio error | 3 sigma of the kit's MIM matching, worst sign |
-| trim_step, trim_shift | stage-1 trim unit and the code shift of the mismatched part | levels.py, and the trim of the part |
+| trim_weight_0 to _3 | gain-error change of each trim bit, taken as a Cs/Cf ratio change | weights |
+| trim_reference, trim_code | the code at which stage12 ran, and the code of the part | the trim search, and the trim of the part |
 | swing, decision_delay, seed | residue clip (V), raw delay (ns), noise seed | fixed |
 
 For an even stage the OTA last held that stage's own input, so its memory can't be told apart from its gain and stays in the gain.
@@ -35,6 +40,7 @@ Every run uses $SIGNOFF_HEADER and $SIGNOFF_NETLIST of the corner, so core_a is 
 | Run | What it simulates | Parameters |
 |---|---|---|
 | trim | the trim search at 1.2 V and 27 C of the corner's process, as the ramp does | trim code |
+| weights | the stage-1 bench stepping through codes 9, 10, 12, 0 and 8 at the corner's own supply and temperature, 22 cycles (doc/notes/trim-steps.md) | trim_weight_0 to _3 |
 | stage12 | the stage-1 bench at that code and the corner's own supply and temperature: 16 inputs of one cycle each (the four trim points among them), then a 150 ns p2 and a 150 ns p1 | stage 1 and 2 by a least-squares fit, settling |
 | chain | pairs B and C with the flash as load; the bench sets every decision through the real decoders, cycling through the decisions that keep the residue within 0.32 V | stages 3 to 6 by fit, settling |
 | thresholds | the threshold search of the comparator bench, without mismatch | systematic threshold error of each comparator position |
@@ -46,7 +52,9 @@ The noise figures are estimates, because ngspice has no periodic noise analysis.
 
 ## Random parts
 
-A run without mismatch samples can't draw the random parts, so the bench takes them at 3 sigma or at their budget. Each comparator threshold is the systematic error from the thresholds run plus 50 mV (sub-ADC) or 20 mV (flash). Each stage's Cs/Cf ratio error is 3 sigma of the kit's matching law, read from libs.tech/ngspice/models/capacitors_mod_mismatch.lib under $PDK_ROOT/ihp-sg13g2 (cap_cmim: sigma of dC/C = 0.01 / sqrt(area in um2)). For one square of side a on each of Cs and Cf of both sides, sigma of the differential ratio is 0.01 / a, and stage 1 has 8 units of 9 um in each. Stage 1 is then trimmed again at 1.2 V and 27 C, as production trim would trim that part.
+A run without mismatch samples can't draw the random parts, so the bench takes them at 3 sigma or at their budget. Each comparator threshold is the systematic error from the thresholds run plus 50 mV (sub-ADC) or 20 mV (flash). Each stage's Cs/Cf ratio error is 3 sigma of the kit's matching law, read from libs.tech/ngspice/models/capacitors_mod_mismatch.lib under $PDK_ROOT/ihp-sg13g2 (cap_cmim: sigma of dC/C = 0.01 / sqrt(area in um2)). For one square of side a on each of Cs and Cf of both sides, sigma of the differential ratio is 0.01 / a, and stage 1 has 8 units of 9 um in each.
+
+Stage 1 is then trimmed as production trims that part. Its gain error at code 8 is the trim search's at 1.2 V and 27 C plus its ratio error, and its code is picked by the drawn step, as trim.search picks it. The change from the search's code to the part's code is credited with the measured weights of the bits that it sets and clears. The bench prints the trim of a part at -3 and +3 sigma. In the tt run at 6fff0f6 (Results) a part at -3 sigma (ratio error -0.118 %) is at -0.202 % at code 8 and is trimmed to code 9, which the measured bit 0 (0.0637 %) leaves at -0.138 %. The trim decks at codes 8 and 9 (doc/notes/trim-steps.md) give bit 0 as 0.0644 %, so -0.137 %. With the drawn step of 0.2166 % a code, which the model credited before, the same part came out at +0.015 %.
 
 The signs are searched for the largest |DNL| on a ramp of 16 hits a code without noise. The eight combinations of the flash signs are tried first, because flash errors add on the same codes, and then each part is flipped in turn while that makes the DNL worse, for at most two passes. This is a search, not a proof of the worst case.
 
@@ -71,7 +79,43 @@ The DNL sits at the same code at every corner. The flash errors at their budget 
 
 With the planted fault model_flash_tap applied to a copy of the repository and `make netlist` run there, `signoff sim signoff/numpipetrim.toml model --corner tt --out /tmp/model_fault_tt` gave dnl_lsb = 0.5573, so model_dnl is missed, as it must be. The first try of that run stopped with no figure, because the threshold search of the flash spanned only 64 mV and the faulty thresholds lay outside it, so the search now spans 128 mV.
 
+With each bit's weight measured (the weights run), `signoff sim signoff/numpipetrim.toml model --corner tt --out /tmp/hC/model2` at 6fff0f6 gave the weights 0.0637 %, 0.5164 %, 0.9822 % and 1.9777 %, trim code 8 for the part that the sign search chose (+3 sigma, +0.034 % at code 8), dnl_lsb 0.4078 at code 111, no missing code, sndr_db 47.772, sfdr_db 67.732 and cpu_minutes 5.88. The part at -3 sigma was trimmed to code 9 and left at -0.138 %. The DNL does not move, because neither sign of the stage-1 ratio error leaves code 8 at tt for the part of the worst DNL.
+
 These four runs were made while the flash comparators (now scale 8 with 150 um loads) and the OTA compensation (now Rz 1 um by 6 um, Cc 1.2 pF) were being changed, so they do not all hold the present cells. On the present cells, `signoff sim signoff/numpipetrim.toml model --corner ss_cold` gave dnl_lsb 0.4704 at code 111, no missing code, sndr_db 47.70 and sfdr_db 67.46. The CI figures of the four corners are in the README with the run that made them.
+
+## Agreement with the transistors
+
+At tt the ramp bench runs the model on the ramp's own sampled inputs, without noise, with the corner's nominal parameters (no random part, and the search's code as both trim code and reference). The ramp's samples sit at code centres, so the codes alone agree as long as the model is within half an LSB, however its stages get there. The bench therefore also compares every stage decision and the stage-1 residue of every sample.
+
+The ramp deck saves p2e and OTA A's outputs (outap, outan). For each sample converter.read_stages reads the raw bits of stage k 25 ns after that stage's strobe, which comes (k - 1) half cycles after stage 1 samples (the flash three cycles after), and the stage-1 residue 0.2 ns before p2e falls in the sample's cycle, the instant at which stage 2 samples it and at which the trim and the block runs read it. The model gives the same 15 raw bits and its six stage residues for each sample. model.compare_stages then judges them:
+
+- In each sample the stages are compared in pipeline order. The first stage that decides otherwise is explained when every comparator that differs has its threshold within its offset budget of the model's input to that stage (50 mV for the sub-ADC, model_runs.FLASH_BUDGET for the flash). The circuit's comparators are only held to those budgets, so a difference there is legitimate. A difference further from a threshold means that the model's stage input or threshold is wrong.
+- The later stages of that sample see residues a DAC step apart. They are counted but not judged, and the code comparison judges them through the redundancy.
+- The residue is compared on the samples where stage 1 decides alike.
+
+| Figure | Row | Limit |
+|---|---|---|
+| model_decisions_differing | none, printed | |
+| model_decisions_unexplained | model_decisions | 0 |
+| model_residue_mv | none, printed | |
+| model_residue_lsb | model_residue | 0.1 LSB of the stage-1 residue (6.25 mV), so 0.625 mV |
+
+A residue 0.1 LSB off in the model moves every later transition by 0.1 LSB of the converter. That is under the stage-1 share of the DNL budget (0.14 LSB), so the model's stage 1 is held closer to the transistors than the error that it is meant to show. A model stage-1 gain 0.2 % off moves a 0.4 V residue by 0.8 mV and fails the row.
+
+The ramp bench itself was not run with the comparison. The code was tried on a record of 20 cycles at tt: converter.converter_deck with its sample count set to 6 and its sample codes set to 1, 95, 96, 128, 159 and 200 (stage-1 inputs 1.6 mV from each stage-1 threshold among them), the correction logic on it, then the model from model_runs.parameter_runs at tt with the search's code 8. The script that did this is not kept. It ran on commit 6fff0f6 with the header and extracted netlist that signoff wrote for the model bench at tt.
+
+| Sample | Input | Code, transistors and model | Raw bits, transistors and model | Stage-1 residue, transistors | Model less transistors |
+|---|---|---|---|---|---|
+| 0 | -395.312 mV | 1, 1 | 001000000000000, the same | -391.254 mV | +0.068 mV |
+| 1 | -101.562 mV | 95, 95 | 001010101011100, the same | +195.933 mV | +0.021 mV |
+| 2 | -98.438 mV | 96, 96 | 011010101010001, the same | -197.295 mV | +0.003 mV |
+| 3 | +1.562 mV | 128, 128 | 011010101010101, the same | +2.605 mV | -0.001 mV |
+| 4 | +98.438 mV | 159, 159 | 001010101011101, the same | +196.255 mV | +0.000 mV |
+| 5 | +226.562 mV | 200, 200 | 011010100110111, the same | +52.821 mV | +0.002 mV |
+
+No decision differed, and the largest residue difference was 0.068 mV (0.011 LSB) on the first sample after start-up, whose residue lies near the end of the swing.
+
+The record took 26788 Newton iterations over its 20 cycles (1339 a cycle).
 
 ## Design failures met
 
@@ -84,8 +128,12 @@ These four runs were made while the flash comparators (now scale 8 with 150 um l
 | The model bench gave no figure under the planted ladder fault ("expected one value of offset_subadc_high_mv, found 0") | the thresholds deck searched the flash only 64 mV either way, and the faulty f2 and f0 thresholds lay about 100 mV off | every threshold search spans 128 mV |
 | Stage 3 took decision 0 on every measured sample | the decision cycled by sample parity, which lined up with the alternating input signs | the preferred decision rotates through -1, 0, +1 |
 | The noise run printed no totals | after `noise`, `setplot previous` selected the spectrum plot, which has no onoise_total | totals are read from the plot that `noise` leaves current |
+| The model left a stage 1 at -3 sigma at +0.015 % after trim (code 9), where the trim decks' weights give -0.137 % | the model credited every trim code with the drawn unit over Cf (0.2166 %), while the extracted bank's bit 0 moves the gain by 0.064 % | the weights run measures each bit's weight at the corner, and the model credits a code change bit by bit |
+| The model agreed with the transistors on every code even with stage gains or thresholds far off | every ramp sample sits at a code centre, so both give the ideal code | every stage decision and the stage-1 residue are compared as well, with rows model_decisions and model_residue |
 | The one-pass sign search found 0.281 LSB at ss_hot (tt: 0.313 LSB), in the first runs of each | a single greedy pass from all positive signs stops at the first local worst | all eight flash combinations first, then up to two passes |
 
 ## Cost
 
 The bench takes 5.5 to 6.3 minutes of one core a corner on this machine with other runs on it, against a target of 3. The parts, from the file times of the first tt run: trim search about 3.5 minutes (two stage-1 runs of 22 cycles), stage12 about 2 minutes (32 cycles), chain about 1.1 minutes (31 cycles), thresholds and noise 0.2 minutes, and the model runs in Icarus (sign search and measurement) 0.7 minutes. The trim search alone is more than the target. The bench now takes the code from the run at code 8 alone (trim.pick), because the confirming run moves no code, and expects the trimmed error from one trim step a code. The ramp bench at tt passes its full search. On the present cells the ss_cold run then took 6.8 CPU minutes with other runs on the machine: 2.0 for the trim run, 2.6 for stage12, 1.4 for the chain, 0.2 for thresholds and noise and 0.6 in Icarus. The 3-minute target is not met.
+
+The weights run adds 22 cycles of the stage-1 bench. In the tt run at 6fff0f6 above it took 75 s (29376 Newton iterations, 1335 a cycle, on 503 transistors, so 1.5e7 device-iterations), beside 69 s for the trim run, 104 s for stage12, 63 s for the chain, 11 s for thresholds and noise and about 31 s in Icarus, 5.88 CPU minutes in all with other runs on the machine. doc/notes/trim-steps.md gives the accuracy of the weights against the trim deck and a shorter form of the run.
