@@ -3,6 +3,7 @@
 
 import os
 import resource
+import shutil
 import sys
 from pathlib import Path
 
@@ -45,7 +46,8 @@ def main():
     # It has no path back into the analog circuit, and an event-driven instance in the
     # transistor run doubles its time steps, so the logic gets a run of its own.
     print("ramp: correction logic through d_cosim", flush=True)
-    spice.run(converter.logic_deck(analog, cosim, vdd), folder, "logic")
+    shutil.copy(cosim, folder / "correction.vvp")
+    spice.run(converter.logic_deck(analog, "correction.vvp", vdd), folder, "logic")
     logic = spice.read_table(folder / "logic.txt", converter.LOGIC_COLUMNS)
     samples = converter.read_codes(analog, logic, vdd)
 

@@ -160,7 +160,14 @@ def digital_pwl(time, value, vdd, edge=50e-12):
 
 
 def logic_deck(table, cosim, vdd, period=levels.PERIOD):
-    """Deck that runs the correction logic in Icarus, fed with the recorded clock and decisions."""
+    """Deck that runs the correction logic in Icarus, fed with the recorded clock and decisions.
+
+    COSIM is the file name of the compiled logic in the run folder. ngspice lowercases
+    sim_args, so a path with capitals would name no file, and ngspice then waits with no
+    error instead of failing.
+    """
+    if not re.fullmatch(r"[a-z0-9_.]+", str(cosim)):
+        raise RampError(f"compiled logic '{cosim}' must be a lowercase file name in the run folder")
     stop = table["time"][-1]
     reset = 2 * period + 10e-9
     sources = [f"vrst rst_n 0 pwl(0 0 {reset:.4e} 0 {reset + 100e-12:.4e} {vdd:g})",

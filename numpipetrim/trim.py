@@ -9,7 +9,7 @@ from . import levels, spice
 TRANSITION = levels.VREF / 4
 OFFSETS = (-0.090, -0.060, 0.060, 0.090)
 POINTS = tuple(TRANSITION + offset for offset in OFFSETS)
-CYCLES_PER_POINT = 3
+CYCLES_PER_POINT = 2
 STARTUP_CYCLES = 10
 
 

@@ -68,10 +68,17 @@ def test_logic_deck_gives_ideal_codes(tmp_path):
                     str(spice.project_root() / "rtl" / "correction.sv")], check=True)
     vins = [-0.41 + 0.82 * (n + 0.5) / converter.SAMPLES for n in range(converter.SAMPLES)]
     analog = recorded_decisions(vins)
-    spice.run(converter.logic_deck(analog, cosim, VDD), tmp_path, "logic")
+    spice.run(converter.logic_deck(analog, "correction", VDD), tmp_path, "logic")
     logic = spice.read_table(tmp_path / "logic.txt", converter.LOGIC_COLUMNS)
     samples = converter.read_codes(analog, logic, VDD)
     codes = [code for _, code in samples]
     ideal = [converter.ideal_code(vin) for vin in vins]
     print(codes[:8], ideal[:8])
     assert codes == ideal
+
+
+@pytest.mark.parametrize("name", ["/work/Clone/build/cosim/correction", "Correction", "build/correction"])
+def test_logic_deck_takes_only_a_lowercase_name_in_the_run_folder(name):
+    analog = recorded_decisions([0.0])
+    with pytest.raises(converter.RampError):
+        converter.logic_deck(analog, name, VDD)
