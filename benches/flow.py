@@ -97,6 +97,14 @@ def total_power_mw(text):
     return total * 1e3
 
 
+def worst_corner(slacks):
+    """Corner and slack of the smallest of SLACKS, a mapping of corner to slack in ns."""
+    if not slacks:
+        raise FlowError("no corner to judge")
+    corner = min(slacks, key=lambda name: slacks[name])
+    return corner, slacks[corner]
+
+
 def read_file(path):
     """Text of a flow report that must exist."""
     if not path.is_file():
@@ -135,8 +143,14 @@ def main():
 
     # Read slack at each corner and the router's count
     check_setup_clean(read_file(reports / "6_check_setup.rpt"))
-    setup = worst_slack(read_file(reports / "6_setup_slow.rpt"), "max", "slow")
-    hold = worst_slack(read_file(reports / "6_hold_fast.rpt"), "min", "fast")
+    slacks = {}
+    for check, path_type in (("setup", "max"), ("hold", "min")):
+        slacks[check] = {corner: worst_slack(read_file(reports / f"6_{check}_{corner}.rpt"), path_type, corner)
+                         for corner in ("slow", "fast")}
+        for corner, slack in slacks[check].items():
+            print(f"flow: {check} slack at the {corner} corner {slack:.4f} ns", flush=True)
+    setup_corner, setup = worst_corner(slacks["setup"])
+    hold_corner, hold = worst_corner(slacks["hold"])
     violations = route_violations(read_file(logs / "5_2_route.log"), read_file(reports / "5_route_drc.rpt"))
 
     # Run the logic bench on the routed netlist for its activity
@@ -161,6 +175,7 @@ def main():
     power = total_power_mw(read_file(power_report))
     print(f"flow: done in {time.monotonic() - start:.0f} s", flush=True)
 
+    print(f"worst setup at the {setup_corner} corner, worst hold at the {hold_corner} corner")
     print(f"setup_slack_ns = {setup:.4f}")
     print(f"hold_slack_ns = {hold:.4f}")
     print(f"route_violations = {violations}")

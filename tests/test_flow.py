@@ -104,3 +104,21 @@ def test_check_setup_must_be_empty():
     flow.check_setup_clean("\n")
     with pytest.raises(flow.FlowError):
         flow.check_setup_clean("Warning: There are 2 unconstrained endpoints.\n")
+
+
+def test_worst_corner_in_both_orders():
+    assert flow.worst_corner({"slow": 0.4, "fast": 0.1}) == ("fast", 0.1)
+    assert flow.worst_corner({"fast": 0.1, "slow": 0.4}) == ("fast", 0.1)
+    assert flow.worst_corner({"slow": -0.2, "fast": 0.1}) == ("slow", -0.2)
+
+
+def test_worst_corner_of_nothing_fails():
+    with pytest.raises(flow.FlowError):
+        flow.worst_corner({})
+
+
+def test_hold_at_the_slow_corner_and_setup_at_the_fast_one():
+    assert flow.worst_slack(case("flow_hold_slow.rpt"), "min", "slow") == pytest.approx(0.3724, abs=1e-4)
+    assert flow.worst_slack(case("flow_setup_fast.rpt"), "max", "fast") == pytest.approx(29.5893, abs=1e-4)
+    with pytest.raises(flow.FlowError):
+        flow.worst_slack(case("flow_hold_slow.rpt"), "min", "fast")
