@@ -83,3 +83,44 @@ The budget needs fewer switching events one after another at each edge, most of 
 ### Clean-clone run of commit feaa0d6
 
 In `.ci/run` on a clean clone of commit feaa0d6 (run T), with the flash comparators at scale 8 and the OTA compensation changed, the ramp took 1308, 1318, 1554 and 1425 iterations a cycle and 17.1 %, 16.8 %, 19.7 % and 19.2 % rejected timepoints at tt, ss_cold, ss_hot and ff_cold. At ss_hot the run at reltol 1e-3 stopped with "timestep too small" and the retry at 5e-4 completed, which accounts for its higher count. The ramp took 27.7 to 32.1 CPU minutes a corner, against 15.7 to 18.0 in run S with nearly the same counts, so each iteration cost about 1.7 times as much on the machine that day. The tt figure includes about 4 minutes of the model's block runs.
+
+## Second series: the extraction's fingers and the charge tolerance
+
+In the clean-clone run of commit 5c0f20a every ramp was stopped by its 45-minute limit, so the run time had to come down. The cost of a run is its Newton iterations times the transistors it evaluates, and the extraction of core_a held 242 transistors against 68 in its schematic. Magic writes every finger of a device as a device of its own, and 22 of the 242 were dummies with every terminal on one net.
+
+### Joining the fingers
+
+`layout/reduce.py` joins the fingers that have the same model, gate, bulk, nets, width, length and junction areas and perimeters into one device of m copies, and drops the shorted dummies. `make extraction` writes `build/extracted/core_a_reduced.spice` from `signoff extract`, and `signoff/numpipetrim.toml` names it as core_a's own extraction, so signoff still matches it against the schematic and checks its capacitance against Magic's. core_a then holds 73 transistors and the converter 767 instead of 936.
+
+The first version joined fingers into one device of ng fingers. That is not the same circuit in this kit's PSP model. Two 9.6 um fingers, stand-alone at 0.6 V drain and 0.7 V gate, have 13.79 fF of drain capacitance as two devices, 11.86 fF as one device of ng = 2 and 13.92 fF as one 19.2 um finger, and 101.9 fF, 98.1 fF and 102.3 fF of gate capacitance. `signoff sim signoff/numpipetrim.toml loop --corner tt` gave ota_a_pm_stage1 71.48 degrees with ng against 68.90 degrees on Magic's netlist. With m = 2 both capacitances and the drain current agree with the two fingers in six digits, and the loop bench gave 68.897 degrees with m, as on Magic's netlist. A device of m copies draws its mismatch once, with the kit's sigma for the whole area, as the schematic's ng device does.
+
+| Run, at tt | Iterations a cycle | Rejected | Transistors | Device-iterations of a whole ramp |
+|---|---|---|---|---|
+| 24-cycle copy of the converter deck, Magic's extraction | 1301 | 16.5 % | 936 | |
+| the same, fingers joined with m | 1314 | 16.8 % | 767 | |
+| whole ramp, Magic's extraction (`signoff sim ... ramp --corner tt` on 5c0f20a) | 1308 | 17.1 % | 936 | 1.74e8 |
+| whole ramp, fingers joined (the same on a copy of the tree with the reduced extraction) | 1316 | 17.3 % | 767 | 1.43e8 |
+
+In the run with the fingers joined, all four corners completed at reltol 1e-3 with every code exact: 1316, 1325, 1229 and 1434 iterations a cycle and 17.3 %, 16.7 %, 15.2 % and 19.1 % rejected timepoints at tt, ss_cold, ss_hot and ff_cold, with four ramps beside each other and the other cores busy.
+
+### The charge tolerance again
+
+The 24-cycle copy with the fingers joined was run with a raised charge tolerance, and the runs that looked worth it were run as whole ramps at tt. Each is a stand-alone ngspice run of the converter deck written on commit 5c0f20a, with the change named, on the first version of the joined netlist (fingers joined with ng), whose capacitances differ by the few per cent given above.
+
+| Change | 24 cycles | Whole ramp at tt |
+|---|---|---|
+| chgtol 1e-13 | 868 iterations a cycle, 4.8 % rejected | stops at 3.453 us; the last accepted steps grew to 0.15 ns and the next, of up to 0.24 ns, ran into the rise of p2 |
+| chgtol 5e-14 | | stops at 1.700 us |
+| chgtol 2e-14 | | completes, 1116 iterations a cycle, 13.6 % rejected |
+| chgtol 1e-13, pacing every 0.25 ns from 0.25 ns to 5 ns | | stops at 11.950 us, in a step of at most 84 ps while the odd-stage comparators regenerate after p1e falls; 1071 iterations a cycle up to there |
+| itl4 = 10 in place of 100 | the same counts as with 100 | |
+
+A raised charge tolerance lets the step grow at the latches and phase edges, and the PSP model has no voltage limiting (its Verilog-A calls no $limit), so a Newton iteration that starts from a poor guess there can diverge. ngspice then starts the retry from the diverged iterate, and no shorter step recovers. Even 84 ps steps are not safe while the comparators regenerate. 2e-14 completed once, but a ramp that stops must run again at a tighter tolerance, which doubles its time, so none of these is taken and the decks keep ngspice's default tolerances. The same itl4 counts show that no timepoint of the 24 cycles needed more than ten iterations, so the limit of 100 costs nothing.
+
+### Where the timepoints go now
+
+At each accepted timepoint of cycles 12 to 23 of the 24-cycle copy (every node saved), the node with the largest third divided difference of its voltage was taken as the one that limits the step. The clock generator came first at about 100 of 283 timepoints a cycle (its NAND stacks, the receivers of its RC delays free1, free2, late1b and late2b, its input buffer and the driver tapers), then the sub-ADC comparators and decoders at about 55, the stage-1 DAC at about 29, the bootstraps at about 19 and pairs B and C at about 18. By offset from the clock edge, each half cycle has about 12 timepoints in the first 0.25 ns, 30 from 1 ns to 2 ns (the fall of a phase) and 38 from 2.5 ns to 4 ns (the rise of the other phase, the decoders and DAC switches).
+
+### Trim deck
+
+The trim deck now holds each point for two cycles. The residue is read at the end of the last amplifying phase of a point, and in both the second and the third cycle OTA A carries into it the stage-2 residue of the same point, so the third cycle adds nothing. At tt, code 8, on the joined extraction, the four residues of 18 cycles agree with those of 22 cycles within 2 uV and the gain error is -0.0843 % against -0.0842 %. The deck took 23900 iterations with 334 transistors, 8.0e6 device-iterations, against 28721 iterations with 503 transistors, 1.44e7, before: 0.55 of it. With the measured run taken as the confirmation where the code stays at 8, a search that keeps code 8 now costs 0.28 of the two decks it ran before. Shorter start-ups of 8 and 6 cycles gave -0.0843 % and -0.0841 %, but every transistor bench keeps the 10 start-up cycles of the plan.
