@@ -116,9 +116,22 @@ proc pairs {count} {
     return $text
 }
 
+# Nets of the two sides mirrored: p nets in a fixed order, then their n partners in reverse,
+# so that each net has its partner's neighbours. Below the array's centre the sides swap.
+proc mirrored {nets {dir 1}} {
+    set p {}
+    foreach base {cs1 cf1 trim0 trim1 trim2 trim3} {
+        if {"${base}p" in $nets} { lappend p ${base}p }
+    }
+    set out [concat $p [lmap net [lreverse $p] { string replace $net end end n }]]
+    if {$dir < 0} { set out [lmap net $out { string cat [string range $net 0 end-1] [string map {p n n p} [string index $net end]] }] }
+    return $out
+}
+
 # One row of MOS devices, {key drain gate source} each, in segments with their own tap.
-# A two-finger device has its drain in the middle.
-proc row {name type segments} {
+# A two-finger device has its drain in the middle. ORDER, when given, is the order of the
+# lower tracks.
+proc row {name type segments {order {}}} {
     global size y
     set lower {}
     set upper {}
@@ -142,6 +155,10 @@ proc row {name type segments} {
     }
     set middle [expr {[llength $signals] / 2}]
     set lower [concat [lrange $signals 0 [expr {$middle - 1}]] $supplies [lrange $signals $middle end]]
+    if {[llength $order]} {
+        if {[lsort $order] ne [lsort $lower]} { error "row $name: track order $order does not match $lower" }
+        set lower $order
+    }
 
     # Place tap, devices and well
     set tapy [expr {$y + 0.6 + $::pitch * [llength $lower]}]
@@ -299,6 +316,36 @@ proc short_dummy {cx cy half dir {lx 0}} {
     }
 }
 
+# Metal4 plate on vss over a band's tracks, open around each via stack
+proc shield_band {name x1 x2} {
+    global trackY trackX
+    set ys {}
+    set holes {}
+    set edges [list $x1 $x2]
+    dict for {net ty} $trackY($name) {
+        if {![info exists trackX($name,$net)]} continue
+        lappend ys $ty
+        foreach x $trackX($name,$net) {
+            lappend holes [list $x $ty]
+            lappend edges [expr {$x - 0.5}] [expr {$x + 0.5}]
+        }
+    }
+    set ylow [expr {[tcl::mathfunc::min {*}$ys] - 0.45}]
+    set yhigh [expr {[tcl::mathfunc::max {*}$ys] + 0.45}]
+    set edges [lsort -real -unique $edges]
+    foreach left [lrange $edges 0 end-1] right [lrange $edges 1 end] {
+        set mid [expr {($left + $right) / 2.0}]
+        set bottom $ylow
+        foreach hole [lsort -real -index 1 $holes] {
+            lassign $hole hx hy
+            if {abs($mid - $hx) > 0.5} continue
+            if {$hy - 0.5 > $bottom} { rect metal4 $left $bottom $right [expr {$hy - 0.5}] }
+            set bottom [expr {$hy + 0.5}]
+        }
+        if {$yhigh > $bottom} { rect metal4 $left $bottom $right $yhigh }
+    }
+}
+
 proc stage1_array {x0} {
     global size y spine
     set pitch 11.2
@@ -322,7 +369,7 @@ proc stage1_array {x0} {
                 set node [unit_node $kind $index $side $k]
                 if {$node ne ""} { lappend nets $node }
             }
-            set nets [unique $nets]
+            set nets [mirrored [unique $nets] $dir]
             if {$kind eq "big" && $index in {0 3}} { lappend nets [expr {$index == 0 ? "sum1p" : "sum1n"}] }
         }
         set count [llength $nets]
@@ -374,9 +421,13 @@ proc stage1_array {x0} {
                 dict lappend strip $side [list $cx $cy $kind]
                 continue
             }
-            set tx [expr {$kind eq "small" ? $cx : $cx - 2.0}]
+            # Tab beside the column strip rather than under it, so every unit sees its strip alike
+            set tx [expr {$cx - ($kind eq "small" ? 3.5 : 2.0)}]
             set ty [dict get $::trackY(array.$kind$index) $node]
             rect metal5 [expr {$tx - 0.3}] [expr {min($edge, $ty) - 0.3}] [expr {$tx + 0.3}] [expr {max($edge, $ty) + 0.3}]
+            if {$kind eq "small"} {
+                rect metal5 [expr {$tx - 0.3}] [expr {min($edge, $edge - $dir * 0.6)}] [expr {$cx - 1.0}] [expr {max($edge, $edge - $dir * 0.6)}]
+            }
             stack $tx $ty 3 5
             lappend ::trackX(array.$kind$index,$node) $tx
             dict lappend strip $side [list $cx $cy $kind]
@@ -394,16 +445,14 @@ proc stage1_array {x0} {
         set y $next
     }
 
-    # Both buses down the left side to the array's centre line, so the two summing nodes see equal wiring
-    set xdrop [expr {$x0 - 5.0}]
-    set ::trackY(array.sum) [dict create sum1p [expr {$centre + 2.0}] sum1n [expr {$centre - 2.0}]]
+    # Both buses down the left side to the array's centre line, where TopMetal1 lines take them
+    # left to their trunks, so the two summing nodes see equal wiring
+    set ::xdrop [expr {$x0 - 5.0}]
+    set ::sumline [dict create sum1p [expr {$centre + 2.0}] sum1n [expr {$centre - 2.0}]]
     foreach net {sum1p sum1n} {
-        set ty [dict get $::trackY(array.sum) $net]
-        rect metal6 [expr {$xdrop - 0.85}] [expr {min($ty, $bus($net)) - 0.85}] [expr {$xdrop + 0.85}] [expr {max($ty, $bus($net)) + 0.85}]
-        stack $xdrop $ty 3 6
-        lappend ::trackX(array.sum,$net) $xdrop
+        set ty [dict get $::sumline $net]
+        rect metal6 [expr {$::xdrop - 0.85}] [expr {min($ty, $bus($net)) - 0.85}] [expr {$::xdrop + 0.85}] [expr {max($ty, $bus($net)) + 0.85}]
     }
-    lappend bands array.sum
 
     # Column strips from each unit's top plate to its side's bus
     for {set column 1} {$column < 9} {incr column} {
@@ -429,6 +478,11 @@ proc stage1_array {x0} {
         rect metal4 [expr {$lx - 0.3}] [expr {$ylow - 0.3}] [expr {$lx + 0.3}] [expr {$yhigh + 0.3}]
         foreach ly [list $ylow $yhigh] { pad via3 $lx $ly 0.2 }
         foreach row {array.dummytop array.dummybottom} { lappend ::trackX($row,vss) $lx }
+    }
+
+    # Shield plates over the tracks of every unit row, from under the drops to the right dummy line
+    foreach name $bands {
+        if {[regexp {^array\.(big|small)} $name]} { shield_band $name -0.8 [expr {$x0 + 2 * $bighalf + 9 * $pitch + 2.8}] }
     }
     foreach name $bands { close_band $name }
 }
@@ -476,11 +530,13 @@ device unit_small cap_cmim w 1.15 l 1.15 wmin 1.14 lmin 1.14 cap_surround 0
 # Bias device
 row bias n [list vss [pattern "D AAAA D" {A {biasn2 vbp nbias biasmid} D {biasn vss vss vss}}]]
 
-# Fold sources in two rows, mirrored
-set map {A {src2 xp vbp vdda} B {src2 xn vbp vdda} D {src vdda vdda vdda}}
-set half [string range [abba 13] 0 12]
-row sources_a p [list vdda [pattern "D${half}D" $map]]
-row sources_b p [list vdda [pattern "D[string map {A B B A} $half]D" $map]]
+# Fold sources in two rows, each mirrored about its middle and the second with the devices
+# swapped. One unit of each device is split into single fingers in the middle, so that every
+# row holds 13 fingers of both devices and the two share one centroid.
+set map {A {src2 xp vbp vdda} B {src2 xn vbp vdda} a {src xp vbp vdda} b {src xn vbp vdda} D {src vdda vdda vdda}}
+set sources "ABBAAB ab BAABBA"
+row sources_a p [list vdda [pattern "D $sources D" $map]]
+row sources_b p [list vdda [pattern "D [string map {A B B A a b b a} $sources] D" $map]]
 
 # Resistors
 resistors resistors {{rz xp zp} {rbias biasmid vss} {rz zn xn}}
@@ -493,8 +549,8 @@ row sinks n [list vss [concat \
     [pattern "D ACBE EBCA D" {A {sink foldp xp vss} B {sink foldp xn vss} C {sink foldn xn vss} E {sink foldn xp vss} D {sink vss vss vss}}] \
     [pattern "D ABBA D" {A {out2 outp xp vss} B {out2 outn xn vss} D {out vss vss vss}}]]]
 
-# Output loads
-row loads p [list vdda [pattern "D[pairs 10]D" {A {load2 outp cmc vdda} B {load2 outn cmc vdda} D {load vdda vdda vdda}}]]
+# Output loads mirrored about the row's middle, single fingers in the middle
+row loads p [list vdda [pattern "D ABBA abba ABBA D" {A {load2 outp cmc vdda} B {load2 outn cmc vdda} a {load outp cmc vdda} b {load outn cmc vdda} D {load vdda vdda vdda}}]]
 
 # Compensation and CMFB capacitors
 capacitors caps {{cc zp outp} {sense cmc fbp} {step cmb cmp} {step cmb cmn} {sense cmc fbn} {cc zn outn}}
@@ -529,13 +585,14 @@ set items {}
 foreach bit {0 1 2 3} { lappend items [list tsn trim${bit}p trim$bit cs1p] }
 foreach bit {0 1 2 3} { lappend items [list tinvn trimb$bit trim$bit vss] }
 foreach bit {3 2 1 0} { lappend items [list tsn trim${bit}n trim$bit cs1n] }
-row trim_n n [list vss $items]
+set sides [mirrored {cs1p trim0p trim1p trim2p trim3p}]
+row trim_n n [list vss $items] [linsert $sides 5 trimb0 trimb1 vss trimb2 trimb3]
 
 set items {}
 foreach bit {0 1 2 3} { lappend items [list tsp trim${bit}p trimb$bit cs1p] [list tv trim${bit}p trim$bit vcm] }
 foreach bit {0 1 2 3} { lappend items [list tv trimb$bit trim$bit vdda] }
 foreach bit {3 2 1 0} { lappend items [list tsp trim${bit}n trimb$bit cs1n] [list tv trim${bit}n trim$bit vcm] }
-row trim_p p [list vdda $items]
+row trim_p p [list vdda $items] [linsert $sides 5 trimb0 trimb1 vcm vdda trimb2 trimb3]
 
 # Stage-1 capacitor array
 stage1_array 7.0
@@ -551,6 +608,7 @@ set spine 0
 foreach net [unique $nets] {
     set own [lsearch -all -inline -index 0 $tracks $net]
     if {[llength $own] < 2 && $net ni $ports} continue
+    if {$net in {sum1p sum1n}} continue
     set ys {}
     set left {}
     set right {}
@@ -586,6 +644,7 @@ foreach net [unique $nets] {
         }
     }
     lappend placed [list $tx $y1 $y2]
+    set trunkx($net) $tx
     foreach t $own {
         lassign $t net ty x1 x2
         rect metal3 [expr {min($tx, $x1) - 0.3}] [expr {$ty - 0.15}] [expr {max($tx, $x2) + 0.3}] [expr {$ty + 0.15}]
@@ -597,6 +656,51 @@ foreach net [unique $nets] {
     if {$net in $ports} { port make }
     lappend trunks $net
 }
+
+# Summing-node trunks outside every other trunk, each between two vss trunks, both of one
+# length. TopMetal1 lines over a Metal5 plate on vss join them to the array's drops.
+set sumlow 1e9
+foreach t $tracks {
+    if {[lindex $t 0] in {sum1p sum1n}} { set sumlow [expr {min($sumlow, [lindex $t 1] - 0.3)}] }
+}
+set sumhigh [expr {max([dict get $sumline sum1p], [dict get $sumline sum1n]) + 0.3}]
+set slot(shield) [list $spine [expr {$spine + 2}] [expr {$spine + 4}]]
+set slot(sum1p) [expr {$spine + 1}]
+set slot(sum1n) [expr {$spine + 3}]
+incr spine 5
+foreach net {sum1p sum1n} {
+    set tx [expr {-1.5 - $trunk_pitch * $slot($net)}]
+    set ty [dict get $sumline $net]
+    foreach t [lsearch -all -inline -index 0 $tracks $net] {
+        lassign $t net ly x1 x2
+        rect metal3 [expr {$tx - 0.3}] [expr {$ly - 0.15}] [expr {$x2 + 0.3}] [expr {$ly + 0.15}]
+        pad via3 $tx $ly 0.2
+    }
+    rect metal4 [expr {$tx - 0.15}] $sumlow [expr {$tx + 0.15}] $sumhigh
+    stack $tx $ty 4 6
+    rect metal6 [expr {$tx - 0.85}] [expr {$ty - 0.85}] [expr {$xdrop + 0.85}] [expr {$ty + 0.85}]
+    box values [snap $tx]um [snap [expr {$sumhigh - 0.3}]]um [snap $tx]um [snap [expr {$sumhigh - 0.3}]]um
+    label $net c metal4
+    lappend trunks $net
+}
+
+# Shield trunks on the vss tracks of the trim rows and of the array's lower dummy row
+set shieldx [lmap index $slot(shield) { expr {-1.5 - $trunk_pitch * $index} }]
+set vsstrunk $trunkx(vss)
+foreach x $shieldx { rect metal4 [expr {$x - 0.15}] [expr {$sumlow - 1.0}] [expr {$x + 0.15}] [expr {$sumhigh + 1.0}] }
+foreach t $tracks {
+    lassign $t net ty x1 x2 band
+    if {$net ne "vss" || $band ni {trim_n.s array.dummybottom}} continue
+    rect metal3 [expr {[lindex $shieldx end] - 0.3}] [expr {$ty - 0.15}] [expr {$vsstrunk + 0.3}] [expr {$ty + 0.15}]
+    foreach x $shieldx { pad via3 $x $ty 0.2 }
+}
+
+# Metal5 plate under the TopMetal1 lines, on the vss trunk and the inner shield
+set centre [expr {([dict get $sumline sum1p] + [dict get $sumline sum1n]) / 2.0}]
+set inner [lindex $shieldx 0]
+rect metal5 [expr {$inner - 0.3}] [expr {$centre - 8.5}] [expr {$xdrop + 1.0}] [expr {$centre + 8.5}]
+foreach x [list $inner $vsstrunk] { stack $x $centre 4 5 }
+
 foreach t $tracks {
     lassign $t net ty x1 x2
     if {$net ni $trunks} {
