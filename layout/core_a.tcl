@@ -120,7 +120,7 @@ proc pairs {count} {
 # so that each net has its partner's neighbours. Below the array's centre the sides swap.
 proc mirrored {nets {dir 1}} {
     set p {}
-    foreach base {cs1 cf1 trim0 trim1 trim2 trim3} {
+    foreach base {cs1 cf1 trim3 trim2 trim1 trim0} {
         if {"${base}p" in $nets} { lappend p ${base}p }
     }
     set out [concat $p [lmap net [lreverse $p] { string replace $net end end n }]]
@@ -580,18 +580,21 @@ row input_switches n [list vss {
     {sw6 sum1n p1e vcmi} {sw2 inp p2 sum1n} {sw2 inp p1 sum2n}
 }]
 
-# Trim switches and inverters
+# Trim switches and inverters, the two sides of each bit side by side so that their tracks
+# run alike
 set items {}
-foreach bit {0 1 2 3} { lappend items [list tsn trim${bit}p trim$bit cs1p] }
+foreach bit {0 1 2 3} { lappend items [list tsn trim${bit}p trim$bit cs1p] [list tsn trim${bit}n trim$bit cs1n] }
 foreach bit {0 1 2 3} { lappend items [list tinvn trimb$bit trim$bit vss] }
-foreach bit {3 2 1 0} { lappend items [list tsn trim${bit}n trim$bit cs1n] }
 set sides [mirrored {cs1p trim0p trim1p trim2p trim3p}]
 row trim_n n [list vss $items] [linsert $sides 5 trimb0 trimb1 vss trimb2 trimb3]
 
 set items {}
-foreach bit {0 1 2 3} { lappend items [list tsp trim${bit}p trimb$bit cs1p] [list tv trim${bit}p trim$bit vcm] }
+foreach bit {0 1 2 3} {
+    foreach side {p n} {
+        lappend items [list tsp trim$bit$side trimb$bit cs1$side] [list tv trim$bit$side trim$bit vcm]
+    }
+}
 foreach bit {0 1 2 3} { lappend items [list tv trimb$bit trim$bit vdda] }
-foreach bit {3 2 1 0} { lappend items [list tsp trim${bit}n trimb$bit cs1n] [list tv trim${bit}n trim$bit vcm] }
 row trim_p p [list vdda $items] [linsert $sides 5 trimb0 trimb1 vcm vdda trimb2 trimb3]
 
 # Stage-1 capacitor array
