@@ -68,6 +68,8 @@ The trim deck on the extraction of commit 77bf658 at tt (`signoff sim COPY trimb
 
 The sum of the four weights is 3.667 %, so the bank spans -2.124 % to +1.543 %, and the weights predict -0.4113 % at code 7. Every step from an even code to the next adds bit 0 alone and is 0.2437 %. The steps into codes 2, 6, 10 and 14 are 0.2552 %, those into codes 4 and 12 are 0.2275 %, and the step into code 8 is 0.2415 %, so every step lies between 0.2275 % and 0.2552 %. The steps measured directly are 0.2414 % from code 7 to 8, 0.2437 % from code 8 to 9 and 0.2552 % from code 9 to 10. The same deck on commit 07cba8e gave the same weights within 0.0012 %.
 
+Under mismatch, `signoff sim signoff/numpipetrim.toml trim_mc --corner tt -j 2` on commit 77bf658 (20 samples) chose code 9 in 19 samples and code 8 in one, and left gain errors of 0.0105 % to 0.1113 % after trim, against the limit of 0.15 %. Code 9 less code 8 was 0.241 % to 0.246 % in 17 of the 19 samples that ran both codes, but 0.175 % in sample 4 and 0.180 % in sample 6. The kit's MIM mismatch (1 % over the square root of the area in um2, 0.87 % for a small unit) can't account for that, and it was not looked into further.
+
 The couplings that set the weights, from `build/extracted/core_a.spice` (every capacitor on a net pair, Magic, capacitance only), are below.
 
 | Net | To sum1p, 5c0f20a (fF) | To sum1p, 77bf658 (fF) | To sum1n, 5c0f20a (fF) | To sum1n, 77bf658 (fF) |
