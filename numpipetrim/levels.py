@@ -18,6 +18,12 @@ SMALL_UNIT_F = (1.15 * 1.15 * 1.5 + 4 * 1.15 * 0.04) * 1e-15
 LARGE_UNIT_F = (9.0 * 9.0 * 1.5 + 4 * 9.0 * 0.04) * 1e-15
 CF_TOTAL_F = 8 * LARGE_UNIT_F + 8 * SMALL_UNIT_F
 TRIM_STEP = SMALL_UNIT_F / CF_TOTAL_F
+
+# Step a code of the drawn bank, with which the trim procedure picks its code: code 15
+# less code 0 over 15, from `signoff sim signoff/numpipetrim.toml trim_steps --corner tt`
+# on the extraction of commit 73a0950. It is 13 % above the drawn unit over Cf, because
+# each plate's wiring also couples to its own summing node.
+TRIM_CODE_STEP = 0.002443
 TRIM_NOMINAL = 8
 TRIM_MAX = 15
 

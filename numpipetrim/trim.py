@@ -48,7 +48,7 @@ def gain_error(points, vref=levels.VREF):
     return gap / vref - 1.0
 
 
-def choose_code(error, measured_code=levels.TRIM_NOMINAL, step=levels.TRIM_STEP):
+def choose_code(error, measured_code=levels.TRIM_NOMINAL, step=levels.TRIM_CODE_STEP):
     """Code nearest to zero gain error, clamped to the bank's range."""
     code = measured_code - round(error / step)
     return max(0, min(levels.TRIM_MAX, code))
@@ -172,7 +172,7 @@ def measure(header, netlist, code, folder, vdd):
     return points
 
 
-def expected_error(untrimmed, code, measured_code=levels.TRIM_NOMINAL, step=levels.TRIM_STEP):
+def expected_error(untrimmed, code, measured_code=levels.TRIM_NOMINAL, step=levels.TRIM_CODE_STEP):
     """Gain error at CODE expected from the one measured at MEASURED_CODE, one step a code."""
     return untrimmed + (code - measured_code) * step
 

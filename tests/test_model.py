@@ -226,12 +226,12 @@ def test_random_parts_take_their_signs():
     assert parameters["flash_offset_2"] == pytest.approx(-0.001 + 0.020)
     assert parameters["mismatch_2"] == pytest.approx(-0.003)
     assert parameters["mismatch_3"] == pytest.approx(0.003)
-    # 0.05 % + 0.3 % of gap error at code 8 is 1.6 drawn steps, so the part is trimmed to code 6
-    assert parameters["trim_code"] == 6
+    # 0.05 % + 0.3 % of gap error at code 8 is 1.4 steps of the bank, so the part is trimmed to code 7
+    assert parameters["trim_code"] == 7
     assert model_runs.part_untrimmed(runs_for_signs(), parameters) == pytest.approx(0.0035)
-    # code 6 sets bits 1 and 2 and clears bit 3: by the ideal weights two steps less
+    # code 7 sets bits 0, 1 and 2 and clears bit 3: by the ideal weights one step less
     assert model_runs.part_trimmed(runs_for_signs(), parameters) == pytest.approx(
-        0.0035 - 2 * levels.TRIM_STEP)
+        0.0035 - levels.TRIM_STEP)
     signs["flash_offset_0"] = 0
     with pytest.raises(model_runs.ParameterError):
         model_runs.with_random_parts(runs_for_signs(), signs)

@@ -34,7 +34,7 @@ def test_factor_of_two_is_seen():
 
 
 def test_code_both_signs():
-    step = levels.TRIM_STEP
+    step = levels.TRIM_CODE_STEP
     assert trim.choose_code(0.0) == 8
     assert trim.choose_code(3 * step) == 5
     assert trim.choose_code(-3 * step) == 11
@@ -43,8 +43,14 @@ def test_code_both_signs():
 
 
 def test_code_clamps_at_both_ends():
-    assert trim.choose_code(20 * levels.TRIM_STEP) == 0
-    assert trim.choose_code(-20 * levels.TRIM_STEP) == 15
+    assert trim.choose_code(20 * levels.TRIM_CODE_STEP) == 0
+    assert trim.choose_code(-20 * levels.TRIM_CODE_STEP) == 15
+
+
+def test_code_picked_with_the_measured_step():
+    # -1 % is 4.1 measured steps but 4.6 drawn ones, which would trim to +0.22 %
+    assert trim.choose_code(-0.010) == 12
+    assert abs(trim.expected_error(-0.010, trim.choose_code(-0.010))) < 0.0005
 
 
 def test_trim_step_from_kit_capacitance():
@@ -126,7 +132,7 @@ def test_header_without_temperature_fails(tmp_path):
 
 
 def test_expected_error_one_step_a_code():
-    step = levels.TRIM_STEP
+    step = levels.TRIM_CODE_STEP
     assert trim.expected_error(0.0, 8) == 0.0
     assert trim.expected_error(1.2 * step, 7) == pytest.approx(0.2 * step)
     assert trim.expected_error(-1.6 * step, 10) == pytest.approx(0.4 * step)
@@ -165,7 +171,7 @@ def test_search_runs_no_deck_twice_when_code_8_is_chosen(monkeypatch, tmp_path):
 
 
 def test_search_confirms_another_code_with_its_own_run(monkeypatch, tmp_path):
-    step = levels.TRIM_STEP
+    step = levels.TRIM_CODE_STEP
     result, decks = fake_search(monkeypatch, tmp_path, {8: -2.2 * step, 10: 0.1 * step})
     assert len(decks) == len(set(decks)) == 2
     assert decks[1].startswith("* stage-1 trim bench at code 10")
