@@ -104,6 +104,7 @@ def main():
     print(f"cycles = {cycles}")
     print(f"timepoints_per_cycle = {values['timepoints'] / cycles:.1f}")
     print(f"iterations_per_cycle = {values['Total iterations'] / cycles:.0f}")
+    print(f"device_iterations = {values['Total iterations'] * count:.4g}")
     attempted = values["Accepted timepoints"] + values["Rejected timepoints"]
     print(f"rejected_pct = {100 * values['Rejected timepoints'] / attempted:.1f}")
     print(f"cpu_minutes = {cpu_seconds() / 60:.2f}")

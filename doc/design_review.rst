@@ -149,3 +149,58 @@ The first converter was reviewed by reading its cells, levels and benches, by a 
      - serious
      - Rz is 1 um by 6 um and Cc 1.2 pF in core_a and in the ota cell. A longer Rz alone peaked at 55.5 degrees (six attempts recorded in the OTA A margin note). core_a still passes DRC and LVS, and the planted fault of the ota cell was rebased on the new Cc.
      - Loop, settle and memory benches on the extraction at the seven crossing conditions (crossing-run note) and at the four corners in CI.
+
+Review of the drawn core
+------------------------
+
+The converter with core_a drawn and extracted was reviewed by a clean-clone CI run, by reading the layout script, the extraction, the model, the flow and the datasheet, and by runs of the stage-1 trim deck on the extraction. The table gives each finding and its state in this tree.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - G1
+     - The drawn trim bank did not step in 0.22 % units. The sum1n trunk ran 1.6 um from the trim0p trunk and took 4.22 fF from it, against bit 0's own 2.17 fF, so the steps between neighbouring codes alternated between 0.064 % and 0.45 %, and a part whose error fell in a wide gap had no code within 0.15 %.
+     - serious
+     - The summing-node trunks run outside every other trunk between vss trunks, a Metal4 plate on vss covers the array's tracks, the small units' tabs sit beside their column strips, and the tracks of each row are in mirrored order (trim-bank coupling note). The largest coupling from a plate to the other side's summing node is 0.08 fF. The trim procedure picks its code with the bank's measured step (0.2443 %), 13 % above the drawn unit over Cf.
+     - Trim-steps bench on the extraction at tt, rows ``trim_step_min`` and ``trim_step_max`` (every step and each bit's weight over its binary share within 0.15 % to 0.30 %); ``trim_mc``; ``tests/test_trim.py``.
+   * - G2
+     - The model credited the trim with the drawn step, so a stage 1 at -3 sigma was left at +0.018 % in the model and -0.138 % in the circuit.
+     - moderate
+     - The model bench measures the four bit weights at its corner in one stage-1 run through five codes and credits a code change bit by bit from them. The part's code is picked as the trim procedure picks it.
+     - Model bench at four corners, which prints the weights and the run that gave them; ``tests/test_model.py``, ``tests/test_trim.py``.
+   * - G3
+     - The datasheet gave 0.22 % steps, and the layout note claimed mirrored summing-node wiring while sum1p and sum1n saw 47.5 fF and 37.5 fF to vss, and a stale area.
+     - moderate
+     - The datasheet and the layout note give the measured steps, couplings and area with the runs that made them. sum1p still sees 4.9 fF more to vss than sum1n, from the array's column order, and the note says so.
+     - Reading of ``doc/`` against the runs it names.
+   * - G4
+     - The flow read setup at the slow corner and hold at the fast corner only.
+     - minor
+     - The flow writes all four reports in one format and the bench reads each, prints it and judges the worst of setup and of hold.
+     - Flow bench; ``tests/test_flow.py`` on reports of both corners, and the worst in both orders.
+   * - G5
+     - The output loads used ABBAABBAAB and the fold sources put 7 A units in one row and 6 in the other, so neither pair was exactly common-centroid.
+     - minor
+     - The loads are D ABBA abba ABBA D. The fold sources are ABBAAB ab BAABBA in one row and the same with the devices swapped in the other, with one unit of each device split into two single fingers mid-row, so both rows hold 13 fingers of each device and the centroids coincide. A 7/6 then 6/7 split would leave them 1/13 of a row pitch apart.
+     - Reading of ``layout/core_a.tcl``; core_a DRC and LVS in ``signoff/core_a.toml``.
+   * - G6
+     - The ramp's run time sat at its 45-minute limit, so on a slow day every ramp was stopped and CI failed.
+     - serious
+     - The benches simulate core_a with its identical fingers joined into one device of m copies (767 transistors instead of 936, exactly the same currents and charges), the trim deck holds each point for two cycles and the search takes the run at code 8 as its confirmation where the code stays, and each bench's time-out is set from its count with room for a day three times slower than the fastest recorded. The device-iterations of the ramp fell to 0.82 of before, not to half, and those of the trim deck to 0.55. Raising the charge tolerance cut a third of the iterations but brought the "timestep too small" stops back at every setting that saved much (ramp run-time note), so the iteration budget stays open in ``signoff/pending`` with its best figure.
+     - The ramp bench prints ``iterations_per_cycle``, ``rejected_pct``, ``transistors`` and ``device_iterations`` at every corner; ``tests/test_reduce.py``.
+   * - G8
+     - The model agreement was met by construction, since every ramp sample sits at a code centre.
+     - moderate
+     - At tt the ramp bench also compares every stage decision of every sample and the stage-1 residue at stage 2's sampling instant. A differing decision counts only where the model's input to that stage lies beyond the comparator offset budget of the threshold, and the residue must agree within 0.1 LSB of the stage-1 residue.
+     - Ramp bench at tt, rows ``model_decisions`` and ``model_residue``; ``tests/test_model.py``, ``tests/test_converter.py``.
+   * - G9
+     - The trim search repeated its confirming run when the chosen code was the code measured.
+     - minor
+     - The run at code 8 is the confirmation when the code stays at 8.
+     - ``tests/test_trim.py`` fails if a search runs the same deck twice; ``trim_mc`` log.
