@@ -1,7 +1,7 @@
 v {xschem version=3.4.8RC file_version=1.3}
 G {}
 K {type=subcircuit
-template="name=x1 scale=1 load_length=190u"
+template="name=x1 scale=1 pair_length=1u load_length=190u latch_scale=1"
 }
 V {}
 S {}
@@ -16,24 +16,24 @@ C {opin.sym} -800 -200 0 0 {name=p_q lab=q}
 C {opin.sym} -800 -160 0 0 {name=p_qb lab=qb}
 C {iopin.sym} -800 -120 0 0 {name=p_vddd lab=vddd}
 C {iopin.sym} -800 -80 0 0 {name=p_vss lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} -400 800 0 0 {name=M1 l=1u w='1.2u*scale' ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 800 0 0 {name=M1 l=pair_length w='1.2u*scale' ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -380 770 0 1 {name=l11 sig_type=std_logic lab=da}
 C {lab_pin.sym} -380 830 0 1 {name=l12 sig_type=std_logic lab=ptail}
 C {lab_pin.sym} -420 800 0 0 {name=l13 sig_type=std_logic lab=inp}
 C {lab_pin.sym} -380 800 0 1 {name=l14 sig_type=std_logic lab=vss}
-T {preamp signal pair: scale sets the area and the offset (Avt 3.9 mV um); the pairs never switch, so they kick nothing back} -310 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -200 800 0 0 {name=M2 l=1u w='1.2u*scale' ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {preamp signal pair: scale and pair_length set the area and the offset (Avt 3.9 mV um); the pairs never switch, so they kick nothing back} -310 790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 800 0 0 {name=M2 l=pair_length w='1.2u*scale' ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -180 770 0 1 {name=l17 sig_type=std_logic lab=da}
 C {lab_pin.sym} -180 830 0 1 {name=l18 sig_type=std_logic lab=ptail}
 C {lab_pin.sym} -220 800 0 0 {name=l19 sig_type=std_logic lab=refn}
 C {lab_pin.sym} -180 800 0 1 {name=l20 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 800 0 0 {name=M3 l=1u w='1.2u*scale' ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 800 0 0 {name=M3 l=pair_length w='1.2u*scale' ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 770 0 1 {name=l22 sig_type=std_logic lab=db}
 C {lab_pin.sym} 20 830 0 1 {name=l23 sig_type=std_logic lab=ptail}
 C {lab_pin.sym} -20 800 0 0 {name=l24 sig_type=std_logic lab=refp}
 C {lab_pin.sym} 20 800 0 1 {name=l25 sig_type=std_logic lab=vss}
 T {preamp threshold pair: same size} 90 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 800 0 0 {name=M4 l=1u w='1.2u*scale' ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 800 0 0 {name=M4 l=pair_length w='1.2u*scale' ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 770 0 1 {name=l28 sig_type=std_logic lab=db}
 C {lab_pin.sym} 220 830 0 1 {name=l29 sig_type=std_logic lab=ptail}
 C {lab_pin.sym} 180 800 0 0 {name=l30 sig_type=std_logic lab=inn}
@@ -55,35 +55,35 @@ C {lab_pin.sym} 1020 630 0 1 {name=l45 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 980 600 0 0 {name=l46 sig_type=std_logic lab=strobe}
 C {lab_pin.sym} 1020 600 0 1 {name=l47 sig_type=std_logic lab=vss}
 T {tail switch} 1090 590 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 400 0 0 {name=M6 l=0.4u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 400 0 0 {name=M6 l=0.4u w='1.5u*latch_scale' ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 370 0 1 {name=l50 sig_type=std_logic lab=xa}
 C {lab_pin.sym} 820 430 0 1 {name=l51 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 780 400 0 0 {name=l52 sig_type=std_logic lab=db}
 C {lab_pin.sym} 820 400 0 1 {name=l53 sig_type=std_logic lab=vss}
-T {latch pair, crossed because da falls for a positive input; fixed size, its offset is divided by the preamp gain} 890 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 400 0 0 {name=M7 l=0.4u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {latch pair, crossed because da falls for a positive input; its offset is divided by the preamp gain of about 3, so the flash widens every latch device by latch_scale} 890 390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 400 0 0 {name=M7 l=0.4u w='1.5u*latch_scale' ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 370 0 1 {name=l56 sig_type=std_logic lab=xb}
 C {lab_pin.sym} 1220 430 0 1 {name=l57 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 1180 400 0 0 {name=l58 sig_type=std_logic lab=da}
 C {lab_pin.sym} 1220 400 0 1 {name=l59 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 200 0 0 {name=M8 l=0.2u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 200 0 0 {name=M8 l=0.2u w='0.6u*latch_scale' ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 170 0 1 {name=l61 sig_type=std_logic lab=outa}
 C {lab_pin.sym} 820 230 0 1 {name=l62 sig_type=std_logic lab=xa}
 C {lab_pin.sym} 780 200 0 0 {name=l63 sig_type=std_logic lab=outb}
 C {lab_pin.sym} 820 200 0 1 {name=l64 sig_type=std_logic lab=vss}
 T {latch NMOS} 890 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 200 0 0 {name=M9 l=0.2u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 200 0 0 {name=M9 l=0.2u w='0.6u*latch_scale' ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 170 0 1 {name=l67 sig_type=std_logic lab=outb}
 C {lab_pin.sym} 1220 230 0 1 {name=l68 sig_type=std_logic lab=xb}
 C {lab_pin.sym} 1180 200 0 0 {name=l69 sig_type=std_logic lab=outa}
 C {lab_pin.sym} 1220 200 0 1 {name=l70 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=M10 l=0.2u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=M10 l=0.2u w='1.2u*latch_scale' ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 1 {name=l72 sig_type=std_logic lab=vddd}
 C {lab_pin.sym} 820 30 0 1 {name=l73 sig_type=std_logic lab=outa}
 C {lab_pin.sym} 780 0 0 0 {name=l74 sig_type=std_logic lab=outb}
 C {lab_pin.sym} 820 0 0 1 {name=l75 sig_type=std_logic lab=vddd}
-T {latch PMOS: twice the NMOS width, so the outputs dip less before they split} 890 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=M11 l=0.2u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {latch PMOS: twice the NMOS width, so the outputs dip less before they split; the tail switch and the reset devices keep their size, so the strobe load does not change} 890 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=M11 l=0.2u w='1.2u*latch_scale' ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 1 {name=l78 sig_type=std_logic lab=vddd}
 C {lab_pin.sym} 1220 30 0 1 {name=l79 sig_type=std_logic lab=outb}
 C {lab_pin.sym} 1180 0 0 0 {name=l80 sig_type=std_logic lab=outa}
