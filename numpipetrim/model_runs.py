@@ -659,7 +659,7 @@ def stage_capacitors(netlist_text):
 # Every run at one corner
 
 SUBADC_BUDGET = 0.050
-FLASH_BUDGET = 0.020
+FLASH_BUDGET = 0.010
 CAPACITOR_SIGMAS = 3.0
 
 

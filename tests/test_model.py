@@ -223,7 +223,7 @@ def test_random_parts_take_their_signs():
     signs["mismatch_2"] = -1
     parameters = model_runs.with_random_parts(runs_for_signs(), signs)
     assert parameters["high_offset_1"] == pytest.approx(0.002 - 0.050)
-    assert parameters["flash_offset_2"] == pytest.approx(-0.001 + 0.020)
+    assert parameters["flash_offset_2"] == pytest.approx(-0.001 + 0.010)
     assert parameters["mismatch_2"] == pytest.approx(-0.003)
     assert parameters["mismatch_3"] == pytest.approx(0.003)
     # 0.05 % + 0.3 % of gap error at code 8 is 1.4 steps of the bank, so the part is trimmed to code 7
