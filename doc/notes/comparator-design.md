@@ -2,7 +2,7 @@
 
 Every comparator of the converter is the same cell. A static differential-difference preamplifier compares inp - inn with refp - refn, and a StrongARM latch behind it decides on the preamplifier output when strobe rises. A NAND SR latch, driven straight from the StrongARM outputs, holds q and qb until the next evaluation. The preamplifier pairs never switch, so the strobe edge pulls no channel charge from the inputs or the ladder taps, and the threshold does not depend on the impedance that drives them.
 
-The preamplifier has four NMOS devices of 1.2 um times scale by 1 um on a common source node, a 39 kohm rppd tail and two 99 kohm rppd loads. Its current, 7 uA to 10 uA at tt, is set by the tail resistor and the highest input whatever the scale, and its outputs sit near 0.87 V (0.71 V in the flash), which suits the NMOS pair of the latch down to ss_cold. Only the preamplifier pairs grow with scale, because their mismatch sets the offset. The latch and SR latch have fixed sizes, and the preamplifier gain divides their offset.
+The preamplifier has four NMOS devices of 1.2 um times scale by pair_length on a common source node, a 39 kohm rppd tail and two rppd loads of load_length (99 kohm at the default 190 um). Its current, 7 uA to 10 uA at tt, is set by the tail resistor and the highest input whatever the scale, and its outputs sit near 0.87 V (0.82 V in the flash at its outer thresholds), which suits the NMOS pair of the latch down to ss_cold. The preamplifier gain of about 3 divides the offset of the StrongARM behind it. The sub-ADC keeps the defaults (scale 1, pair_length 1 um, latch_scale 1). The flash has larger pairs and widens the StrongARM input pair, latch NMOS and latch PMOS by latch_scale, because at its 10 mV budget the StrongARM offset matters as much as the pairs (flash offset note). The tail switch, the reset devices and the SR latch have fixed sizes in every comparator, so the strobe load is the same for all 15.
 
 Each side of the SR latch is a NAND gate whose input from the StrongARM drives a 0.15 um set PMOS and the lower 1 um NMOS of the stack. The gate trips between 0.45 V and 0.57 V over the corners, as the low-threshold inverters of the earlier cell did, so it stays below the common-mode dip of the StrongARM outputs (see the SR latch note). The NMOS driven by the StrongARM sits at the bottom of the stack. In reset it is on with its source and drain at vss, whatever state the SR latch holds, so the load on outa and outb does not depend on the last decision.
 
@@ -10,7 +10,7 @@ Each side of the SR latch is a NAND gate whose input from the StrongARM drives a
 |---|---|---|---|
 | sub-ADC, upper | subadc xhigh | 1 | r650, r550 |
 | sub-ADC, lower | subadc xlow | 1 | r550, r650 |
-| flash f2, f1, f0 | flash xtop, xmid, xbottom | 8, with 150 um loads | r700 and r500, r600 and r600, r500 and r700 |
+| flash f2, f1, f0 | flash xtop, xmid, xbottom | 16, with pair_length 2 um, 130 um loads and latch_scale 8 | r700 and r500, r600 and r600, r500 and r700 |
 
 ## Decoder
 
@@ -41,7 +41,7 @@ The figures below come from `signoff sim signoff/numpipetrim.toml comparator` on
 | ss_hot | 2.3, 10.5 (-29.0 to 33.7) | -1.4, 5.2 (-16.9 to 14.2) | 6.3 | 1.15 to 1.26 | 1.13 to 1.17 |
 | ff_cold | 2.4, 10.2 (-28.3 to 33.0) | -1.6, 5.2 (-17.2 to 14.1) | 6.6 | 0.45 to 0.49 | 0.37 to 0.40 |
 
-The limits are 50 mV for the sub-ADC and 20 mV for the flash at 3 sigma, and a decision within 2 ns. Without mismatch the thresholds are within 0.25 mV of ideal (one search step) at every corner. A stand-alone run of mismatch seeds 21 to 60 at tt gave a standard deviation of 11.0 mV for the sub-ADC and 5.5 mV for the flash, and the earlier cell with inverters and a NOR SR latch gave 11.4 mV and 5.3 mV on the same seeds. The flash bound is therefore closer to its limit than the 20-sample figure suggests, at about 17 mV. The limit applies to both signs of the threshold error, and every comparator position (upper and lower sub-ADC threshold, flash f2, f1 and f0) has its own row with both bounds.
+The flash columns of this table and of the power table below are those of the scale 6 flash. The limits are 50 mV for the sub-ADC and 10 mV for the flash at 3 sigma (20 mV when these figures were taken), and a decision within 2 ns for the sub-ADC. Without mismatch the thresholds are within 0.25 mV of ideal (one search step) at every corner. A stand-alone run of mismatch seeds 21 to 60 at tt gave a standard deviation of 11.0 mV for the sub-ADC and 5.5 mV for the flash, and the earlier cell with inverters and a NOR SR latch gave 11.4 mV and 5.3 mV on the same seeds. The flash bound is therefore closer to its limit than the 20-sample figure suggests, at about 17 mV. The limit applies to both signs of the threshold error, and every comparator position (upper and lower sub-ADC threshold, flash f2, f1 and f0) has its own row with both bounds.
 
 | Corner | Power per sub-ADC comparator (uW) | Power per flash comparator (uW) | CPU per run (s) |
 |---|---|---|---|
@@ -79,8 +79,17 @@ The converter holds 15 comparators and 6 decoders, which gives 417 MOS and 45 rp
 
 ## Present cell
 
-The latch and preamplifier nets now carry 0.5 fF to 2 fF of estimated wiring (outa, outb, xa, xb, tail, sq, sqb, ptail), and the decoder's stack nodes 1 fF, because the converter's Newton iteration diverged across decisions on nets with device capacitance alone (see the ramp run-time note). In `.ci/run` on a clean clone of commit 1859191, decision_ns is 0.78 (tt), 1.30 (ss_cold), 1.37 (ss_hot) and 0.50 (ff_cold), the sub-ADC offset lies between -28.7 mV and +33.5 mV and the flash offset between -16.9 mV and +14.1 mV at 3 sigma over all four corners.
+The latch and preamplifier nets now carry 0.5 fF to 2 fF of estimated wiring (outa, outb, xa, xb, tail, sq, sqb, ptail), and the decoder's stack nodes 1 fF, because the converter's Newton iteration diverged across decisions on nets with device capacitance alone (see the ramp run-time note). In `.ci/run` on a clean clone of commit 1859191, decision_ns is 0.78 (tt), 1.30 (ss_cold), 1.37 (ss_hot) and 0.50 (ff_cold), the sub-ADC offset lies between -28.7 mV and +33.5 mV and the offset of the scale 6 flash between -16.9 mV and +14.1 mV at 3 sigma over all four corners.
 
-## Flash at scale 8
+## Flash comparators
 
-The flash comparators were scale 6 with 190 um loads when the figures above were taken. They are now scale 8 with 150 um loads (cell parameter load_length), because the scale 6 flash missed its budget at ff, 1.08 V and 85 C (flash offset note). The flash figures above, its 0.71 V outputs, its power and its input capacitance (89 fF, about 119 fF at scale 8 by area, not measured) are those of the scale 6 flash and were not run again. The CI comparator rows of the present cells are in the README.
+The flash comparators are now the cell with scale=16 pair_length=2u load_length=130u latch_scale=8 (pairs of 19.2 um by 2 um, StrongARM devices eight times as wide as in the sub-ADC). The flash offset note gives the reasons, the attempts and the costs. `signoff sim signoff/numpipetrim.toml comparator --corner C -j 2` at commit 0891e89 gives the figures below, with bounds of mean minus and plus 3 sigma over 20 samples in mV, and the nominal run's decision time and power.
+
+| Corner | f2 | f1 | f0 | decision_flash_ns | Power per flash comparator (uW) |
+|---|---|---|---|---|---|
+| tt | -7.60, +6.30 | -5.09, +4.44 | -6.30, +6.88 | 0.895 | 15.2 |
+| ss_cold | -7.32, +6.24 | -4.82, +4.24 | -6.27, +6.55 | 1.418 | 10.8 |
+| ss_hot | -7.74, +6.59 | -5.54, +4.79 | -7.14, +7.61 | 1.574 | 12.0 |
+| ff_cold | -7.49, +6.16 | -4.65, +4.15 | -5.95, +6.50 | 0.575 | 18.8 |
+
+Each flash input carries 334 fF at tt with a zero differential input and 1.1 pF at +0.4 V (an AC run of one flash with the strobe low, not part of the benches), against 109 fF and 289 fF for the scale 8 flash. The same run gives 89 fF at zero for the scale 6 flash, which the earlier scaled estimate of 119 fF for scale 8 overstated. The three flash comparators draw 45.6 uW at tt, 8.2 uW more than the scale 8 flash.
