@@ -170,9 +170,9 @@ lpincn outcn vcm 1g
 * sub-ADC 6 and the flash
 xsub6h outcp outcn r650 r550 p2eb q6h q6hb vddd vss comparator scale=1
 xsub6l outcp outcn r550 r650 p2eb q6l q6lb vddd vss comparator scale=1
-xflash2 outcp outcn r700 r500 p1eb f2 f2b vddd vss comparator scale=8 load_length=150u
-xflash1 outcp outcn r600 r600 p1eb f1 f1b vddd vss comparator scale=8 load_length=150u
-xflash0 outcp outcn r500 r700 p1eb f0 f0b vddd vss comparator scale=8 load_length=150u
+xflash2 outcp outcn r700 r500 p1eb f2 f2b vddd vss comparator scale=16 pair_length=2u load_length=130u latch_scale=8
+xflash1 outcp outcn r600 r600 p1eb f1 f1b vddd vss comparator scale=16 pair_length=2u load_length=130u latch_scale=8
+xflash0 outcp outcn r500 r700 p1eb f0 f0b vddd vss comparator scale=16 pair_length=2u load_length=130u latch_scale=8
 rhold6ha xsub6h.outa vddd {reven}
 rhold6hb xsub6h.outb vss {reven}
 rhold6la xsub6l.outa vss {reven}

@@ -103,7 +103,8 @@ def main():
             sources[name] = (f"3 sigma of the MIM matching ({runs['mim_coefficient']:g} um, "
                              f"read from {runs['mim_library']}), sign {signs[name]:+d}")
         else:
-            budget = "20 mV" if name.startswith("flash_") else "50 mV"
+            budget = (model_runs.FLASH_BUDGET if name.startswith("flash_") else model_runs.SUBADC_BUDGET) * 1e3
+            budget = f"{budget:g} mV"
             sources[name] = f"thresholds plus the {budget} budget, sign {signs[name]:+d}"
     sources["trim_code"] = "trim of the mismatched stage 1 at 1.2 V and 27 C"
     for sign in (-1, 1):
