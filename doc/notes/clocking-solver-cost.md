@@ -53,7 +53,7 @@ A saved about 10 accepted timepoints a cycle. The reset transitions it removed l
 
 The present cell cuts the 24-cycle run by 14.1 % in Newton iterations (1129 a cycle against 1314), 8.2 % in accepted timepoints (263 a cycle against 286) and 23 % in rejected timepoints, and rejected timepoints fall from 16.8 % to 14.5 % of those attempted. The plan's budgets of 800 iterations and 10 % rejected timepoints are still far off, because most of what remains follows the converter's own switching after each phase edge. The ramp bench itself was not run with the present cell.
 
-The same pair of decks with the ss_cold models, 1.08 V and -40 C (the sources otherwise as at tt) took 31609 iterations, 6816 accepted and 1356 rejected timepoints with the previous cell, and 27203, 6282 and 964 with the present one. Their raw bits agree at every clock edge from 250 ns on. In the first five half cycles, while the supplies and the bootstrap capacitors come up, the flash bits (raw12 to raw14) differ, inside the 10 start-up cycles that every transistor bench discards.
+The same pair of decks with the ss_cold models, 1.08 V and -40 C (the sources otherwise as at tt) took 31609 iterations, 6816 accepted and 1356 rejected timepoints with the previous cell, and 27203, 6282 and 964 with the present one. Their raw bits agree at every clock edge from 250 ns on. In the first five half cycles after the supply ramp the flash bits (raw12 to raw14) differ, which lies inside the 10 start-up cycles that every transistor bench discards.
 
 From `signoff sim signoff/numpipetrim.toml clkgen --corner C` on commit fba4bf8:
 
