@@ -78,7 +78,7 @@ The whole ramps of 3b and 3c are `signoff sim signoff/numpipetrim.toml ramp --co
 
 The charge tolerance is what holds the step down. Its floor of 1e-14 C applies to every charge of every device, and most of the converter's devices are small logic and switch transistors whose charges are a few femtocoulombs, so they set the step at every edge. Raising the floor removes a third of the iterations and most rejected points without moving the power, but it lets the step grow again across the phase edges, and the whole ramp then stops where the first converter did. None of the three attempts is taken, and the deck keeps ngspice's default tolerances.
 
-The budget needs fewer switching events one after another at each edge, most of all in the clock generator, whose 42 lone timepoints a cycle come from its buffer, its two RC receivers and its NAND gates. Such a clock generator must hold the non-overlap between 1.5 ns and 2.5 ns, which it meets at ss_cold by 0.09 ns, and it was not attempted here. The best figure is that of the clean-clone run of commit a33c41e, with core_a extracted: 1311 iterations and 17.1 % rejected a cycle at tt (1219 to 1421 and 14.8 % to 19.1 % over the corners, 15.7 to 18.0 CPU minutes a corner), in `signoff/pending`.
+The budget needs fewer switching events one after another at each edge, most of all in the clock generator, whose 42 lone timepoints a cycle come from its buffer, its two RC receivers and its NAND gates. Such a clock generator must hold the non-overlap between 1.5 ns and 2.5 ns, which it met at ss_cold by 0.09 ns. It was rebuilt later with one receiver a phase (clock generator timepoints note). The best figure is that of the clean-clone run of commit a33c41e, with core_a extracted: 1311 iterations and 17.1 % rejected a cycle at tt (1219 to 1421 and 14.8 % to 19.1 % over the corners, 15.7 to 18.0 CPU minutes a corner), in `signoff/pending`.
 
 ### Clean-clone run of commit feaa0d6
 
@@ -120,6 +120,8 @@ A raised charge tolerance lets the step grow at the latches and phase edges, and
 ### Where the timepoints go now
 
 At each accepted timepoint of cycles 12 to 23 of the 24-cycle copy (every node saved), the node with the largest third divided difference of its voltage was taken as the one that limits the step. The clock generator came first at about 100 of 283 timepoints a cycle (its NAND stacks, the receivers of its RC delays free1, free2, late1b and late2b, its input buffer and the driver tapers), then the sub-ADC comparators and decoders at about 55, the stage-1 DAC at about 29, the bootstraps at about 19 and pairs B and C at about 18. By offset from the clock edge, each half cycle has about 12 timepoints in the first 0.25 ns, 30 from 1 ns to 2 ns (the fall of a phase) and 38 from 2.5 ns to 4 ns (the rise of the other phase, the decoders and DAC switches).
+
+The clock generator was then rebuilt with one receiver on an RC node of its own for each phase and 38 transistors instead of 64. On the same 24-cycle copy it cut the Newton iterations by 14 % (1129 a cycle) and the rejected timepoints to 14.5 % of those attempted, with the same decisions (clock generator timepoints note).
 
 ### Trim deck
 
