@@ -192,6 +192,71 @@ The converter with core_a drawn and extracted was reviewed by a clean-clone CI r
    * - G6
      - The ramp's run time sat at its 45-minute limit, so on a slow day every ramp was stopped and CI failed.
      - serious
+     - The benches simulate core_a with its identical fingers joined into one device of m copies (exactly the same currents and charges), the clock generator has one receiver a phase (38 transistors instead of 64 and 14 % fewer iterations), the trim deck holds each point for two cycles, the search takes the run at code 8 as its confirmation where the code stays, and each bench's time-out is set from its count with room for a day three times slower than the fastest recorded. A whole ramp at tt now takes 1159 iterations a cycle with 745 transistors, 1.23e8 device-iterations against 1.74e8 (0.70, not half), and the trim deck 6.3e6 against 1.44e7 (0.44). Raising the charge tolerance cut a third of the iterations but brought the "timestep too small" stops back at every setting that saved much (ramp run-time note), so the ramp's budget stays open in ``signoff/pending`` with its best figure.
+     - The ramp bench prints ``iterations_per_cycle``, ``rejected_pct``, ``cpu_minutes`` and ``transistors`` at every corner.
+   * - F8
+     - core_a holds a second copy of the OTA, which can drift from the ota cell.
+     - minor
+     - The two copies are held equal by a test rather than merged, because core_a must stay one drawn cell that holds OTA A, its switches and the stage-1 array.
+     - ``tests/test_core_a_ota.py`` compares every device of the ota netlist at scale 1 with the device of the same name in core_a (nets, model and every size) and fails on any difference, on a device missing from core_a, and on a device that core_a alone adds to an OTA-internal net; planted changes of a width, a net, an added and a dropped device must each be found.
+   * - F9
+     - The ramp bench could not read ngspice's measure lines, which go on with ``from=`` and ``to=`` after the value.
+     - serious
+     - The reader accepts the window after the value and nothing else.
+     - ``tests/test_spice.py`` on measure lines copied from a ramp log into ``tests/cases/``, and garbled lines that must fail.
+   * - X1
+     - Crossing run at ff, 1.08 V and 85 C: flash comparators f2 and f0 reached -24.0 mV and +27.7 mV at 3 sigma of 20 samples against 20 mV. The pair device at the 0.7 V input ran in triode, because the load drop follows the tail node (0.44 V there), and the preamplifier gain fell from 3.4 to 1.4, so the latch offset came through.
+     - moderate
+     - The flash comparators are scale 8 with 150 um loads (a new cell parameter, load_length, whose default keeps the sub-ADC comparators as they were). No transistor is added. The worst flash bound is now f2 at ff_hot, -19.2 mV, so that condition has the least margin.
+     - Comparator bench at the four corners and the seven crossing conditions (flash offset note and crossing-run note); ``tests/test_loop_loads.py`` holds the loop bench's comparator loads to the sub-ADC and flash levels.
+   * - X2
+     - Crossing runs on the extracted core_a: OTA A lost its stage-1 margin fast and hot (52.3 degrees at ff_hot, 52.0 at ff_hot_low), about 5 degrees below the schematic, because the nulling zero sat too high for the extracted second pole.
+     - serious
+     - Rz is 1 um by 6 um and Cc 1.2 pF in core_a and in the ota cell. A longer Rz alone peaked at 55.5 degrees (six attempts recorded in the OTA A margin note). core_a still passes DRC and LVS, and the planted fault of the ota cell was rebased on the new Cc.
+     - Loop, settle and memory benches on the extraction at the seven crossing conditions (crossing-run note) and at the four corners in CI.
+
+Review of the drawn core
+------------------------
+
+The converter with core_a drawn and extracted was reviewed by a clean-clone CI run, by reading the layout script, the extraction, the model, the flow and the datasheet, and by runs of the stage-1 trim deck on the extraction. The table gives each finding and its state in this tree.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - G1
+     - The drawn trim bank did not step in 0.22 % units. The sum1n trunk ran 1.6 um from the trim0p trunk and took 4.22 fF from it, against bit 0's own 2.17 fF, so the steps between neighbouring codes alternated between 0.064 % and 0.45 %, and a part whose error fell in a wide gap had no code within 0.15 %.
+     - serious
+     - The summing-node trunks run outside every other trunk between vss trunks, a Metal4 plate on vss covers the array's tracks, the small units' tabs sit beside their column strips, and the tracks of each row are in mirrored order (trim-bank coupling note). The largest coupling from a plate to the other side's summing node is 0.08 fF. The trim procedure picks its code with the bank's measured step (0.2443 %), 13 % above the drawn unit over Cf.
+     - Trim-steps bench on the extraction at tt, rows ``trim_step_min`` and ``trim_step_max`` (every step and each bit's weight over its binary share within 0.15 % to 0.30 %); ``trim_mc``; ``tests/test_trim.py``.
+   * - G2
+     - The model credited the trim with the drawn step, so a stage 1 at -3 sigma was left at +0.018 % in the model and -0.138 % in the circuit.
+     - moderate
+     - The model bench measures the four bit weights at its corner in one stage-1 run through five codes and credits a code change bit by bit from them. The part's code is picked as the trim procedure picks it.
+     - Model bench at four corners, which prints the weights and the run that gave them; ``tests/test_model.py``, ``tests/test_trim.py``.
+   * - G3
+     - The datasheet gave 0.22 % steps, and the layout note claimed mirrored summing-node wiring while sum1p and sum1n saw 47.5 fF and 37.5 fF to vss, and a stale area.
+     - moderate
+     - The datasheet and the layout note give the measured steps, couplings and area with the runs that made them. sum1p still sees 4.9 fF more to vss than sum1n, from the array's column order, and the note says so.
+     - Reading of ``doc/`` against the runs it names.
+   * - G4
+     - The flow read setup at the slow corner and hold at the fast corner only.
+     - minor
+     - The flow writes all four reports in one format and the bench reads each, prints it and judges the worst of setup and of hold.
+     - Flow bench; ``tests/test_flow.py`` on reports of both corners, and the worst in both orders.
+   * - G5
+     - The output loads used ABBAABBAAB and the fold sources put 7 A units in one row and 6 in the other, so neither pair was exactly common-centroid.
+     - minor
+     - The loads are D ABBA abba ABBA D. The fold sources are ABBAAB ab BAABBA in one row and the same with the devices swapped in the other, with one unit of each device split into two single fingers mid-row, so both rows hold 13 fingers of each device and the centroids coincide. A 7/6 then 6/7 split would leave them 1/13 of a row pitch apart.
+     - Reading of ``layout/core_a.tcl``; core_a DRC and LVS in ``signoff/core_a.toml``.
+   * - G6
+     - The ramp's run time sat at its 45-minute limit, so on a slow day every ramp was stopped and CI failed.
+     - serious
      - The benches simulate core_a with its identical fingers joined into one device of m copies (767 transistors instead of 936, exactly the same currents and charges), the trim deck holds each point for two cycles and the search takes the run at code 8 as its confirmation where the code stays, and each bench's time-out is set from its count with room for a day three times slower than the fastest recorded. The device-iterations of the ramp fell to 0.82 of before, not to half, and those of the trim deck to 0.55. Raising the charge tolerance cut a third of the iterations but brought the "timestep too small" stops back at every setting that saved much (ramp run-time note), so the iteration budget stays open in ``signoff/pending`` with its best figure.
      - The ramp bench prints ``iterations_per_cycle``, ``rejected_pct``, ``transistors`` and ``device_iterations`` at every corner; ``tests/test_reduce.py``.
    * - G8

@@ -125,4 +125,8 @@ The clock generator was then rebuilt with one receiver on an RC node of its own 
 
 ### Trim deck
 
-The trim deck now holds each point for two cycles. The residue is read at the end of the last amplifying phase of a point, and in both the second and the third cycle OTA A carries into it the stage-2 residue of the same point, so the third cycle adds nothing. At tt, code 8, on the joined extraction, the four residues of 18 cycles agree with those of 22 cycles within 2 uV and the gain error is -0.0843 % against -0.0842 %. The deck took 23900 iterations with 334 transistors, 8.0e6 device-iterations, against 28721 iterations with 503 transistors, 1.44e7, before: 0.55 of it. With the measured run taken as the confirmation where the code stays at 8, a search that keeps code 8 now costs 0.28 of the two decks it ran before. Shorter start-ups of 8 and 6 cycles gave -0.0843 % and -0.0841 %, but every transistor bench keeps the 10 start-up cycles of the plan.
+The trim deck now holds each point for two cycles. The residue is read at the end of the last amplifying phase of a point, and in both the second and the third cycle OTA A carries into it the stage-2 residue of the same point, so the third cycle adds nothing. At tt, code 8, on the joined extraction, the four residues of 18 cycles agree with those of 22 cycles within 2 uV and the gain error is -0.0843 % against -0.0842 %. The deck took 23900 iterations with 334 transistors, 8.0e6 device-iterations, against 28721 iterations with 503 transistors, 1.44e7, before: 0.55 of it. With the measured run taken as the confirmation where the code stays at 8, a search that keeps code 8 now costs 0.28 of the two decks it ran before. Shorter start-ups of 8 and 6 cycles gave -0.0843 % and -0.0841 %, but every transistor bench keeps the 10 start-up cycles of the plan. With the rebuilt clock generator the deck at code 9 of the tt search in the run below took 20190 iterations with 312 transistors, 6.3e6 device-iterations, 0.44 of the deck of commit 5c0f20a.
+
+### Whole ramp with every change
+
+`signoff sim signoff/numpipetrim.toml ramp settle memory --corner tt,ss_cold -j 6` on commit 9259c70 (fingers joined, the rebuilt clock generator, the shielded trim bank and the 10 mV flash comparators) completed both ramps at reltol 1e-3 with every code exact. At tt it took 1159 iterations a cycle with 14.5 % rejected timepoints and 745 transistors, 1.23e8 device-iterations, and the bench 13.5 CPU minutes with its trim search and the model's block runs. At ss_cold it took 1.23e8 device-iterations with 13.8 % rejected and 11.1 CPU minutes.
