@@ -212,7 +212,10 @@ def search(header_path, netlist, folder, vdd=levels.VDD, temp=27):
 
 
 # Bank weights: one run that steps the trim code. Every code gets one point on each side
-# of the transition, and the last code two more that give the slope.
+# of the transition, and the last code two more that give the slope. Each point is held
+# for CYCLES_PER_POINT cycles, as in the trim deck, and read in its last cycle: with
+# one-cycle points the gain errors at ss_cold came out up to 0.6 % off those of the trim
+# deck, worst at the first point after a code change.
 
 WEIGHT_CODES = (9, 10, 12, 0, 8)
 PAIR = (POINTS[1], POINTS[2])
@@ -233,11 +236,18 @@ def weight_schedule(codes=WEIGHT_CODES):
         raise TrimError(f"the codes {list(codes)} must be given once each")
     for code in codes:
         code_bits(code)
+    held = [(code, vin) for code in codes for vin in PAIR] + [(codes[-1], vin) for vin in SLOPE_POINTS]
     rows = [(codes[0], PAIR[1])] * STARTUP_CYCLES
-    for code in codes:
-        rows += [(code, vin) for vin in PAIR]
-    rows += [(codes[-1], vin) for vin in SLOPE_POINTS]
+    for row in held:
+        rows += [row] * CYCLES_PER_POINT
     return rows
+
+
+def read_cycles(codes=WEIGHT_CODES):
+    """Cycles of the weights run whose residue is read: the last cycle of each held point."""
+    schedule = weight_schedule(codes)
+    return [cycle for cycle in range(STARTUP_CYCLES, len(schedule))
+            if cycle == len(schedule) - 1 or schedule[cycle + 1] != schedule[cycle]]
 
 
 def staircase(values, sign, period=levels.PERIOD, edge=1e-9):
@@ -288,11 +298,11 @@ def weights_deck(header, netlist, codes=WEIGHT_CODES, reltol=1e-3, period=levels
 
 
 def read_code_points(table, vdd, codes=WEIGHT_CODES, period=levels.PERIOD):
-    """The points of each code, read at the end of each cycle's amplifying phase."""
+    """The points of each code, read at the end of the amplifying phase of their last cycle."""
     schedule = weight_schedule(codes)
     ends = spice.crossings(table["time"], table["v(xdut.p2e)"], vdd / 2, "fall")
     found = {code: [] for code in codes}
-    for cycle in range(STARTUP_CYCLES, len(schedule)):
+    for cycle in read_cycles(codes):
         code, vin = schedule[cycle]
         name = f"code {code} point {len(found[code])}"
         found[code].append(cycle_point(table, ends, cycle, vin, vdd, name, period))

@@ -259,13 +259,18 @@ def test_trim_change_between_codes():
 def test_weight_schedule_gives_every_pair_the_same_input_before_it():
     schedule = trim.weight_schedule((9, 10, 12, 0, 8))
     start = trim.STARTUP_CYCLES
-    assert len(schedule) == start + 2 * 5 + 2
+    held = trim.CYCLES_PER_POINT
+    assert held == 2
+    assert len(schedule) == start + held * (2 * 5 + 2)
     assert schedule[start - 1] == (9, trim.PAIR[1])
     for index, code in enumerate((9, 10, 12, 0, 8)):
-        cycle = start + 2 * index
-        assert schedule[cycle:cycle + 2] == [(code, trim.PAIR[0]), (code, trim.PAIR[1])]
+        cycle = start + 2 * held * index
+        assert schedule[cycle:cycle + 2 * held] == [(code, trim.PAIR[0])] * held + [(code, trim.PAIR[1])] * held
         assert schedule[cycle - 1][1] == trim.PAIR[1]
-    assert schedule[-2:] == [(8, trim.SLOPE_POINTS[0]), (8, trim.SLOPE_POINTS[1])]
+    assert schedule[-2 * held:] == [(8, trim.SLOPE_POINTS[0])] * held + [(8, trim.SLOPE_POINTS[1])] * held
+    # each point is read in its last cycle
+    reads = trim.read_cycles((9, 10, 12, 0, 8))
+    assert reads == [start + held * (index + 1) - 1 for index in range(12)]
     assert trim.PAIR == (trim.TRANSITION - 0.060, trim.TRANSITION + 0.060)
     with pytest.raises(TrimError):
         trim.weight_schedule((8, 9, 8, 12, 0))
@@ -276,7 +281,7 @@ def test_weight_schedule_gives_every_pair_the_same_input_before_it():
 def test_weights_deck_changes_code_in_sampling_and_input_in_amplifying():
     deck = trim.weights_deck("* header", "cells.spice", (9, 10, 12, 0, 8))
     period = levels.PERIOD
-    first_change = trim.STARTUP_CYCLES + 2
+    first_change = trim.STARTUP_CYCLES + 2 * trim.CYCLES_PER_POINT
     line = next(line for line in deck.splitlines() if line.startswith("vtrim1 "))
     print(line)
     # code 9 to 10: bit 1 rises early in the sampling phase of code 10's first cycle
@@ -297,9 +302,9 @@ def test_weights_deck_changes_code_in_sampling_and_input_in_amplifying():
 
 def stage_points(errors, factor=-0.0003, offset=-0.0005, codes=trim.WEIGHT_CODES):
     """Points of a flip-around stage whose gain error at each code is ERRORS[code]."""
-    schedule = trim.weight_schedule(codes)[trim.STARTUP_CYCLES:]
+    schedule = trim.weight_schedule(codes)
     found = {code: [] for code in codes}
-    for code, vin in schedule:
+    for code, vin in (schedule[cycle] for cycle in trim.read_cycles(codes)):
         step = levels.VREF * (1 + errors[code])
         decision = 0 if vin < trim.TRANSITION else 1
         residue = (1 + factor + step / levels.VREF) * vin - step * decision + offset
@@ -374,7 +379,9 @@ def test_read_code_points_gives_the_weights_of_a_known_bank():
 
 def test_read_code_points_missing_edge_names_the_code_and_point():
     errors = errors_from(WEIGHTS)
-    cycle = trim.STARTUP_CYCLES + 2 * 4 + 3
+    # the last cycle of the run reads code 8's fourth point
+    cycle = trim.read_cycles()[-1]
+    assert cycle == len(trim.weight_schedule()) - 1
     with pytest.raises(TrimError, match="code 8 point 3"):
         trim.read_code_points(weights_table(errors, skip=cycle), 1.2)
 

@@ -40,7 +40,7 @@ Every run uses $SIGNOFF_HEADER and $SIGNOFF_NETLIST of the corner, so core_a is 
 | Run | What it simulates | Parameters |
 |---|---|---|
 | trim | the trim search at 1.2 V and 27 C of the corner's process, as the ramp does | trim code |
-| weights | the stage-1 bench stepping through codes 9, 10, 12, 0 and 8 at the corner's own supply and temperature, 22 cycles (doc/notes/trim-steps.md) | trim_weight_0 to _3 |
+| weights | the stage-1 bench stepping through codes 9, 10, 12, 0 and 8 at the corner's own supply and temperature, each point held for two cycles, 34 cycles (doc/notes/trim-steps.md) | trim_weight_0 to _3 |
 | stage12 | the stage-1 bench at that code and the corner's own supply and temperature: 16 inputs of one cycle each (the four trim points among them), then a 150 ns p2 and a 150 ns p1 | stage 1 and 2 by a least-squares fit, settling |
 | chain | pairs B and C with the flash as load; the bench sets every decision through the real decoders, cycling through the decisions that keep the residue within 0.32 V | stages 3 to 6 by fit, settling |
 | thresholds | the threshold search of the comparator bench, without mismatch | systematic threshold error of each comparator position |
@@ -136,4 +136,4 @@ The record took 26788 Newton iterations over its 20 cycles (1339 a cycle).
 
 The bench takes 5.5 to 6.3 minutes of one core a corner on this machine with other runs on it, against a target of 3. The parts, from the file times of the first tt run: trim search about 3.5 minutes (two stage-1 runs of 22 cycles), stage12 about 2 minutes (32 cycles), chain about 1.1 minutes (31 cycles), thresholds and noise 0.2 minutes, and the model runs in Icarus (sign search and measurement) 0.7 minutes. The trim search alone is more than the target. The bench now takes the code from the run at code 8 alone (trim.pick), because the confirming run moves no code, and expects the trimmed error from one trim step a code. The ramp bench at tt passes its full search. On the present cells the ss_cold run then took 6.8 CPU minutes with other runs on the machine: 2.0 for the trim run, 2.6 for stage12, 1.4 for the chain, 0.2 for thresholds and noise and 0.6 in Icarus. The 3-minute target is not met.
 
-The weights run adds 22 cycles of the stage-1 bench. In the tt run at 6fff0f6 above it took 75 s (29376 Newton iterations, 1335 a cycle, on 503 transistors, so 1.5e7 device-iterations), beside 69 s for the trim run, 104 s for stage12, 63 s for the chain, 11 s for thresholds and noise and about 31 s in Icarus, 5.88 CPU minutes in all with other runs on the machine. doc/notes/trim-steps.md gives the accuracy of the weights against the trim deck and a shorter form of the run.
+The weights run adds 34 cycles of the stage-1 bench (22 with the one-cycle points of the first version). In the tt run at 6fff0f6 above, with one-cycle points, it took 75 s (29376 Newton iterations, 1335 a cycle, on 503 transistors, so 1.5e7 device-iterations), beside 69 s for the trim run, 104 s for stage12, 63 s for the chain, 11 s for thresholds and noise and about 31 s in Icarus, 5.88 CPU minutes in all with other runs on the machine. doc/notes/trim-steps.md gives the accuracy of the weights against the trim deck and a shorter form of the run.
