@@ -5,7 +5,7 @@ import os
 import re
 from pathlib import Path
 
-from . import levels, model, spice, trim
+from . import levels, linear, model, spice, trim
 
 STARTUP_CYCLES = 10
 STEP_AT = 0.75
@@ -128,30 +128,14 @@ def decision(table, high, low, when, vdd):
 
 # Least squares
 
-def solve(matrix, vector):
-    """Solve a small square system by Gaussian elimination with pivoting."""
-    size = len(vector)
-    rows = [list(matrix[i]) + [vector[i]] for i in range(size)]
-    for column in range(size):
-        pivot = max(range(column, size), key=lambda r: abs(rows[r][column]))
-        if abs(rows[pivot][column]) < 1e-12:
-            raise ParameterError("the fit has no unique solution; the points don't span it")
-        rows[column], rows[pivot] = rows[pivot], rows[column]
-        for other in range(size):
-            if other != column:
-                factor = rows[other][column] / rows[column][column]
-                rows[other] = [a - factor * b for a, b in zip(rows[other], rows[column])]
-    return [rows[i][size] / rows[i][i] for i in range(size)]
-
-
 def fit(rows, targets):
     """Least-squares coefficients of TARGETS on the columns of ROWS, and the rms residual."""
     if len(rows) != len(targets) or len(rows) <= len(rows[0]):
         raise ParameterError(f"{len(rows)} points for {len(rows[0]) if rows else 0} coefficients")
-    width = len(rows[0])
-    normal = [[sum(row[i] * row[j] for row in rows) for j in range(width)] for i in range(width)]
-    right = [sum(row[i] * target for row, target in zip(rows, targets)) for i in range(width)]
-    coefficients = solve(normal, right)
+    try:
+        coefficients = linear.least_squares(rows, targets)
+    except linear.SingularError:
+        raise ParameterError("the fit has no unique solution; the points don't span it") from None
     errors = [sum(c * x for c, x in zip(coefficients, row)) - target
               for row, target in zip(rows, targets)]
     return coefficients, math.sqrt(sum(e * e for e in errors) / len(errors))

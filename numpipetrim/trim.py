@@ -3,7 +3,7 @@
 import math
 from dataclasses import dataclass
 
-from . import levels, spice
+from . import levels, linear, spice
 
 # DC inputs around the upper stage-1 transition at +Vref/4
 TRANSITION = levels.VREF / 4
@@ -310,20 +310,11 @@ def read_code_points(table, vdd, codes=WEIGHT_CODES, period=levels.PERIOD):
 
 
 def least_squares(rows, targets, what="the measured codes don't give every bit's weight"):
-    """Coefficients of TARGETS on the columns of ROWS, by the normal equations."""
-    width = len(rows[0])
-    matrix = [[sum(row[i] * row[j] for row in rows) for j in range(width)]
-              + [sum(row[i] * target for row, target in zip(rows, targets))] for i in range(width)]
-    for column in range(width):
-        pivot = max(range(column, width), key=lambda r: abs(matrix[r][column]))
-        if abs(matrix[pivot][column]) < 1e-9:
-            raise TrimError(what)
-        matrix[column], matrix[pivot] = matrix[pivot], matrix[column]
-        for other in range(width):
-            if other != column:
-                factor = matrix[other][column] / matrix[column][column]
-                matrix[other] = [a - factor * b for a, b in zip(matrix[other], matrix[column])]
-    return [matrix[i][width] / matrix[i][i] for i in range(width)]
+    """Coefficients of TARGETS on the columns of ROWS; fails with WHAT where they are not determined."""
+    try:
+        return linear.least_squares(rows, targets)
+    except linear.SingularError:
+        raise TrimError(what) from None
 
 
 def code_errors(found, vref=levels.VREF):
