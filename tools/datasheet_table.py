@@ -15,6 +15,7 @@ SOURCES = {
     "settle": "transistors, core_a extracted",
     "memory": "transistors, core_a extracted",
     "trim_mc": "transistors, core_a extracted",
+    "trim_steps": "transistors, core_a extracted",
     "comparator": "schematic",
     "clkgen": "schematic with estimated loads",
     "model": "model, block runs at the corner",

@@ -2,7 +2,7 @@
 
 numpipetrim is an 8-bit, 10 MS/s pipelined ADC macro on IHP SG13G2 for the column read-out of a CMOS image sensor. A few converters serve many columns, so a missing code or a DNL error across the 0.8 Vpp differential range would show as column banding. The input is sampled by bootstrapped switches directly onto the stage-1 capacitors. Six 1.5-bit flip-around stages follow, and a 2-bit flash resolves the last residue.
 
-One fully differential two-stage Miller OTA serves two consecutive stages. It amplifies the odd stage's residue while the even stage samples, then the even stage's residue while the odd stage of the next pair samples, so it never rests and has no reset phase. Three such OTAs (A, B and C, the later ones scaled down) serve the six stages. A 4-bit capacitor bank of about 0.22 % steps trims the stage-1 gain at production test, and SystemVerilog logic aligns and adds the 14 stage bits into the output code.
+One fully differential two-stage Miller OTA serves two consecutive stages. It amplifies the odd stage's residue while the even stage samples, then the even stage's residue while the odd stage of the next pair samples, so it never rests and has no reset phase. Three such OTAs (A, B and C, the later ones scaled down) serve the six stages. A 4-bit capacitor bank of about 0.24 % steps trims the stage-1 gain at production test, and SystemVerilog logic aligns and adds the 14 stage bits into the output code.
 
 ```
  vinp/vinn -> [bootstrap] -> stage 1 --\            stage 3 --\            stage 5 --\
@@ -14,20 +14,20 @@ One fully differential two-stage Miller OTA serves two consecutive stages. It am
 
 ## Results
 
-The figures of every row at every corner, power by supply, the noise estimate, the trim procedure and what was not verified are in `doc/datasheet.md`. They come from run T, `.ci/run` on a clean clone of commit feaa0d6. It gave `SIGNOFF PASS core_a`, and every one of the 28 items of the numpipetrim spec check passed, but `signoff run signoff/numpipetrim.toml` ended in `SIGNOFF FAIL`, because the planted fault ota_b_compensation was not caught: the loop bench's clocked common-mode run stopped with "timestep too small" at tt on the faulty OTA B, so its row gave no value. The clocked run's largest step was then moved from 0.2 ns to 0.5 ns, with which `signoff sim` of the loop bench completes at the four corners (the same margins) and catches the fault at all four (doc/notes/ota-a-margin-extracted.md). No clean-clone run with that change is recorded here. Every locked row is met in run T: the ramp converts all 128 samples to the ideal code at every corner with core_a extracted, the model agrees with it on every sample, the model's DNL is at most 0.47 LSB (ss_cold) with no missing code, every phase margin is at least 64.8 degrees, and the correction logic routes with no violation and positive slack at both corners. The crossing conditions and the whole converter under mismatch, which CI does not run, are in `doc/notes/crossing-runs.md`.
+The figures of every row at every corner, power by supply, the noise estimate, the trim procedure and what was not verified are in `doc/datasheet.md`. They come from run V, `.ci/run` on a clean clone of commit 999ab64 with an empty HOME, which ended `SIGNOFF PASS core_a` and `SIGNOFF PASS numpipetrim`: every one of the 32 items of the numpipetrim spec check passed and all three planted faults were caught. The ramp converts all 128 samples to the ideal code at every corner with core_a extracted, the model agrees with it on every code, every stage decision that differs is within a comparator's offset budget of its threshold, and the stage-1 residues agree within 0.011 LSB. The model's DNL is at most 0.312 LSB with no missing code, every phase margin is at least 64.6 degrees, the trim bank steps by 0.2275 % to 0.2551 % a code, and the correction logic routes with no violation and positive slack at both corners. The crossing conditions and the whole converter under mismatch, which CI does not run, are in `doc/notes/crossing-runs.md`.
 
-core_a (OTA A, its sharing switches, the stage-1 summing-node switches and the common-centroid stage-1 array with the trim bank) is drawn in Magic and passes DRC, LVS and extraction in `signoff run signoff/core_a.toml` (69,727 um2, OTA A 1.29 mW at tt). Every bench simulates its extraction (capacitance only). The other cells are schematics with estimated wire loads. The layout is shown in `doc/core_a.png` and described in `doc/notes/core_a-layout.md`.
+core_a (OTA A, its sharing switches, the stage-1 summing-node switches and the common-centroid stage-1 array with the trim bank) is drawn in Magic and passes DRC, LVS and extraction in `signoff run signoff/core_a.toml` (72,144 um2, OTA A 1.29 mW at tt). Its summing-node trunks are shielded from the trim plates, so no plate couples more than 0.08 fF to the other side's summing node (`doc/notes/core_a-trim-coupling.md`). Every bench simulates its extraction (capacitance only), with the identical parallel fingers that Magic writes one by one joined into devices of m copies by `layout/reduce.py`, which keeps their currents and charges exactly. The other cells are schematics with estimated wire loads. The layout is shown in `doc/core_a.png` and described in `doc/notes/core_a-layout.md`.
 
-The ramp bench counts 936 transistors in the simulated netlists, against the plan's 800, because the extracted core_a holds the dummy devices of its matched rows and splits even finger counts into two-finger units (762 transistors in the schematic converter).
-
-| Ramp run cost in run T | tt | ss_cold | ss_hot | ff_cold | Plan's budget |
+| Ramp run cost in run V | tt | ss_cold | ss_hot | ff_cold | Plan's budget |
 |---|---|---|---|---|---|
-| Newton iterations a cycle | 1308 | 1318 | 1554 | 1425 | 800 |
-| rejected timepoints (%) | 17.1 | 16.8 | 19.7 | 19.2 | 10 |
-| reltol that completed | 1e-3 | 1e-3 | 5e-4 | 1e-3 | |
-| CPU minutes, trim search (and at tt the model's block runs) included | 31.9 | 27.7 | 32.1 | 30.1 | 25 |
+| Newton iterations a cycle | 1159 | 1162 | 1108 | 1231 | 800 |
+| rejected timepoints (%) | 14.5 | 13.8 | 14.4 | 16.4 | 10 |
+| transistors evaluated | 745 | 745 | 745 | 745 | 940 |
+| device-iterations of the whole ramp | 1.23e8 | 1.23e8 | 1.17e8 | 1.30e8 | 1.0e8 |
+| reltol that completed | 1e-3 | 1e-3 | 1e-3 | 1e-3 | |
+| CPU minutes, trim search (and at tt the model's block runs) included | 18.3 | 14.9 | 14.2 | 16.0 | |
 
-The iteration and rejection budgets are not met after three recorded attempts and stay in `signoff/pending` with their best figure (see `doc/notes/ramp-runtime.md`). The iteration counts at tt, ss_cold and ff_cold are those of run S on commit a33c41e within 0.5 %, but each iteration took about 1.7 times as long on this machine in run T, so the CPU minutes, which the budget counts, exceed 25. At ss_hot the first try stopped with "timestep too small" and the retry at reltol 5e-4 completed.
+Against the clean-clone run of commit 5c0f20a (1.74e8 device-iterations at tt), the joined fingers, the clock generator of one receiver a phase and the two-cycle trim points took the ramp to 0.70 of its cost and the stage-1 trim deck to 0.44. The iteration, rejection and device-iteration budgets are still not met and stay in `signoff/pending` with their best figure (`doc/notes/ramp-runtime.md`, `doc/notes/clocking-solver-cost.md`). The ramp bench's time-out is 60 minutes, a little over three times its 18.3 minutes at tt in run V.
 
 ## Set-up and use
 
@@ -60,25 +60,26 @@ make crossing
 make mismatch
 ```
 
-In run T, `.ci/run` took about 50 minutes on eight cores. Each simulation runs on one thread, so the core-minutes below are the summed run times of each bench's runs, taken from the times of their run folders. The benches that run S also had took about 164 core-minutes in run S on commit a33c41e, without the model, logic and flow benches. Iteration counts did not change between the two runs, so most of the rise is the machine's speed in run T, and the rest is the model bench, the model fault and the loop bench's shorter step.
+In run V, `.ci/run` took 31 minutes on eight cores and 175 CPU minutes. Each simulation runs on one thread, so the core-minutes below are the summed run times of each bench's runs, taken from the times of their run folders.
 
-| Bench | Runs | Core-minutes in run T |
+| Bench | Runs | Core-minutes in run V |
 |---|---|---|
-| ramp (trim search and whole converter, model block runs at tt) | 4 corners | 123.2 |
-| trim_mc | 20 mismatch samples | 71.6 |
-| settle | 4 corners | 27.1 |
-| model (block runs and model) | 4 corners | 20.6 |
-| memory | 4 corners | 16.0 |
-| comparator | 20 samples and a nominal run at each of 4 corners | 15.1 |
-| loop | 4 corners | 11.8 |
-| clkgen | 4 corners | 3.5 |
-| flow (OpenROAD on 2 threads) | | 1.2 |
+| ramp (trim search and whole converter, model block runs at tt) | 4 corners | 63.8 |
+| trim_mc | 20 mismatch samples | 21.6 |
+| comparator | 20 samples and a nominal run at each of 4 corners | 18.2 |
+| model (block runs and model) | 4 corners | 16.7 |
+| settle | 4 corners | 11.2 |
+| memory | 4 corners | 9.5 |
+| loop | 4 corners | 5.4 |
+| clkgen | 4 corners | 3.4 |
+| trim_steps | tt | 1.2 |
+| flow (OpenROAD on 2 threads) | | 1.1 |
 | logic | | under 0.1 |
-| planted faults (loop and model at 4 corners each, logic) | | 26.5 |
+| planted faults (loop and model at 4 corners each, logic) | | 23.7 |
 | core_a: DRC, LVS, extraction, supply bench, planted layout fault | | under 0.5 |
-| in all | | about 317 |
+| in all | | about 176 |
 
-This is above the plan's 200 core-minutes, and on a machine of two cores at run T's speed CI would not finish within its 120 minutes.
+This is above the plan's 170 core-minutes for the fastest recorded day, and stays in `signoff/pending`. On two cores it would take about 90 minutes.
 
 ## Macro ports
 
