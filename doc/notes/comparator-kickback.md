@@ -12,7 +12,7 @@ Thresholds without mismatch at tt, as offsets from the ideal (sub-ADC +100 mV, f
 | 1 ohm with 200 fF (taps only) | -2.3 | -19.8 |
 | 1 kohm with 500 fF | 1.3 | 38.3 |
 
-The flash needs 20 mV at 3 sigma including its mismatch, and its real driver, the output of OTA C, lies somewhere in this range.
+The flash needed 20 mV at 3 sigma including its mismatch when this was written (10 mV now), and its real driver, the output of OTA C, lies somewhere in this range.
 
 ## What was tried
 

@@ -56,6 +56,31 @@ The loop, settle and memory benches depend on core_a, so they were run again at 
 | memory_stage1 | 0.02344 | 0.03664 | 0.02268 | 0.02219 | 0.01139 | 0.0353 | 0.009554 |
 
 
+## On the present cells
+
+After the trim bank was shielded, the flash comparators were enlarged for 10 mV and the clock generator was rebuilt, the benches were run again at the seven conditions on commit 999ab64. The loop, settle and memory rows are from `signoff sim signoff/crossing/crossing.toml loop settle memory --corner ff_hot,ff_hot_low,ss_cold_high,tt_low,tt_high,ss_bcs,ff_wcs -j 5` on the extraction of core_a (fingers joined), and the comparator rows from `signoff sim signoff/crossing/crossing.toml comparator --corner ss_cold_high,tt_low,tt_high,ss_bcs,ff_wcs -j 3 --schematic`. The comparator bench at ff_hot and ff_hot_low and the clock bench at all seven conditions were run on the same cells before they were merged, and their figures are in the flash offset note and the clock generator timepoints note.
+
+| Row | ff_hot | ff_hot_low | ss_cold_high | tt_low | tt_high | ss_bcs | ff_wcs |
+|---|---|---|---|---|---|---|---|
+| ota_a_pm_stage1 | 62.28 | 61.96 | 66.87 | 68.97 | 67.64 | 70.25 | 61.92 |
+| ota_a_pm_stage2 | 85.84 | 84.64 | 96.26 | 93.51 | 94.64 | 96.28 | 87.91 |
+| ota_b_pm | 76.96 | 75.94 | 87.14 | 83.33 | 83.94 | 86.12 | 82.39 |
+| ota_c_pm | 60.31 | 57.85 | 72.08 | 66.34 | 67.66 | 68.24 | 69.36 |
+| cmfb_pm | 96.66 | 98.26 | 98.71 | 99.84 | 97.8 | 97.63 | 99.96 |
+| residue_settling | 0.001233 | 0.0004707 | 0.01105 | 9.966e-05 | 0.0005149 | 0.01856 | 0.0008055 |
+| memory_stage1 | 0.02121 | 0.03408 | 0.01755 | 0.02104 | 0.00896 | 0.04683 | 0.007227 |
+| comparator_offset_subadc_high | see the flash offset note | see the flash offset note | -30.36, 35.96 | -27, 31.25 | -28.43, 33.63 | -28.79, 33.84 | -27.94, 32.64 |
+| comparator_offset_subadc_low | | | -18.39, 22.49 | -17.25, 21.8 | -16.63, 21.43 | -18.19, 22.44 | -18.68, 22.18 |
+| comparator_offset_flash_f2 | -8.05, 6.63 | -8.86, 8.01 | -7.577, 6.227 | -7.509, 6.384 | -7.812, 6.387 | -7.328, 6.153 | -7.473, 6.148 |
+| comparator_offset_flash_f1 | -5.45, 4.75 | -5.87, 5.09 | -4.885, 4.285 | -5.011, 4.386 | -5.097, 4.447 | -4.84, 4.24 | -4.614, 4.139 |
+| comparator_offset_flash_f0 | -6.25, 7.12 | -8.87, 9.37 | -6.188, 6.763 | -6.6, 6.925 | -6.132, 6.882 | -6.323, 6.698 | -5.867, 6.392 |
+| comparator_decision | | | 0.7625 | 1.064 | 0.6808 | 1.369 | 0.5294 |
+| nonoverlap_min | 1.890 | 1.898 | 2.060 | 1.968 | 1.974 | 1.635 | 2.244 |
+| nonoverlap_max | 1.915 | 1.931 | 2.093 | 2.009 | 2.003 | 1.689 | 2.270 |
+| stage2_sample_delay | 45.57 | 45.45 | 45.06 | 45.17 | 45.33 | 45.50 | 45.01 |
+
+Every row holds at every condition. The two with the least margin are ota_c_pm at ff_hot_low, 57.85 degrees against 55, because the larger flash inputs load OTA C more (66.3 degrees there with the earlier flash), and flash f0 at ff_hot_low, +9.37 mV against 10 mV. The shortest non-overlap is now at ss_bcs, 1.635 ns against 1.5 ns, because the rppd resistor's corner sets the gap of the rebuilt clock generator.
+
 ## Whole converter under mismatch
 
 `make mismatch` runs the ramp (trim search and whole converter) at tt on three mismatch samples and at ss_cold on two, because signoff sim draws no fewer than two. From `signoff sim signoff/crossing/crossing.toml ramp --corner tt --samples 3 --schematic` and the same at ss_cold with `--samples 2`, on the same cells as above:
@@ -70,4 +95,4 @@ The loop, settle and memory benches depend on core_a, so they were run again at 
 | ss_cold_sample_1 | 9 | 1 | 2.2256 |
 | ss_cold_sample_2 | 9 | 1 | 2.2263 |
 
-Every sample converts every code of the ramp within one code of ideal, against the 1.5 LSB limit of ramp_corners, while the nominal runs are exact. The mismatch ramps were made on the cells of commit a33c41e, before the flash and OTA compensation changes, and were not run again on the present cells or on the extracted core.
+Every sample converts every code of the ramp within one code of ideal, against the 1.5 LSB limit of ramp_corners, while the nominal runs are exact. The mismatch ramps were made on the cells of commit a33c41e, before the flash and OTA compensation changes, and were not run again on the present cells or on the extracted core. `make mismatch` was not run on commit 999ab64 either.

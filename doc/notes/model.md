@@ -46,13 +46,13 @@ Every run uses $SIGNOFF_HEADER and $SIGNOFF_NETLIST of the corner, so core_a is 
 | thresholds | the threshold search of the comparator bench, without mismatch | systematic threshold error of each comparator position |
 | noise | .noise of each stage's sampling network, and open-loop input noise and unity-gain frequency of each OTA | noise_k |
 
-The stage-1 gain error from the four trim points in stage12 differs from the trim bench (at tt -0.159 % against -0.084 %). The trim bench holds each point for three cycles, so OTA A carries the stage-2 residue of the same point into the next one, and that memory term adds to the gap (0.00014 of a 0.8 V jump of the stage-2 residue is 0.11 mV, about 0.03 %). The fit carries memory as its own term.
+The stage-1 gain error from the four trim points in stage12 differs from the trim bench (at tt -0.159 % against -0.084 %). The trim bench held each point for three cycles (two now, which carries the same memory term into the read), so OTA A carries the stage-2 residue of the same point into the next one, and that memory term adds to the gap (0.00014 of a 0.8 V jump of the stage-2 residue is 0.11 mV, about 0.03 %). The fit carries memory as its own term.
 
 The noise figures are estimates, because ngspice has no periodic noise analysis. A sampling network is simulated with its switches on, and the integrated noise across Cs is taken as the sampled noise. Cs and Cf sample through separate switches, so the input sees half the power of one capacitor on each side and the two sides add it back. An OTA's contribution to the next stage is its input density at 1 MHz times the square root of the noise bandwidth (pi/2 of beta times the unity-gain frequency) over beta, with beta taken as 0.5. The OTA of pair A is the ota cell at scale 1, which the core_a copy equals, and the OTAs are loaded by 200 fF times their scale. The noise deck sets `.option sparse`, because KLU breaks .noise. The stage-1 network is the bootstrap's sampling transistor (read from the netlist) with its gate held at input plus supply, onto 8 + 8 units of 9 um.
 
 ## Random parts
 
-A run without mismatch samples can't draw the random parts, so the bench takes them at 3 sigma or at their budget. Each comparator threshold is the systematic error from the thresholds run plus 50 mV (sub-ADC) or 20 mV (flash). Each stage's Cs/Cf ratio error is 3 sigma of the kit's matching law, read from libs.tech/ngspice/models/capacitors_mod_mismatch.lib under $PDK_ROOT/ihp-sg13g2 (cap_cmim: sigma of dC/C = 0.01 / sqrt(area in um2)). For one square of side a on each of Cs and Cf of both sides, sigma of the differential ratio is 0.01 / a, and stage 1 has 8 units of 9 um in each.
+A run without mismatch samples can't draw the random parts, so the bench takes them at 3 sigma or at their budget. Each comparator threshold is the systematic error from the thresholds run plus 50 mV (sub-ADC) or 10 mV (flash, 20 mV before the flash comparators were enlarged). Each stage's Cs/Cf ratio error is 3 sigma of the kit's matching law, read from libs.tech/ngspice/models/capacitors_mod_mismatch.lib under $PDK_ROOT/ihp-sg13g2 (cap_cmim: sigma of dC/C = 0.01 / sqrt(area in um2)). For one square of side a on each of Cs and Cf of both sides, sigma of the differential ratio is 0.01 / a, and stage 1 has 8 units of 9 um in each.
 
 Stage 1 is then trimmed as production trims that part. Its gain error at code 8 is the trim search's at 1.2 V and 27 C plus its ratio error, and its code is picked by the drawn step, as trim.search picks it. The change from the search's code to the part's code is credited with the measured weights of the bits that it sets and clears. The bench prints the trim of a part at -3 and +3 sigma. In the tt run at 6fff0f6 (Results) a part at -3 sigma (ratio error -0.118 %) is at -0.202 % at code 8 and is trimmed to code 9, which the measured bit 0 (0.0637 %) leaves at -0.138 %. The trim decks at codes 8 and 9 (doc/notes/trim-steps.md) give bit 0 as 0.0644 %, so -0.137 %. With the drawn step of 0.2166 % a code, which the model credited before, the same part came out at +0.015 %.
 
@@ -82,6 +82,8 @@ With the planted fault model_flash_tap applied to a copy of the repository and `
 With each bit's weight measured (the weights run), `signoff sim signoff/numpipetrim.toml model --corner tt --out /tmp/hC/model2` at 6fff0f6 gave the weights 0.0637 %, 0.5164 %, 0.9822 % and 1.9777 %, trim code 8 for the part that the sign search chose (+3 sigma, +0.034 % at code 8), dnl_lsb 0.4078 at code 111, no missing code, sndr_db 47.772, sfdr_db 67.732 and cpu_minutes 5.88. The part at -3 sigma was trimmed to code 9 and left at -0.138 %. The DNL does not move, because neither sign of the stage-1 ratio error leaves code 8 at tt for the part of the worst DNL.
 
 These four runs were made while the flash comparators (now scale 8 with 150 um loads) and the OTA compensation (now Rz 1 um by 6 um, Cc 1.2 pF) were being changed, so they do not all hold the present cells. On the present cells, `signoff sim signoff/numpipetrim.toml model --corner ss_cold` gave dnl_lsb 0.4704 at code 111, no missing code, sndr_db 47.70 and sfdr_db 67.46. The CI figures of the four corners are in the README with the run that made them.
+
+With the flash comparators at 10 mV, the shielded trim bank and the weights run of two-cycle points, run V (`.ci/run` on a clean clone of commit 999ab64) gave dnl_lsb 0.3121, 0.3119, 0.3119 and 0.3120 at tt, ss_cold, ss_hot and ff_cold, no missing code, sndr_db 48.03 to 48.17 and sfdr_db 68.41 to 69.12, with trim code 9 at every corner and 4.0 to 4.3 CPU minutes a corner. The flash errors at their 10 mV budget no longer set the DNL. In run V the planted fault model_flash_tap gave dnl_lsb 0.5262 to 0.7740 over the four corners, so model_dnl is missed at every corner, as it must be.
 
 ## Agreement with the transistors
 
