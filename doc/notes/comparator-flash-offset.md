@@ -33,7 +33,7 @@ At the crossing conditions with the least preamplifier headroom, `signoff sim si
 | ff_hot | -8.05, +6.63 | -5.45, +4.75 | -6.25, +7.12 | 0.742 |
 | ff_hot_low | -8.86, +8.01 | -5.87, +5.09 | -8.87, +9.37 | 1.088 |
 
-ff_hot_low is the condition with the least margin, 0.63 mV on f0. The other five crossing conditions were not run for this cell.
+ff_hot_low is the condition with the least margin, 0.63 mV on f0. The other five crossing conditions were run later on the same cell (crossing-run note), and none came closer than f2 at tt_high, -7.81 mV.
 
 `signoff sim signoff/numpipetrim.toml model --corner ss_cold --out /tmp/hB/model_ss_cold` at commit 0891e89, with the flash budget at 10 mV, gives dnl_lsb 0.3119, missing_codes 0, sndr_db 48.018 and sfdr_db 69.103. Its sign search reaches 0.1884 LSB with the flash signs alone and 0.3135 LSB once the stage-2 ratio error joins them. The model was not run at the other corners.
 
@@ -102,7 +102,7 @@ At the same area a wide, short latch NMOS gives less offset than a longer one (0
 | ss_hot | 74.21 | 67.26 | 103.12 | 99.68 |
 | ff_cold | 73.14 | 66.21 | 100.52 | 98.01 |
 
-The other loop rows do not change. The stage-6 crossover of OTA C falls from 100 MHz to 89 MHz at tt and from 174 MHz to 136 MHz at ss_cold. The crossing conditions of the loop bench were not run with the new flash. On the extracted core_a, ota_c_pm was 66.3 degrees at ff_hot_low and at ff_wcs with the old flash, and a loss of about 7 degrees would leave about 59 degrees there.
+The other loop rows do not change. The stage-6 crossover of OTA C falls from 100 MHz to 89 MHz at tt and from 174 MHz to 136 MHz at ss_cold. The crossing conditions of the loop bench were run with the new flash later, and ota_c_pm came to 57.85 degrees at ff_hot_low (crossing-run note). On the extracted core_a, ota_c_pm was 66.3 degrees at ff_hot_low and at ff_wcs with the old flash, and a loss of about 7 degrees would leave about 59 degrees there.
 
 **Strobe and transistors.** The tail switch and the reset devices are unchanged, so the strobe fan-out is the same and `python3 -m pytest -q tests/test_clock_loads.py` passes. The comparator keeps its 23 MOS and 3 rppd.
 

@@ -58,7 +58,7 @@ The loop, settle and memory benches depend on core_a, so they were run again at 
 
 ## On the present cells
 
-After the trim bank was shielded, the flash comparators were enlarged for 10 mV and the clock generator was rebuilt, the benches were run again at the seven conditions on commit 999ab64. The loop, settle and memory rows are from `signoff sim signoff/crossing/crossing.toml loop settle memory --corner ff_hot,ff_hot_low,ss_cold_high,tt_low,tt_high,ss_bcs,ff_wcs -j 5` on the extraction of core_a (fingers joined), and the comparator rows from `signoff sim signoff/crossing/crossing.toml comparator --corner ss_cold_high,tt_low,tt_high,ss_bcs,ff_wcs -j 3 --schematic`. The comparator bench at ff_hot and ff_hot_low and the clock bench at all seven conditions were run on the same cells before they were merged, and their figures are in the flash offset note and the clock generator timepoints note.
+After the trim bank was shielded, the flash comparators were enlarged for 10 mV and the clock generator was rebuilt, the benches were run again at the seven conditions on commit 999ab64. The loop, settle and memory rows are from `signoff sim signoff/crossing/crossing.toml loop settle memory --corner ff_hot,ff_hot_low,ss_cold_high,tt_low,tt_high,ss_bcs,ff_wcs -j 5` on the extraction of core_a (fingers joined), and the comparator rows from `signoff sim signoff/crossing/crossing.toml comparator --corner ss_cold_high,tt_low,tt_high,ss_bcs,ff_wcs -j 3 --schematic`. The comparator bench at ff_hot and ff_hot_low and the clock bench at all seven conditions were run on the same cells before they were merged, and their figures are in the flash offset note and the clock generator timepoints note. The flash offset note records only the flash rows of those two conditions, and the sub-ADC rows there were not kept.
 
 | Row | ff_hot | ff_hot_low | ss_cold_high | tt_low | tt_high | ss_bcs | ff_wcs |
 |---|---|---|---|---|---|---|---|
@@ -69,12 +69,12 @@ After the trim bank was shielded, the flash comparators were enlarged for 10 mV 
 | cmfb_pm | 96.66 | 98.26 | 98.71 | 99.84 | 97.8 | 97.63 | 99.96 |
 | residue_settling | 0.001233 | 0.0004707 | 0.01105 | 9.966e-05 | 0.0005149 | 0.01856 | 0.0008055 |
 | memory_stage1 | 0.02121 | 0.03408 | 0.01755 | 0.02104 | 0.00896 | 0.04683 | 0.007227 |
-| comparator_offset_subadc_high | see the flash offset note | see the flash offset note | -30.36, 35.96 | -27, 31.25 | -28.43, 33.63 | -28.79, 33.84 | -27.94, 32.64 |
-| comparator_offset_subadc_low | | | -18.39, 22.49 | -17.25, 21.8 | -16.63, 21.43 | -18.19, 22.44 | -18.68, 22.18 |
+| comparator_offset_subadc_high | not recorded | not recorded | -30.36, 35.96 | -27, 31.25 | -28.43, 33.63 | -28.79, 33.84 | -27.94, 32.64 |
+| comparator_offset_subadc_low | not recorded | not recorded | -18.39, 22.49 | -17.25, 21.8 | -16.63, 21.43 | -18.19, 22.44 | -18.68, 22.18 |
 | comparator_offset_flash_f2 | -8.05, 6.63 | -8.86, 8.01 | -7.577, 6.227 | -7.509, 6.384 | -7.812, 6.387 | -7.328, 6.153 | -7.473, 6.148 |
 | comparator_offset_flash_f1 | -5.45, 4.75 | -5.87, 5.09 | -4.885, 4.285 | -5.011, 4.386 | -5.097, 4.447 | -4.84, 4.24 | -4.614, 4.139 |
 | comparator_offset_flash_f0 | -6.25, 7.12 | -8.87, 9.37 | -6.188, 6.763 | -6.6, 6.925 | -6.132, 6.882 | -6.323, 6.698 | -5.867, 6.392 |
-| comparator_decision | | | 0.7625 | 1.064 | 0.6808 | 1.369 | 0.5294 |
+| comparator_decision | not recorded | not recorded | 0.7625 | 1.064 | 0.6808 | 1.369 | 0.5294 |
 | nonoverlap_min | 1.890 | 1.898 | 2.060 | 1.968 | 1.974 | 1.635 | 2.244 |
 | nonoverlap_max | 1.915 | 1.931 | 2.093 | 2.009 | 2.003 | 1.689 | 2.270 |
 | stage2_sample_delay | 45.57 | 45.45 | 45.06 | 45.17 | 45.33 | 45.50 | 45.01 |
