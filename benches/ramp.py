@@ -9,7 +9,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from numpipetrim import converter, levels, model, model_runs, spice, trim  # noqa: E402
+from numpipetrim import converter, model, model_runs, spice, trim  # noqa: E402
 
 
 def cpu_seconds():

@@ -463,7 +463,6 @@ def run_thresholds(header, netlist, folder):
 
 def noise_deck(header, netlist, vdd):
     """.noise of every sampling network and the open-loop input noise of each OTA."""
-    root = spice.project_root()
     switch = bootstrap_switch(Path(netlist).read_text())
     stages = []
     for stage, scale in STAGE_SCALES.items():
@@ -540,7 +539,7 @@ def noise_control():
                   f"echo \"ota_{name}_density_frequency = $&at_{name}\"",
                   f"echo \"ota_{name}_input_density = $&density_{name}\"",
                   "destroy all",
-                  f"ac dec 20 1e3 1e10",
+                  "ac dec 20 1e3 1e10",
                   f"let gain_{name} = abs(v(out{name}p,out{name}n) / v(sum{name}p))",
                   f"meas ac unity_{name} when gain_{name}=1 fall=1",
                   "destroy all"]

@@ -1,6 +1,5 @@
 """Device sizes of the sub-ADC and flash comparators."""
 
-import re
 from pathlib import Path
 
 import pytest

@@ -23,4 +23,4 @@ The flash needed 20 mV at 3 sigma including its mismatch when this was written (
 
 ## Fix
 
-A static differential-difference preamplifier compares inp - inn with refp - refn, and the StrongARM latch decides on its output. The preamplifier pairs always conduct, so their channel charge does not change at the strobe edge. The latch pair still kicks the preamplifier outputs, but those are equal at the threshold, so the kick is common mode there. The threshold error is now within the 0.5 mV search step for all three sources and at every corner. The cost is about 7 uA of static current per comparator at tt.
+A static differential-difference preamplifier compares inp - inn with refp - refn, and the StrongARM latch decides on its output. The preamplifier pairs always conduct, so their channel charge does not change at the strobe edge. The latch pair still kicks the preamplifier outputs, but those are equal at the threshold, so the kick is common mode there. The threshold error is now within the 0.5 mV search step for all three sources and at every corner. With the enlarged flash of the 10 mV budget, a 1 ohm source at tt gives 0.6 mV (flash offset note). The cost is about 7 uA of static current per comparator at tt.

@@ -51,3 +51,7 @@ The cause is in the layout. In the extracted netlist of that run, the trim0p pla
 ## Trim search
 
 The search measures at code 8, picks the code and confirms it. When it picked code 8 again it ran the same deck a second time in the same mismatch draw, which gives the same figure. The run at code 8 is now the confirmation when the code stays at 8, so such a search costs one stage-1 run instead of two. A pytest case replaces ngspice and fails if a deck is run twice.
+
+## Open observation
+
+In `signoff sim signoff/numpipetrim.toml trim_mc --corner tt -j 2` on the shielded bank (commit 77bf658 of the layout, 20 samples), samples 4 and 6 read code 9 less code 8 as 0.175 % and 0.180 %, against 0.241 % to 0.246 % in the other 17 samples that ran both codes. The kit's MIM mismatch of a 1.15 um unit (0.87 %) can't explain a difference of that size. One possible cause is a stage-2 decision that changes between the two codes at a trim point whose stage-1 residue lies near a stage-2 threshold, which moves OTA A's memory term, but this was not looked into. Both samples were trimmed within the row (0.111 % at most over the 20).
