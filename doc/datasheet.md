@@ -110,7 +110,7 @@ Power of the transistor circuit during the typical ramp (run V, tt, 1.2 V, 27 C)
 | correction logic | 0.033 | routed sg13g2_stdcell netlist, typical Liberty, activity of the logic bench |
 | in all | 2.703 | against 7 mW |
 
-OTA A with its bias draws 1.29 mW from vdda at tt (core_a's own row, static in the stage-2 amplifying phase). At the other corners the transistor circuit draws 2.234 mW (ss_cold), 2.199 mW (ss_hot) and 3.224 mW (ff_cold). The references see only the switched charge of the DACs, but every bench drives them through 10 ohm from ideal sources, so your reference buffers must settle that charge within a phase.
+OTA A with its bias draws 1.29 mW from vdda at tt (core_a's own row in run V, static in the stage-2 amplifying phase). At the other corners the transistor circuit draws 2.234 mW (ss_cold), 2.199 mW (ss_hot) and 3.224 mW (ff_cold). The references see only the switched charge of the DACs, but every bench drives them through 10 ohm from ideal sources, so your reference buffers must settle that charge within a phase.
 
 ## Area
 

@@ -55,3 +55,7 @@ The search measures at code 8, picks the code and confirms it. When it picked co
 ## Open observation
 
 In `signoff sim signoff/numpipetrim.toml trim_mc --corner tt -j 2` on the shielded bank (commit 77bf658 of the layout, 20 samples), samples 4 and 6 read code 9 less code 8 as 0.175 % and 0.180 %, against 0.241 % to 0.246 % in the other 17 samples that ran both codes. The kit's MIM mismatch of a 1.15 um unit (0.87 %) can't explain a difference of that size. One possible cause is a stage-2 decision that changes between the two codes at a trim point whose stage-1 residue lies near a stage-2 threshold, which moves OTA A's memory term, but this was not looked into. Both samples were trimmed within the row (0.111 % at most over the 20).
+
+## Code step of the trim search
+
+With the shielded bank, the search still picked its code with the drawn step, one small unit over Cf (0.2166 %), while the bank steps by 0.2443 % a code on average (code 15 less code 0 over 15, trim_steps at tt on commit 73a0950). The plates' wiring also couples to their own summing node, which adds to every weight. For a part 1 % off at code 8 the drawn step gives 4.6 codes and picks code 13, which leaves +0.22 %, outside the 0.15 % row, while the measured step gives code 12 and -0.02 %. The 20 trim_mc samples at tt all lay within 0.3 % of zero, so they did not show it. The search now picks with `levels.TRIM_CODE_STEP`, the measured step, and `tests/test_trim.py` checks the case of a part 1 % off.
