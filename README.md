@@ -14,7 +14,7 @@ One fully differential two-stage Miller OTA serves two consecutive stages. It am
 
 ## Results
 
-The figures of every row at every corner, power by supply, the noise estimate, the trim procedure and what was not verified are in `doc/datasheet.md`. They come from run V, `.ci/run` on a clean clone of commit 999ab64 with an empty HOME, which ended `SIGNOFF PASS core_a` and `SIGNOFF PASS numpipetrim`: every one of the 32 items of the numpipetrim spec check passed and all three planted faults were caught. The ramp converts all 128 samples to the ideal code at every corner with core_a extracted, the model agrees with it on every code, every stage decision that differs is within a comparator's offset budget of its threshold, and the stage-1 residues agree within 0.011 LSB. The model's DNL is at most 0.312 LSB with no missing code, every phase margin is at least 64.6 degrees, the trim bank steps by 0.2275 % to 0.2551 % a code, and the correction logic routes with no violation and positive slack at both corners. The crossing conditions and the whole converter under mismatch, which CI does not run, are in `doc/notes/crossing-runs.md`.
+The figures of every row at every corner, power by supply, the noise estimate, the trim procedure and what was not verified are in `doc/datasheet.md`. They come from run V, `.ci/run` on a clean clone of commit 999ab64 with an empty HOME, which ended `SIGNOFF PASS core_a` and `SIGNOFF PASS numpipetrim`: every one of the 32 items of the numpipetrim spec check passed and all three planted faults were caught. The ramp converts all 128 samples to the ideal code at every corner with core_a extracted, the model agrees with it on every code, every stage decision that differs is within a comparator's offset budget of its threshold, and the stage-1 residues agree within 0.011 LSB. The model's DNL is at most 0.312 LSB with no missing code, every phase margin is at least 64.6 degrees, the trim bank steps by 0.2275 % to 0.2551 % a code, and the correction logic routes with no violation and positive slack at both corners. The crossing conditions and the whole converter under mismatch, which CI does not run, are in `doc/notes/crossing-runs.md`. Run W, `.ci/run` on a clean clone of commit a32c2b9, whose product and benches differ from run V's only by unused names, again ended SIGNOFF PASS for both configurations, with the same ramp counts and model DNL, in 30 minutes and 176 CPU minutes.
 
 core_a (OTA A, its sharing switches, the stage-1 summing-node switches and the common-centroid stage-1 array with the trim bank) is drawn in Magic and passes DRC, LVS and extraction in `signoff run signoff/core_a.toml` (72,144 um2, OTA A 1.29 mW at tt). Its summing-node trunks are shielded from the trim plates, so no plate couples more than 0.08 fF to the other side's summing node (`doc/notes/core_a-trim-coupling.md`). Every bench simulates its extraction (capacitance only), with the identical parallel fingers that Magic writes one by one joined into devices of m copies by `layout/reduce.py`, which keeps their currents and charges exactly. The other cells are schematics with estimated wire loads. The layout is shown in `doc/core_a.png` and described in `doc/notes/core_a-layout.md`.
 
