@@ -81,10 +81,10 @@ def main():
     print(f"trim_code = {runs['search']['code']}")
     print(f"stage 1 gain error at that code, expected from code {levels.TRIM_NOMINAL} "
           f"(no confirming run): {runs['search']['expected'] * 100:+.3f} %")
-    print(f"stage 1 gain error at this corner by the trim points: "
+    print(f"stage 1 gain error at this corner by the trim points at code {levels.TRIM_NOMINAL}: "
           f"{runs['trim_gap_error_corner'] * 100:+.3f} %")
     weights = runs["weights"]
-    print(f"trim weights at this corner, from the weights run (codes "
+    print(f"trim weights at this corner, from the front run (codes "
           f"{' '.join(str(code) for code in weights['codes'])}, {weights['cycles']} cycles, "
           f"reltol {weights['reltol']:g}):")
     for code in weights["codes"]:

@@ -90,13 +90,13 @@ def trim_sources(code):
         for bit, value in enumerate(trim.code_bits(code)))
 
 
-def transient_control(stop, period, columns, reltol, table):
+def transient_control(stop, period, columns, reltol, table, usage=False):
     return f"""{spice.pacer_source(stop, period)}
 .option method=gear reltol={reltol:g} itl4=100
 .control
 save {" ".join(columns[1:])}
 tran 1n {stop:.4e} 0 {spice.MAX_STEP} uic
-set wr_singlescale
+{'rusage totiter' + chr(10) if usage else ''}set wr_singlescale
 set wr_vecnames
 wrdata {table} {" ".join(columns[1:])}
 .endc
@@ -177,24 +177,41 @@ def unsettled(fitted, error, previous_is_input):
             "memory": share, "settling": error, "rms": fitted["rms"]}
 
 
-# Stages 1 and 2 on the stage-1 bench
+# Stages 1 and 2 and the trim bank on the stage-1 bench, in one run: the weights
+# schedule (start-up, a pair of points at each code, then the four trim points at code 8),
+# then the stage-1 and stage-2 points at code 8 and the settling cycles. The stage is
+# taken at code 8 and the model moves it to a part's code by the measured bit weights.
 
-STAGE12_COLUMNS = ["time", "v(outp)", "v(outn)", "v(qh)", "v(ql)", "v(xdut.q2h)", "v(xdut.q2l)",
-                   "v(xdut.p2e)", "v(xdut.p1e)", "v(xdut.p2)", "v(xdut.p1)"]
-
-
-def stage12_schedule():
-    inputs = startup_inputs() + list(STAGE12_INPUTS) + [SETTLE_INPUT, SETTLE_INPUT, 0.0, 0.0]
-    long_p2_cycle = STARTUP_CYCLES + len(STAGE12_INPUTS)
-    return inputs, long_p2_cycle
+FRONT_COLUMNS = ["time", "v(outp)", "v(outn)", "v(qh)", "v(ql)", "v(xdut.q2h)", "v(xdut.q2l)",
+                 "v(xdut.p2e)", "v(xdut.p1e)", "v(xdut.p2)", "v(xdut.p1)"]
+FRONT_CODE = levels.TRIM_NOMINAL
 
 
-def stage12_deck(header, netlist, code, reltol=1e-3, period=levels.PERIOD):
+def front_schedule(codes=trim.WEIGHT_CODES):
+    """Trim code and input of every cycle, the first cycle of the stage points and the
+    cycle whose p2 is lengthened."""
+    if codes[-1] != FRONT_CODE:
+        raise ParameterError(f"the weights codes must end on code {FRONT_CODE}, where the stage "
+                             f"points are taken, not on {codes[-1]}")
+    rows = trim.weight_schedule(codes)
+    first = len(rows)
+    rows += [(FRONT_CODE, vin) for vin in STAGE12_INPUTS + (SETTLE_INPUT, SETTLE_INPUT, 0.0, 0.0)]
+    return rows, first, first + len(STAGE12_INPUTS)
+
+
+def front_deck(header, netlist, codes=trim.WEIGHT_CODES, reltol=1e-3, period=levels.PERIOD):
     root = spice.project_root()
-    inputs, long_cycle = stage12_schedule()
+    rows, _, long_cycle = front_schedule(codes)
+    inputs = [vin for _, vin in rows]
     # clock: p2 of the settling cycle and the p1 after it last 150 ns
     stop = (long_cycle + 3) * period + 0.56 * period
-    return f"""* model parameters: stages 1 and 2 on the stage-1 bench at trim code {code}
+    sources = []
+    for bit in range(4):
+        bits = [trim.code_bits(code)[bit] for code, _ in rows]
+        sources.append(f"vtrim{bit} trim{bit}_src 0 pwl({trim.bit_pwl(bits, period)})\n"
+                       f"rtrim{bit} trim{bit}_src trim{bit} 1k")
+    return f"""* model parameters: trim weights at codes {' '.join(str(c) for c in codes)}, then stages 1
+* and 2 on the stage-1 bench at trim code {FRONT_CODE}
 {header}
 .include {netlist}
 .include {root}/spice/numpipetrim.spice
@@ -204,28 +221,28 @@ def stage12_deck(header, netlist, code, reltol=1e-3, period=levels.PERIOD):
 * supplies from a ramp with every capacitor discharged
 {supplies()}
 {clock_source(long_cycle + 1, long_cycle + 2)}
-vinp vinp_src 0 pwl({staircase(inputs, 1)})
+vinp vinp_src 0 pwl({trim.staircase(inputs, 1, period)})
 rinp vinp_src vinp 50
-vinn vinn_src 0 pwl({staircase(inputs, -1)})
+vinn vinn_src 0 pwl({trim.staircase(inputs, -1, period)})
 rinn vinn_src vinn 50
-{trim_sources(code)}
+{chr(10).join(sources)}
 
 xdut vinp vinn clk vrefp vrefn vcm vcmi ibias trim0 trim1 trim2 trim3 outp outn qh ql
 + vdda vddd 0 stage1_fixture
 
 * Pace the solver across the clock edges, as the trim bench does
-{transient_control(stop, period, STAGE12_COLUMNS, reltol, "stage12.txt")}"""
+{transient_control(stop, period, FRONT_COLUMNS, reltol, "front.txt", usage=True)}"""
 
 
-def read_stage12(table, vdd, period=levels.PERIOD):
-    """Stage-1 and stage-2 points of every measured cycle, and the two settling reads."""
-    inputs, long_cycle = stage12_schedule()
+def read_stage12(table, vdd, inputs, first, long_cycle, period=levels.PERIOD):
+    """Stage-1 and stage-2 points of the cycles FIRST to LONG_CYCLE - 1, and the two
+    settling reads of the lengthened phases."""
     p2e = phase_ends(table, "v(xdut.p2e)", vdd)
     p1e = phase_ends(table, "v(xdut.p1e)", vdd)
     p2_rise = phase_ends(table, "v(xdut.p2)", vdd, "rise")
     p1_rise = phase_ends(table, "v(xdut.p1)", vdd, "rise")
     stage1, stage2 = [], []
-    for cycle in range(STARTUP_CYCLES, long_cycle):
+    for cycle in range(first, long_cycle):
         end1 = one_in(p2e, (cycle + 0.8) * period, (cycle + 1.1) * period, "falls of p2e")
         end2 = one_in(p1e, (cycle + 1.3) * period, (cycle + 1.6) * period, "falls of p1e")
         start1 = one_in(p2_rise, (cycle + 0.3) * period, (cycle + 0.7) * period, "rises of p2")
@@ -256,29 +273,39 @@ def read_stage12(table, vdd, period=levels.PERIOD):
     return stage1, stage2, settle1, settle2
 
 
-def trim_gap_error(stage1):
-    """Stage-1 gain error as the trim procedure defines it, from the four trim points."""
-    points = []
-    for vin in trim.POINTS:
-        match = [point for point in stage1 if abs(point["x"] - vin) < 1e-9]
-        if len(match) != 1:
-            raise ParameterError(f"trim point {vin * 1e3:.0f} mV is not in the schedule once")
-        points.append(trim.Point(vin, match[0]["r"], match[0]["d"]))
-    return trim.gain_error(points)
+def trim_points(found):
+    """The four trim points at code 8 of the weights schedule, in the trim deck's order."""
+    points = sorted(found[FRONT_CODE], key=lambda point: point.vin)
+    if [round(point.vin, 9) for point in points] != [round(vin, 9) for vin in trim.POINTS]:
+        raise ParameterError(f"code {FRONT_CODE} of the weights run lacks the trim points")
+    return points
 
 
-def run_stage12(header, netlist, code, folder, vdd):
-    spice.run_with_retry(lambda tolerance: stage12_deck(header, netlist, code, tolerance),
-                         folder, "stage12")
-    table = spice.read_table(Path(folder) / "stage12.txt", STAGE12_COLUMNS)
-    stage1, stage2, settle1, settle2 = read_stage12(table, vdd)
+def front_figures(table, vdd, codes=trim.WEIGHT_CODES):
+    """Weights, the trim points at code 8 and the fitted stages 1 and 2, from a front record."""
+    rows, first, long_cycle = front_schedule(codes)
+    weights = trim.weight_figures(table, vdd, codes)
+    stage1, stage2, settle1, settle2 = read_stage12(table, vdd, [vin for _, vin in rows],
+                                                    first, long_cycle)
     fit1 = stage_fit([p["x"] for p in stage1], [p["d"] for p in stage1], [p["r"] for p in stage1],
                      [p["previous"] for p in stage1])
     fit2 = stage_fit([p["x"] for p in stage2], [p["d"] for p in stage2], [p["r"] for p in stage2])
     error1 = settling_error(settle1["nominal"], settle1["final"], settle1["start"])
     error2 = settling_error(settle2["nominal"], settle2["final"], settle2["start"])
+    points = trim_points(weights["found"])
     return {1: unsettled(fit1, error1, False), 2: unsettled(fit2, error2, True),
-            "trim_gap_error": trim_gap_error(stage1), "points": (stage1, stage2)}
+            "weights": weights, "trim_points": points, "trim_gap_error": trim.gain_error(points),
+            "points": (stage1, stage2), "cycles": len(rows)}
+
+
+def run_front(header, netlist, folder, vdd, codes=trim.WEIGHT_CODES):
+    text, reltol = spice.run_with_retry(
+        lambda tolerance: front_deck(header, netlist, codes, tolerance), folder, "front")
+    iterations = spice.printed_values(text, ["Total iterations"])["Total iterations"]
+    table = spice.read_table(Path(folder) / "front.txt", FRONT_COLUMNS)
+    result = front_figures(table, vdd, codes)
+    result["weights"].update(cycles=result["cycles"], reltol=reltol, iterations=iterations)
+    return result
 
 
 # Stages 3 to 6 with bench decisions
@@ -654,19 +681,26 @@ def parameter_runs(header_path, netlist, folder, vdd, search=None, pdk_root=None
     random part), their sources, and what the random parts need.
     """
     folder = Path(folder)
-    # The confirming run of the search moves no code, so the bench takes the code alone and
-    # expects the trimmed error from one trim step a code; the ramp bench passes its full search.
-    if search is None:
-        search = trim.pick(header_path, netlist, folder / "trim")[2]
-    code = search["code"]
     header = spice.header_text(header_path)
     netlist_text = Path(netlist).read_text()
-
-    print(f"model runs: stages 1 and 2 at trim code {code}", flush=True)
-    front = run_stage12(header, netlist, code, folder / "stage12", vdd)
-    print(f"model runs: trim weights at codes {' '.join(str(c) for c in trim.WEIGHT_CODES)}",
-          flush=True)
-    weights = trim.measure_weights(header, netlist, folder / "weights", vdd)
+    print(f"model runs: trim weights at codes {' '.join(str(c) for c in trim.WEIGHT_CODES)}, "
+          f"then stages 1 and 2 at code {FRONT_CODE}", flush=True)
+    front = run_front(header, netlist, folder / "front", vdd)
+    weights = front["weights"]
+    # The code is chosen at 1.2 V and 27 C of the corner's process. Where the corner is that
+    # condition (tt), the four points at code 8 of the front run are the trim measurement:
+    # like the trim deck, they are held two cycles each after the start-up. Elsewhere the
+    # trim deck runs at code 8; its confirming run moves no code, so the bench takes the code
+    # alone and expects the trimmed error from one trim step a code. The ramp bench passes
+    # its full search.
+    if search is None:
+        if spice.header_text(header_path, temp=27, vdd=levels.VDD) == header:
+            print(f"trim search at {levels.VDD:g} V, 27 C: the points at code {FRONT_CODE} of the "
+                  f"front run", flush=True)
+            search = trim.picked(front["trim_points"])
+        else:
+            search = trim.pick(header_path, netlist, folder / "trim")[2]
+    code = search["code"]
     print("model runs: stages 3 to 6", flush=True)
     back = run_chain(header, netlist, folder / "chain", vdd)
     print("model runs: comparator thresholds", flush=True)
@@ -678,7 +712,7 @@ def parameter_runs(header_path, netlist, folder, vdd, search=None, pdk_root=None
     sources = {name: "ideal" for name in parameters}
     stages = {1: front[1], 2: front[2], **{stage: back[stage] for stage in range(3, 7)}}
     for stage, values in stages.items():
-        run = "stage12" if stage <= 2 else "chain"
+        run = f"front at code {FRONT_CODE}" if stage <= 2 else "chain"
         for name in ("gain", "step", "offset", "memory", "settling"):
             parameters[f"{name}_{stage}"] = values[name]
             sources[f"{name}_{stage}"] = f"{run} (fit rms {values['rms'] * 1e6:.1f} uV)"
@@ -694,13 +728,15 @@ def parameter_runs(header_path, netlist, folder, vdd, search=None, pdk_root=None
         sources[f"flash_offset_{position}"] = "thresholds (no mismatch)"
     for stage in (2, 4, 6):
         sources[f"memory_{stage}"] = "left in the gain (the OTA last held this stage's input)"
-    run = (f"weights (codes {' '.join(str(c) for c in weights['codes'])}, "
+    run = (f"front (codes {' '.join(str(c) for c in weights['codes'])}, "
            f"{weights['cycles']} cycles, reltol {weights['reltol']:g})")
     for bit, weight in enumerate(weights["weights"]):
         parameters[f"trim_weight_{bit}"] = weight
         sources[f"trim_weight_{bit}"] = run
-    parameters["trim_code"] = parameters["trim_reference"] = float(code)
-    sources["trim_reference"] = "code of the trim search, at which stage12 ran"
+    parameters["trim_code"] = float(code)
+    sources["trim_code"] = "code of the trim search"
+    parameters["trim_reference"] = float(FRONT_CODE)
+    sources["trim_reference"] = "code at which the front run took stages 1 and 2"
 
     coefficient, library = mim_matching(pdk_root or os.environ.get("PDK_ROOT", "/opt/pdk"))
     capacitors = stage_capacitors(netlist_text)

@@ -182,13 +182,17 @@ def pick(header_path, netlist, folder, vdd=levels.VDD, temp=27):
     header = spice.header_text(header_path, temp=temp, vdd=vdd)
     print(f"trim search at {vdd:g} V, {temp:g} C", flush=True)
     points = measure(header, netlist, levels.TRIM_NOMINAL, folder, vdd)
+    return header, points, picked(points)
+
+
+def picked(points):
+    """Code picked from the four points measured at code 8, without a confirming run."""
     untrimmed = gain_error(points)
     code = choose_code(untrimmed)
     print(f"  gain error at code {levels.TRIM_NOMINAL}: {untrimmed * 100:+.3f} %, chosen code {code}",
           flush=True)
-    return header, points, {"code": code, "untrimmed": untrimmed, "trimmed": None,
-                            "expected": expected_error(untrimmed, code),
-                            "residue_mismatch_mv": points[0].residue * 1e3}
+    return {"code": code, "untrimmed": untrimmed, "trimmed": None,
+            "expected": expected_error(untrimmed, code), "residue_mismatch_mv": points[0].residue * 1e3}
 
 
 def search(header_path, netlist, folder, vdd=levels.VDD, temp=27):
@@ -397,6 +401,13 @@ def measure_weights(header, netlist, folder, vdd, codes=WEIGHT_CODES):
         lambda tolerance: weights_deck(header, netlist, codes, tolerance), folder, "weights")
     iterations = spice.printed_values(text, ["Total iterations"])["Total iterations"]
     table = spice.read_table(f"{folder}/weights.txt", WEIGHT_COLUMNS)
+    result = weight_figures(table, vdd, codes)
+    result.update(cycles=len(weight_schedule(codes)), reltol=reltol, iterations=iterations)
+    return result
+
+
+def weight_figures(table, vdd, codes=WEIGHT_CODES):
+    """Gain error at each code and each bit's weight, from a record of the weights schedule."""
     found = read_code_points(table, vdd, codes)
     for code in codes:
         for index, point in enumerate(found[code]):
@@ -408,8 +419,7 @@ def measure_weights(header, netlist, folder, vdd, codes=WEIGHT_CODES):
     print(f"  loop-gain factor {factor:+.6f}, fit rms {rms * 1e6:.2f} uV", flush=True)
     weights, base, departure = bit_weights(errors)
     return {"errors": errors, "weights": weights, "base": base, "departure": departure,
-            "factor": factor, "rms": rms, "codes": tuple(codes), "cycles": len(weight_schedule(codes)),
-            "reltol": reltol, "iterations": iterations}
+            "factor": factor, "rms": rms, "codes": tuple(codes), "found": found}
 
 
 def step_figures(weights):
