@@ -95,17 +95,19 @@ set failed = 0
 
 * Search the five thresholds at once, as offsets from the ideal +100 mV and -100 mV of
 * the sub-ADC and +200 mV, 0 mV and -200 mV of the flash. Time steps longer than about
-* 50 ps across the latch edges can stall the solver.
-set high_lo = -0.128
-set high_hi = 0.128
-set low_lo = -0.128
-set low_hi = 0.128
-set f2_lo = -0.064
-set f2_hi = 0.064
-set f1_lo = -0.064
-set f1_hi = 0.064
-set f0_lo = -0.064
-set f0_hi = 0.064
+* 50 ps across the latch edges can stall the solver. The spans, +-64 mV for the sub-ADC
+* and +-32 mV for the flash, are beyond their 50 mV and 10 mV budgets; eight halvings
+* end in 0.5 mV and 0.25 mV intervals, and a threshold outside its span gives no figure.
+set high_lo = -0.064
+set high_hi = 0.064
+set low_lo = -0.064
+set low_hi = 0.064
+set f2_lo = -0.032
+set f2_hi = 0.032
+set f1_lo = -0.032
+set f1_hi = 0.032
+set f0_lo = -0.032
+set f0_hi = 0.032
 set high_ones = 0
 set high_zeros = 0
 set low_ones = 0
@@ -117,8 +119,8 @@ set f1_zeros = 0
 set f0_ones = 0
 set f0_zeros = 0
 set steps = 0
-echo threshold search: nine steps
-while $steps < 9
+echo threshold search: eight steps
+while $steps < 8
   let high_x = ($high_lo + $high_hi) / 2
   let low_x = ($low_lo + $low_hi) / 2
   let f2_x = ($f2_lo + $f2_hi) / 2

@@ -1,6 +1,6 @@
 # Solver stall in the comparator timing run
 
-The comparator bench judges each of the five comparator positions (sub-ADC upper and lower, flash f2, f1 and f0), so it now holds two sub-ADCs and three flashes, 13 comparators in all, searched together in the same nine short transients. After the search, one transient of 103.5 ns times every judged comparator 2 mV beyond its threshold and takes the power.
+The comparator bench judges each of the five comparator positions (sub-ADC upper and lower, flash f2, f1 and f0), so it now holds two sub-ADCs and three flashes, 13 comparators in all, searched together in the same short transients (nine then, eight since the spans were halved). After the search, one transient of 103.5 ns times every judged comparator 2 mV beyond its threshold and takes the power.
 
 ## What failed
 
