@@ -8,7 +8,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from numpipetrim import levels, model, model_runs, spice, trim  # noqa: E402
+from numpipetrim import converter, levels, model, model_runs, spice, trim  # noqa: E402
 
 SEARCH_PASSES = 2
 SEARCH_HITS = 16
@@ -92,6 +92,10 @@ def main():
     for bit, weight in enumerate(weights["weights"]):
         print(f"  trim_weight_{bit} = {weight * 100:.4f} % ({weight / 2 ** bit * 100:.4f} % a unit, "
               f"drawn {levels.TRIM_STEP * 100:.4f} %)")
+    count = converter.fixture_transistors(netlist)
+    print(f"front run: {weights['iterations']:.0f} Newton iterations over {weights['cycles']} cycles "
+          f"({weights['iterations'] / weights['cycles']:.0f} a cycle) on {count} transistors, "
+          f"{weights['iterations'] * count:.3e} device-iterations")
 
     # Take every random part at its worst sign
     work = folder / "model"
@@ -145,6 +149,6 @@ if __name__ == "__main__":
     try:
         main()
     except (spice.SimulationError, trim.TrimError, model.ModelError, model_runs.ParameterError,
-            KeyError) as error:
+            converter.RampError, KeyError) as error:
         print(f"model: {error}", file=sys.stderr)
         sys.exit(1)

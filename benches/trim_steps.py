@@ -45,9 +45,7 @@ def main():
         print(f"  code {code:2d}: measured {result['errors'][code] * 100:+.4f} %, "
               f"from the weights {fitted * 100:+.4f} %")
     low, high = trim.step_figures(weights)
-    texts = converter.netlist_texts(netlist) + [
-        (spice.project_root() / "benches" / "stage1.spice").read_text()]
-    count = converter.transistor_count(texts, "stage1_fixture")
+    count = converter.fixture_transistors(netlist)
     print(f"superposition_departure_pct = {result['departure'] * 100:.4f}")
     print(f"cycles = {result['cycles']}")
     print(f"reltol = {result['reltol']:g}")

@@ -370,3 +370,9 @@ def netlist_texts(netlist):
         if not path.is_file():
             raise RampError(f"missing netlist {path}")
     return [path.read_text() for path in paths]
+
+
+def fixture_transistors(netlist):
+    """Transistors of the stage-1 bench's fixture (stage 1 loaded by stage 2)."""
+    texts = netlist_texts(netlist) + [(spice.project_root() / "benches" / "stage1.spice").read_text()]
+    return transistor_count(texts, "stage1_fixture")

@@ -21,14 +21,14 @@ You give the parameter file with the plusarg `+numpipetrim_params=FILE`. Without
 
 | Name (k = 1 to 6) | Meaning | Run that gives it |
 |---|---|---|
-| gain_k, step_k, offset_k | residue = gain x - step d + offset, in volts | stage12 (stages 1 and 2), chain (3 to 6) |
-| memory_k | share of the previous residue of the same OTA | stage12 and chain, odd stages |
-| settling_k | share of the step from the previous output left when the next stage samples | long phases of stage12 and chain |
+| gain_k, step_k, offset_k | residue = gain x - step d + offset, in volts | front (stages 1 and 2, at code 8), chain (3 to 6) |
+| memory_k | share of the previous residue of the same OTA | front and chain, odd stages |
+| settling_k | share of the step from the previous output left when the next stage samples | long phases of front and chain |
 | noise_k | rms noise added at the stage input, volts | noise (.noise estimate) |
 | high_offset_k, low_offset_k, flash_offset_0 to 2 | threshold errors, volts | thresholds, plus the budget at its worst sign |
 | mismatch_k | Cs/Cf ratio error | 3 sigma of the kit's MIM matching, worst sign |
-| trim_weight_0 to _3 | gain-error change of each trim bit, taken as a Cs/Cf ratio change | weights |
-| trim_reference, trim_code | the code at which stage12 ran, and the code of the part | the trim search, and the trim of the part |
+| trim_weight_0 to _3 | gain-error change of each trim bit, taken as a Cs/Cf ratio change | front |
+| trim_reference, trim_code | the code at which the front run took stages 1 and 2 (8), and the code of the part | the front run, and the trim of the part |
 | swing, decision_delay, seed | residue clip (V), raw delay (ns), noise seed | fixed |
 
 For an even stage the OTA last held that stage's own input, so its memory can't be told apart from its gain and stays in the gain.
@@ -39,14 +39,13 @@ Every run uses $SIGNOFF_HEADER and $SIGNOFF_NETLIST of the corner, so core_a is 
 
 | Run | What it simulates | Parameters |
 |---|---|---|
-| trim | the trim search at 1.2 V and 27 C of the corner's process, as the ramp does | trim code |
-| weights | the stage-1 bench stepping through codes 9, 10, 12, 0 and 8 at the corner's own supply and temperature, each point held for two cycles, 34 cycles (doc/notes/trim-steps.md) | trim_weight_0 to _3 |
-| stage12 | the stage-1 bench at that code and the corner's own supply and temperature: 16 inputs of one cycle each (the four trim points among them), then a 150 ns p2 and a 150 ns p1 | stage 1 and 2 by a least-squares fit, settling |
+| trim | the trim deck at code 8, at 1.2 V and 27 C of the corner's process, as the ramp's search measures it; at tt, which is that condition, the four points at code 8 of the front run are taken instead | trim code |
+| front | the stage-1 bench at the corner's own supply and temperature, 54 cycles: 10 start-up cycles, then the trim code stepped through 9, 10, 12, 0 and 8 with a point held two cycles each side of the transition at each code and the other two trim points at code 8 (doc/notes/trim-steps.md), then at code 8 16 inputs of one cycle each (the four trim points among them) and a 150 ns p2 and a 150 ns p1 | trim_weight_0 to _3; stages 1 and 2 by a least-squares fit, settling |
 | chain | pairs B and C with the flash as load; the bench sets every decision through the real decoders, cycling through the decisions that keep the residue within 0.32 V | stages 3 to 6 by fit, settling |
 | thresholds | the threshold search of the comparator bench, without mismatch | systematic threshold error of each comparator position |
 | noise | .noise of each stage's sampling network, and open-loop input noise and unity-gain frequency of each OTA | noise_k |
 
-The stage-1 gain error from the four trim points in stage12 differs from the trim bench (at tt -0.159 % against -0.084 %). The trim bench held each point for three cycles (two now, which carries the same memory term into the read), so OTA A carries the stage-2 residue of the same point into the next one, and that memory term adds to the gap (0.00014 of a 0.8 V jump of the stage-2 residue is 0.11 mV, about 0.03 %). The fit carries memory as its own term.
+The stage-1 gain error from the four one-cycle trim points among the 16 inputs differs from the trim bench (at tt -0.159 % against -0.084 %, when these were a run of their own). The trim bench holds each point for two cycles, so OTA A carries the stage-2 residue of the same point into the read, while a one-cycle point carries that of the point before it, and that memory term adds to the gap (0.00014 of a 0.8 V jump of the stage-2 residue is 0.11 mV, about 0.03 %). The fit carries memory as its own term. The front run's two-cycle points at code 8 are read as the trim deck reads its points: at tt they gave -0.1717 %, and the trim deck at code 8 -0.172 % in run W. The model takes stage 1 at code 8 and credits the change to a part's code with the measured weights, as it does for the mismatched part.
 
 The noise figures are estimates, because ngspice has no periodic noise analysis. A sampling network is simulated with its switches on, and the integrated noise across Cs is taken as the sampled noise. Cs and Cf sample through separate switches, so the input sees half the power of one capacitor on each side and the two sides add it back. An OTA's contribution to the next stage is its input density at 1 MHz times the square root of the noise bandwidth (pi/2 of beta times the unity-gain frequency) over beta, with beta taken as 0.5. The OTA of pair A is the ota cell at scale 1, which the core_a copy equals, and the OTAs are loaded by 200 fF times their scale. The noise deck sets `.option sparse`, because KLU breaks .noise. The stage-1 network is the bootstrap's sampling transistor (read from the netlist) with its gate held at input plus supply, onto 8 + 8 units of 9 um.
 
@@ -54,7 +53,7 @@ The noise figures are estimates, because ngspice has no periodic noise analysis.
 
 A run without mismatch samples can't draw the random parts, so the bench takes them at 3 sigma or at their budget. Each comparator threshold is the systematic error from the thresholds run plus 50 mV (sub-ADC) or 10 mV (flash, 20 mV before the flash comparators were enlarged). Each stage's Cs/Cf ratio error is 3 sigma of the kit's matching law, read from libs.tech/ngspice/models/capacitors_mod_mismatch.lib under $PDK_ROOT/ihp-sg13g2 (cap_cmim: sigma of dC/C = 0.01 / sqrt(area in um2)). For one square of side a on each of Cs and Cf of both sides, sigma of the differential ratio is 0.01 / a, and stage 1 has 8 units of 9 um in each.
 
-Stage 1 is then trimmed as production trims that part. Its gain error at code 8 is the trim search's at 1.2 V and 27 C plus its ratio error, and its code is picked by the drawn step, as trim.search picks it. The change from the search's code to the part's code is credited with the measured weights of the bits that it sets and clears. The bench prints the trim of a part at -3 and +3 sigma. In the tt run at 6fff0f6 (Results) a part at -3 sigma (ratio error -0.118 %) is at -0.202 % at code 8 and is trimmed to code 9, which the measured bit 0 (0.0637 %) leaves at -0.138 %. The trim decks at codes 8 and 9 (doc/notes/trim-steps.md) give bit 0 as 0.0644 %, so -0.137 %. With the drawn step of 0.2166 % a code, which the model credited before, the same part came out at +0.015 %.
+Stage 1 is then trimmed as production trims that part. Its gain error at code 8 is the trim search's at 1.2 V and 27 C plus its ratio error, and its code is picked by the bank's measured mean step of 0.2443 % a code (levels.TRIM_CODE_STEP), as trim.search picks it. The change from code 8, at which the front run took stage 1, to the part's code is credited with the measured weights of the bits that it sets and clears. The bench prints the trim of a part at -3 and +3 sigma. In the tt run at 6fff0f6 (Results) a part at -3 sigma (ratio error -0.118 %) is at -0.202 % at code 8 and is trimmed to code 9, which the measured bit 0 (0.0637 %) leaves at -0.138 %. The trim decks at codes 8 and 9 (doc/notes/trim-steps.md) give bit 0 as 0.0644 %, so -0.137 %. With the drawn step of 0.2166 % a code, which the model credited before, the same part came out at +0.015 %.
 
 The signs are searched for the largest |DNL| on a ramp of 16 hits a code without noise. The eight combinations of the flash signs are tried first, because flash errors add on the same codes, and then each part is flipped in turn while that makes the DNL worse, for at most two passes. This is a search, not a proof of the worst case.
 
@@ -87,7 +86,7 @@ With the flash comparators at 10 mV, the shielded trim bank and the weights run 
 
 ## Agreement with the transistors
 
-At tt the ramp bench runs the model on the ramp's own sampled inputs, without noise, with the corner's nominal parameters (no random part, and the search's code as both trim code and reference). The ramp's samples sit at code centres, so the codes alone agree as long as the model is within half an LSB, however its stages get there. The bench therefore also compares every stage decision and the stage-1 residue of every sample.
+At tt the ramp bench runs the model on the ramp's own sampled inputs, without noise, with the corner's nominal parameters (no random part, and the search's code as the trim code, credited from code 8 by the measured weights). The ramp's samples sit at code centres, so the codes alone agree as long as the model is within half an LSB, however its stages get there. The bench therefore also compares every stage decision and the stage-1 residue of every sample.
 
 The ramp deck saves p2e and OTA A's outputs (outap, outan). For each sample converter.read_stages reads the raw bits of stage k 25 ns after that stage's strobe, which comes (k - 1) half cycles after stage 1 samples (the flash three cycles after), and the stage-1 residue 0.2 ns before p2e falls in the sample's cycle, the instant at which stage 2 samples it and at which the trim and the block runs read it. The model gives the same 15 raw bits and its six stage residues for each sample. model.compare_stages then judges them:
 
@@ -136,6 +135,22 @@ The record took 26788 Newton iterations over its 20 cycles (1339 a cycle).
 
 ## Cost
 
-The bench takes 5.5 to 6.3 minutes of one core a corner on this machine with other runs on it, against a target of 3. The parts, from the file times of the first tt run: trim search about 3.5 minutes (two stage-1 runs of 22 cycles), stage12 about 2 minutes (32 cycles), chain about 1.1 minutes (31 cycles), thresholds and noise 0.2 minutes, and the model runs in Icarus (sign search and measurement) 0.7 minutes. The trim search alone is more than the target. The bench now takes the code from the run at code 8 alone (trim.pick), because the confirming run moves no code, and expects the trimmed error from one trim step a code. The ramp bench at tt passes its full search. On the present cells the ss_cold run then took 6.8 CPU minutes with other runs on the machine: 2.0 for the trim run, 2.6 for stage12, 1.4 for the chain, 0.2 for thresholds and noise and 0.6 in Icarus. The 3-minute target is not met.
+As first built, with separate trim, stage12 and weights runs, the bench took 5.5 to 6.3 minutes of one core a corner on this machine with other runs on it, against a target of 3. The parts, from the file times of the first tt run: trim search about 3.5 minutes (two stage-1 runs of 22 cycles), stage12 about 2 minutes (32 cycles), chain about 1.1 minutes (31 cycles), thresholds and noise 0.2 minutes, and the model runs in Icarus (sign search and measurement) 0.7 minutes. The trim search alone is more than the target. The bench now takes the code from the run at code 8 alone (trim.pick), because the confirming run moves no code, and expects the trimmed error from one trim step a code. The ramp bench at tt passes its full search. On the present cells the ss_cold run then took 6.8 CPU minutes with other runs on the machine: 2.0 for the trim run, 2.6 for stage12, 1.4 for the chain, 0.2 for thresholds and noise and 0.6 in Icarus. The 3-minute target is not met.
 
 The weights run adds 34 cycles of the stage-1 bench (22 with the one-cycle points of the first version). In the tt run at 6fff0f6 above, with one-cycle points, it took 75 s (29376 Newton iterations, 1335 a cycle, on 503 transistors, so 1.5e7 device-iterations), beside 69 s for the trim run, 104 s for stage12, 63 s for the chain, 11 s for thresholds and noise and about 31 s in Icarus, 5.88 CPU minutes in all with other runs on the machine. doc/notes/trim-steps.md gives the accuracy of the weights against the trim deck and a shorter form of the run.
+
+### Attempts on the 3-minute target
+
+Runs 2 and 3 are `signoff sim signoff/numpipetrim.toml model --corner CORNER --out DIR` on this machine with two to four other simulations on it. The line before them is the same bench at ss_cold on commit 0851ac1 (the present cells, separate trim, stage12 and weights runs), run beside them. Its Icarus part already ran with the static functions of attempt 2, because the model is compiled when it is first run.
+
+| Attempt | Change | Stage-1 bench cycles a corner | CPU minutes | Figures | Outcome |
+|---|---|---|---|---|---|
+| 1 | the code from the trim run at code 8 alone (no confirming run) | 18 (trim) + 30 (stage12) + 34 (weights) | 5.5 to 6.8 before, 4.0 to 4.3 in run V, 4.84 at ss_cold on 0851ac1 | as before | taken |
+| 2 | one front run: the weights schedule, then the stage points at code 8 with stage 1 credited to the part's code by the weights; at tt its four code-8 points are the trim measurement; the model's functions static | 54 at tt, 18 + 54 elsewhere | 3.57 at tt, 4.31 at ss_cold | tt: dnl_lsb 0.3121, sndr_db 48.106, sfdr_db 68.769 (run W: 0.3121, 48.105, 68.742); ss_cold: 0.3119, 48.049, 69.233 (0.3119, 48.035, 69.122 on 0851ac1) | taken (commit 4ba6595) |
+| 3 | 6 start-up cycles in place of 10 in the front and chain runs | 50 at tt, 18 + 50 elsewhere | 3.88 at ss_cold | stages 1 and 2 and the weights moved by under 0.0003 %, but the chain's decisions rotate with the cycle count, so it fitted other points: gain_3 1.99926 to 1.99807, memory_5 0.0044 to 0.0033, and dnl_lsb 0.3119 to 0.2824. With 14 start-up cycles the chain stopped on a settling step under 50 mV at stage 5 | not taken |
+
+In attempt 2 the front run at tt took 59739 Newton iterations over its 54 cycles (1106 a cycle) on the 312 transistors of the stage-1 fixture, 1.86e7 device-iterations; at ss_cold 60935. The weights run alone took 38958 at tt in run W. Icarus ran a 4096-sample record in 0.56 s with static functions against 0.94 s with automatic ones, on the same parameters and with the same codes; the sign search runs about 50 records of 16 hits a code.
+
+Attempt 3 shows that the chain's fitted parameters depend on which points it fits by up to 0.06 % in the stage-3 gain. The fit rms of stage 5 (384 uV at tt) says the same: the linear stage of the model does not hold stage 5 closer than that. This is not investigated further here.
+
+What is left is set by the solver's cost a cycle, the cause of the ramp_run_cost row (doc/notes/ramp-runtime.md). A corner other than tt runs 18 + 54 stage-1 cycles and 31 chain cycles at about 1100 Newton iterations a cycle, about 2 s a cycle on this machine, and about half a minute in Icarus, so about 3.8 minutes; tt saves the 18 trim cycles. The 3-minute target stays in signoff/pending with the figure of the clean-clone run.
