@@ -51,7 +51,9 @@ xdut vinp vinn clk vrefp vrefn vcm vcmi ibias trim0 trim1 trim2 trim3 outp outn 
 .option method=gear reltol=1e-4
 .control
 save v(outp) v(outn) v(xdut.p2e) v(vdda)
-tran 0.1n 2.02u uic
+* Steps of at most 0.2 ns, as the settle deck; 0.1 ns gave the same figures within
+* 0.0001 LSB at the four corners (run W, and this deck run on 61cb52f).
+tran 0.1n 2.02u 0 0.2n uic
 let half = v(vdda)[length(v(vdda)) - 1] / 2
 let residue = v(outp) - v(outn)
 

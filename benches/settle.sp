@@ -57,7 +57,10 @@ xdut vinp vinn clk vrefp vrefn vcm vcmi ibias trim0 trim1 trim2 trim3 outp outn 
 .control
 save v(outp) v(outn) v(xdut.xpaira.xstage2.csbp) v(xdut.xpaira.xstage2.csbn)
 save v(xdut.p2) v(xdut.p2e) v(vdda)
-tran 0.05n 1.62u uic
+* Steps of at most 0.2 ns, the spacing that paces the other stage-1 decks across the
+* phase edges. The 0.05 ns of the first version took twice the time, and the figures
+* at the four corners agreed within 0.00005 % (run W, and this deck run on 61cb52f).
+tran 0.05n 1.62u 0 0.2n uic
 let half = v(vdda)[length(v(vdda)) - 1] / 2
 let residue = v(outp) - v(outn)
 let plate = v(xdut.xpaira.xstage2.csbp) - v(xdut.xpaira.xstage2.csbn)
