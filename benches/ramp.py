@@ -9,7 +9,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from numpipetrim import converter, model, model_runs, spice, trim  # noqa: E402
+from numpipetrim import converter, levels, model, model_runs, spice, trim  # noqa: E402
 
 
 def cpu_seconds():
@@ -26,10 +26,13 @@ def main():
     if not cosim.is_file():
         raise SystemExit(f"ramp: missing {cosim}; run make first")
 
-    # Choose the trim code at 1.2 V and 27 C of this process corner
-    result = trim.search(header_path, netlist, folder / "trim")
+    # Choose the trim code at 1.2 V and 27 C of this process corner, from the run at code 8.
+    # trim_mc confirms the trimmed error at the chosen code on every mismatch sample.
+    result = trim.pick(header_path, netlist, folder / "trim")[2]
     code = result["code"]
     print(f"trim_code = {code}")
+    print(f"stage 1 gain error at that code, expected from code {levels.TRIM_NOMINAL} "
+          f"(no confirming run): {result['expected'] * 100:+.3f} %")
 
     # Run the whole converter at the corner itself
     header = spice.header_text(header_path)

@@ -138,7 +138,7 @@ The bank's weights on the extraction at tt (`trim_steps` in run V) are below. Ea
 
 Each code adds small MIM units (about 2.17 fF each) to the stage-1 sampling capacitors of both sides, against a feedback capacitor of about 1 pF. The trim inputs are static: set them before conversion starts and hold them, because a change during conversion disturbs the stage-1 residue of that cycle.
 
-The project's own trim procedure, which the benches run, measures the stage-1 residue directly: with four DC inputs at +100 mV minus 90 mV and 60 mV and plus 60 mV and 90 mV, each held for two clock cycles on the stage-1 bench loaded by stage 2, it extrapolates the residue of each side to the transition and takes the gap over Vref, less one, as the gain error. It measures at code 8, chooses the code nearest to zero error with the bank's measured step of 0.2443 % a code, and confirms it with one run at that code, or takes the run at code 8 as the confirmation where the code stays at 8. The code is chosen at 1.2 V and 27 C and then held across supply and temperature.
+The project's own trim procedure, which the benches run, measures the stage-1 residue directly: with four DC inputs at +100 mV minus 90 mV and 60 mV and plus 60 mV and 90 mV, each held for two clock cycles on the stage-1 bench loaded by stage 2, it extrapolates the residue of each side to the transition and takes the gap over Vref, less one, as the gain error. It measures at code 8, chooses the code nearest to zero error with the bank's measured step of 0.2443 % a code, and confirms it with one run at that code, or takes the run at code 8 as the confirmation where the code stays at 8. trim_mc confirms every one of its 20 samples so; the ramp and model benches take the code from the run at code 8 alone. The code is chosen at 1.2 V and 27 C and then held across supply and temperature.
 
 On silicon the residue is not a pin, so you trim from the output codes. Apply a slow ramp or a histogram input around -100 mV and +100 mV at 1.2 V and 27 C, with code 8 on the trim pins, and take the DNL of codes 96 and 160. Divide their mean by about 0.16 LSB a code to estimate the number of codes to step, apply that code, and measure again. Keep the code whose two DNL values lie nearest zero, and store it for the part. This output-code procedure was not simulated here.
 
