@@ -262,6 +262,9 @@ xl_p2eb_sub6_low_m12 tie_high p2eb tie_high tie_high sg13_lv_pmos w=0.3u l=0.13u
 xl_p2eb_sub6_low_m13 tie_high p2eb tie_high tie_high sg13_lv_pmos w=0.3u l=0.13u ng=1
 xl_p2eb_sub6_low_m14 tie_high p2eb tie_high tie_high sg13_lv_pmos w=0.3u l=0.13u ng=1
 xl_p2eb_sub6_low_m15 tie_high p2eb tie_high tie_high sg13_lv_pmos w=0.3u l=0.13u ng=1
+* Print ngspice's resource use at the end, its Newton iterations among it, for
+* tools/cost_table.py
+.option acct
 .tran 20p 440n
 .save v(p1) v(p1e) v(p2) v(p2e) i(vvddd)
 

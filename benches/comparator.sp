@@ -335,5 +335,7 @@ let power_flash_uw = -i_flash * supply / 9 * 1e6
 let tap_kick_uv = max(abs(tap_max - tap_before), abs(tap_min - tap_before)) * 1e6
 let tap_recovery_uv = abs(tap_after - tap_before) * 1e6
 print decision_ns decision_flash_ns power_subadc_uw power_flash_uw tap_kick_uv tap_recovery_uv
+* Newton iterations of every analysis of the run, for tools/cost_table.py
+rusage totiter
 .endc
 .end

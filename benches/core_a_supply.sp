@@ -42,5 +42,7 @@ let current = -i(vvdda) * 1e3
 let power = current * v(vdda)
 echo "current_ma = $&current"
 echo "power_mw = $&power"
+* Newton iterations of every analysis of the run, for tools/cost_table.py
+rusage totiter
 .endc
 .end

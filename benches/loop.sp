@@ -552,5 +552,7 @@ end
 if $cmfb_fail = 1
   quit 1
 end
+* Newton iterations of every analysis of the run, for tools/cost_table.py
+rusage totiter
 .endc
 .end

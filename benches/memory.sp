@@ -93,5 +93,7 @@ let shift_lsb = shift / lsb
 let residue_mv = r15 * 1000
 echo "residue_mv = $&residue_mv"
 echo "memory_shift_lsb = $&shift_lsb"
+* Newton iterations of every analysis of the run, for tools/cost_table.py
+rusage totiter
 .endc
 .end

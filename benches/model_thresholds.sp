@@ -239,5 +239,7 @@ if $found > 0
   print offset_flash_f2_mv offset_flash_f1_mv offset_flash_f0_mv
 end
 
+* Newton iterations of every analysis of the run, for tools/cost_table.py
+rusage totiter
 .endc
 .end

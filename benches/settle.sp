@@ -112,5 +112,7 @@ echo "output_error_minus_pct = $&output_error_minus"
 echo "error_plus_pct = $&error_plus"
 echo "error_minus_pct = $&error_minus"
 echo "error_pct = $&error"
+* Newton iterations of every analysis of the run, for tools/cost_table.py
+rusage totiter
 .endc
 .end

@@ -194,6 +194,7 @@ aout [{outputs} dvalid] [{outputs_analog} valid] fromlogic
 .control
 save {saves}
 tran 0.5n {stop:.4e} 0 5n
+rusage totiter
 set wr_singlescale
 set wr_vecnames
 wrdata logic.txt {saves}

@@ -90,7 +90,7 @@ def trim_sources(code):
         for bit, value in enumerate(trim.code_bits(code)))
 
 
-def transient_control(stop, period, columns, reltol, table, usage=False):
+def transient_control(stop, period, columns, reltol, table, usage=True):
     return f"""{spice.pacer_source(stop, period)}
 .option method=gear reltol={reltol:g} itl4=100
 .control
@@ -570,7 +570,7 @@ def noise_control():
                   f"let gain_{name} = abs(v(out{name}p,out{name}n) / v(sum{name}p))",
                   f"meas ac unity_{name} when gain_{name}=1 fall=1",
                   "destroy all"]
-    return "\n".join(lines)
+    return "\n".join(lines + ["rusage totiter"])
 
 
 def bootstrap_switch(netlist_text):

@@ -80,7 +80,7 @@ def trim_sources(code):
         for bit, value in enumerate(code_bits(code)))
 
 
-def fixture_deck(header, netlist, title, pwl_p, pwl_n, sources, stop, reltol, table, usage=False):
+def fixture_deck(header, netlist, title, pwl_p, pwl_n, sources, stop, reltol, table, usage=True):
     """Deck of the stage-1 bench, loaded by stage 2, with the given inputs and trim sources."""
     root = spice.project_root()
     period = levels.PERIOD
