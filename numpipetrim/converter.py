@@ -321,18 +321,23 @@ def power_mw(values):
     return total * 1e3
 
 
+def logical_lines(text):
+    """The lines of a netlist with each continuation (+) joined to the line it continues."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return lines
+
+
 def transistor_count(texts, top):
     """Transistors under subcircuit TOP, with every instance expanded."""
     definitions = {}
     current = None
     for text in texts:
-        lines = []
-        for line in text.splitlines():
-            if line.startswith("+") and lines:
-                lines[-1] += " " + line[1:]
-            else:
-                lines.append(line)
-        for line in lines:
+        for line in logical_lines(text):
             words = line.split()
             if not words or words[0].startswith("*"):
                 continue

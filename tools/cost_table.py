@@ -30,16 +30,6 @@ class CostError(RuntimeError):
     """The run folders don't give a cost."""
 
 
-def logical_lines(text):
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    return lines
-
-
 def deck_texts(path, skip_under, depth=0):
     """The deck at PATH as netlist texts: its top level wrapped in a subcircuit deck_top,
     its own subcircuits, and every file it includes (files under SKIP_UNDER, the kit's
@@ -51,7 +41,7 @@ def deck_texts(path, skip_under, depth=0):
         raise CostError(f"no deck or included netlist at {path}")
     top, own, texts = [], [], []
     nesting, control = 0, False
-    for line in logical_lines(path.read_text()):
+    for line in converter.logical_lines(path.read_text()):
         words = line.split()
         keyword = words[0].lower() if words else ""
         if keyword == ".control":
