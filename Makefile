@@ -50,7 +50,7 @@ ramp: all
 # Crossing conditions and whole-converter mismatch, outside CI
 CROSSING := signoff/crossing/crossing.toml
 CROSSING_CORNERS := ff_hot ff_hot_low ss_cold_high tt_low tt_high ss_bcs ff_wcs
-CROSSING_BENCHES := loop settle memory comparator clkgen
+CROSSING_BENCHES := loop settle memory comparator comparator_timing clkgen
 JOBS ?= 4
 
 crossing: all

@@ -21,3 +21,5 @@ A 50 ps step over the whole timing run also got sample 11 through, but it made e
 ## Fix
 
 A bench-only PWL source (vpace, into 1 Mohm) is idle during the search. Before the timing run, `alter` gives it breakpoints every 50 ps from 0.5 ns to 1.5 ns and from 100.5 ns to 101.5 ns, which covers both decisions. The search transients and their thresholds are unchanged, sample 11 at ff_cold completes, and the decision times come within 0.3 % of the 10 ps figures. Each run costs about 7 % more in a stand-alone timing at tt.
+
+The timing run has since moved to its own deck, comparator_timing, which runs without mismatch only, with the same pacing (run cost of the benches note). The mismatch samples run the threshold search alone, so the stall of sample 11 can no longer occur there.
