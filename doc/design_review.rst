@@ -257,8 +257,8 @@ The converter with core_a drawn and extracted was reviewed by a clean-clone CI r
    * - G6
      - The ramp's run time sat at its 45-minute limit, so on a slow day every ramp was stopped and CI failed.
      - serious
-     - The benches simulate core_a with its identical fingers joined into one device of m copies (767 transistors instead of 936, exactly the same currents and charges), the trim deck holds each point for two cycles and the search takes the run at code 8 as its confirmation where the code stays, and each bench's time-out is set from its count with room for a day three times slower than the fastest recorded. The device-iterations of the ramp fell to 0.82 of before, not to half, and those of the trim deck to 0.55. Raising the charge tolerance cut a third of the iterations but brought the "timestep too small" stops back at every setting that saved much (ramp run-time note), so the iteration budget stays open in ``signoff/pending`` with its best figure.
-     - The ramp bench prints ``iterations_per_cycle``, ``rejected_pct``, ``transistors`` and ``device_iterations`` at every corner; ``tests/test_reduce.py``.
+     - The benches simulate core_a with its identical fingers joined into one device of m copies (767 transistors instead of 936, exactly the same currents and charges), the trim deck holds each point for two cycles and the search takes the run at code 8 as its confirmation where the code stays, and each bench's time-out is set from its count with room for a day three times slower than the fastest recorded. The clock generator has one receiver a phase (38 transistors instead of 64). The ramp and model benches take the trim code from the run at code 8 alone, the model bench measures the trim weights and stages 1 and 2 in one stage-1 run (at tt its code-8 points are also the trim measurement), the settle and memory decks step at most 0.2 ns, and the comparator's threshold search spans half its former range at the same resolution (bench-cost note). The device-iterations of the ramp fell to 0.70 of before, not to half, and those of the trim deck to 0.44. Raising the charge tolerance cut a third of the iterations but brought the "timestep too small" stops back at every setting that saved much (ramp run-time note), so the iteration budget stays open in ``signoff/pending`` with its best figure.
+     - The ramp bench prints ``iterations_per_cycle``, ``rejected_pct``, ``transistors`` and ``device_iterations`` at every corner, and the model bench the counts of its front run; every ngspice run prints its Newton iterations and ``tools/cost_table.py`` sums core-minutes and device-iterations by bench from a run's folders (README's CI table); ``tests/test_reduce.py``, ``tests/test_front.py``, ``tests/test_cost_table.py``.
    * - G7
      - The model's DNL had 0.03 LSB of margin (0.47 LSB at ss_cold), and the flash offsets at their 20 mV budget gave 0.25 LSB of it alone, while the flash comparators measured -17 mV to +16 mV at 3 sigma, too close to tighten the budget.
      - moderate
@@ -272,5 +272,5 @@ The converter with core_a drawn and extracted was reviewed by a clean-clone CI r
    * - G9
      - The trim search repeated its confirming run when the chosen code was the code measured.
      - minor
-     - The run at code 8 is the confirmation when the code stays at 8.
-     - ``tests/test_trim.py`` fails if a search runs the same deck twice; ``trim_mc`` log.
+     - The run at code 8 is the confirmation when the code stays at 8. The ramp and model benches run no confirmation: they take the code from the run at code 8 and the measured step, and print the error it expects, while ``trim_mc`` keeps the full search with its confirming run.
+     - ``tests/test_trim.py`` fails if a search runs the same deck twice; ``trim_mc`` log; ramp and model bench logs.

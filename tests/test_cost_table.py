@@ -97,7 +97,9 @@ def test_bench_costs_add_runs_and_keep_faults_apart(tmp_path):
     write_run(tmp_path / "spec" / "loop" / "ss_cold", iterations="Total iterations = 300",
               stop=1000.0 + 180)
     write_run(tmp_path / "faults" / "ota_b" / "run" / "spec" / "loop" / "tt")
-    for name, when in (("patch.log.cmd", 900.0), ("patch.log", 901.0), ("build.log", 930.0)):
+    # the run's log, written to the end of the fault's run, is not part of its build
+    for name, when in (("patch.log.cmd", 900.0), ("patch.log", 901.0), ("build.log.cmd", 902.0),
+                       ("build.log", 929.0), ("run.log.cmd", 930.0), ("run.log", 2000.0)):
         (tmp_path / "faults" / "ota_b" / name).write_text("")
         os.utime(tmp_path / "faults" / "ota_b" / name, (when, when))
     table = cost_table.bench_costs(tmp_path, [Path("/pdk")])
@@ -121,3 +123,44 @@ def test_a_deck_log_without_a_count_fails(tmp_path):
     write_run(tmp_path / "spec" / "loop" / "tt", iterations="")
     with pytest.raises(CostError, match="Total iterations"):
         cost_table.bench_costs(tmp_path, [Path("/pdk")])
+
+
+def write_fault_with_removed_copy(tmp_path, copy):
+    """A fault whose run's deck includes a netlist of its patched copy COPY, which is gone."""
+    fault = tmp_path / "run" / "faults" / "tap"
+    write_run(tmp_path / "run" / "spec" / "model" / "tt")
+    write_run(fault / "run" / "spec" / "model" / "tt")
+    deck = fault / "run" / "spec" / "model" / "tt" / "run.sp"
+    deck.write_text(DECK.replace(".include cells.spice", f".include {copy}/spice/cells.spice"))
+    (fault / "patch.log.cmd").write_text(f"cd {copy} && patch -p1 -i tap.patch\n")
+    (fault / "run.log.cmd").write_text(f"cd {copy} && signoff run x.toml\n")
+    return fault
+
+
+def test_a_removed_copy_is_read_from_the_project_and_said(tmp_path):
+    copy = tmp_path / "gone" / "proj"
+    write_fault_with_removed_copy(tmp_path, copy)
+    project = tmp_path / "proj"
+    (project / "spice").mkdir(parents=True)
+    (project / "spice" / "cells.spice").write_text(CELLS)
+    stand_ins = set()
+    table = cost_table.bench_costs(tmp_path / "run", [Path("/pdk")], project, stand_ins)
+    # the same 10 transistors as the run outside the fault, times 1200 iterations
+    assert table[("tap", "model")][3] == 12000
+    assert table[("", "model")][3] == 12000
+    assert stand_ins == {"tap"}
+
+
+def test_a_removed_copy_without_a_project_file_fails(tmp_path):
+    write_fault_with_removed_copy(tmp_path, tmp_path / "gone" / "proj")
+    (tmp_path / "proj").mkdir()
+    with pytest.raises(CostError, match="cells.spice"):
+        cost_table.bench_costs(tmp_path / "run", [Path("/pdk")], tmp_path / "proj", set())
+
+
+def test_a_fault_without_its_copy_named_fails(tmp_path):
+    fault = write_fault_with_removed_copy(tmp_path, tmp_path / "gone" / "proj")
+    (fault / "patch.log.cmd").write_text("patch -p1 -i tap.patch\n")
+    (fault / "run.log.cmd").write_text("signoff run x.toml\n")
+    with pytest.raises(CostError, match="patched copy"):
+        cost_table.bench_costs(tmp_path / "run", [Path("/pdk")], tmp_path / "proj", set())

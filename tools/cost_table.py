@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Core-minutes and device-iterations by bench, from the run folders of one signoff run.
 
-    python3 tools/cost_table.py build/signoff/numpipetrim
+    python3 tools/cost_table.py build/signoff/numpipetrim [PROJECT]
 
 A bench's run folder (spec/BENCH/RUN, and FAULT/run/spec/BENCH/RUN under faults/) holds the
 command line that started it (a *.cmd file, written first) and all that the run wrote. Its
@@ -12,6 +12,11 @@ which counts every analysis of the run), and its transistors are counted from th
 netlists it includes, each instance of a subcircuit expanded. Device-iterations are the sum
 over the decks of iterations times transistors. A run folder without its *.cmd file, or a
 deck whose log has no count, stops the table.
+
+A planted fault runs in a patched copy of the project, which signoff removes after the run, so
+a fault's decks include netlists that are gone. Those are counted from the same paths in
+PROJECT (default: the project that holds this tool), unpatched, and the table says so; a patch
+that adds or removes transistors would be miscounted there.
 """
 
 import os
@@ -24,16 +29,19 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from numpipetrim import converter  # noqa: E402
 
 ITERATIONS = re.compile(r"^\s*Total iterations\s*=\s*(\S+)\s*$", re.M)
+COPY = re.compile(r"^cd (\S+) &&", re.M)
 
 
 class CostError(RuntimeError):
     """The run folders don't give a cost."""
 
 
-def deck_texts(path, skip_under, depth=0):
+def deck_texts(path, skip_under, depth=0, moved=None):
     """The deck at PATH as netlist texts: its top level wrapped in a subcircuit deck_top,
     its own subcircuits, and every file it includes (files under SKIP_UNDER, the kit's
-    models, left out)."""
+    models, left out). MOVED maps a removed copy's root to the folder whose files stand in
+    for it; each stand-in used is added to MOVED["used"]."""
+    moved = {} if moved is None else moved
     path = Path(path)
     if depth > 10:
         raise CostError(f"{path}: includes nest too deep")
@@ -56,8 +64,9 @@ def deck_texts(path, skip_under, depth=0):
             included = Path(words[1].strip("'\""))
             if not included.is_absolute():
                 included = path.parent / included
+            included = stand_in(included, moved)
             if not any(str(included).startswith(str(base)) for base in skip_under):
-                texts += deck_texts(included, skip_under, depth + 1)
+                texts += deck_texts(included, skip_under, depth + 1, moved)
             continue
         if keyword == ".subckt":
             nesting += 1
@@ -72,8 +81,30 @@ def deck_texts(path, skip_under, depth=0):
     return ["\n".join(own)] + texts
 
 
-def deck_transistors(path, skip_under):
-    return converter.transistor_count(deck_texts(path, skip_under), "deck_top")
+def stand_in(path, moved):
+    """PATH, or where a removed copy's file is, the same path under the folder standing in."""
+    if path.exists():
+        return path
+    for root, project in moved.items():
+        if root == "used":
+            continue
+        if str(path).startswith(root.rstrip("/") + "/"):
+            moved.setdefault("used", set()).add(root)
+            return Path(project) / Path(path).relative_to(root)
+    return path
+
+
+def copy_root(fault):
+    """Root of the patched copy that a fault folder's commands ran in ("cd ROOT && ...")."""
+    for command in sorted(Path(fault).glob("*.cmd")):
+        found = COPY.search(command.read_text(errors="replace"))
+        if found:
+            return found.group(1)
+    raise CostError(f"{fault}: no command names the patched copy it ran in")
+
+
+def deck_transistors(path, skip_under, moved=None):
+    return converter.transistor_count(deck_texts(path, skip_under, moved=moved), "deck_top")
 
 
 def iterations(log):
@@ -100,7 +131,7 @@ def run_folders(bench_folder):
     return folders
 
 
-def run_cost(folder, skip_under):
+def run_cost(folder, skip_under, moved=None):
     """Core-minutes, Newton iterations and device-iterations of one run folder."""
     folder = Path(folder)
     start = min(path.stat().st_mtime for path in folder.glob("*.cmd"))
@@ -113,38 +144,43 @@ def run_cost(folder, skip_under):
             continue
         count = iterations(log)
         total_iterations += count
-        device_iterations += count * deck_transistors(deck, skip_under)
+        device_iterations += count * deck_transistors(deck, skip_under, moved)
     return (end - start) / 60.0, total_iterations, device_iterations
 
 
-def bench_costs(run, skip_under):
-    """{(fault or '', bench): [runs, core-minutes, iterations, device-iterations]}."""
+def bench_costs(run, skip_under, project=None, stand_ins=None):
+    """{(fault or '', bench): [runs, core-minutes, iterations, device-iterations]}. A fault's
+    removed copy is read from PROJECT; the copies that were, go into the set STAND_INS."""
     run = Path(run)
-    roots = [("", run / "spec")]
+    roots = [("", run / "spec", {})]
     table = {}
     if (run / "faults").is_dir():
         for fault in sorted(folder for folder in (run / "faults").iterdir() if folder.is_dir()):
             if not (fault / "run" / "spec").is_dir():
                 raise CostError(f"{fault}: no run/spec folder")
-            roots.append((fault.name, fault / "run" / "spec"))
-            # the patched copy's build, before its runs
+            roots.append((fault.name, fault / "run" / "spec",
+                          {copy_root(fault): project} if project else {}))
+            # the patched copy's build, from its first command (the patch) to its last (the
+            # run, which starts when the build has ended; its log grows to the run's end)
             commands = list(fault.glob("*.cmd"))
-            if not commands:
-                raise CostError(f"{fault}: no *.cmd file, so no start time")
+            if len(commands) < 2:
+                raise CostError(f"{fault}: fewer than two *.cmd files, so no build time")
             start = min(path.stat().st_mtime for path in commands)
-            end = max(path.stat().st_mtime for path in fault.glob("*.log"))
+            end = max(path.stat().st_mtime for path in commands)
             table[(fault.name, "patch and build")] = [1, (end - start) / 60.0, 0, 0]
     if not (run / "spec").is_dir():
         raise CostError(f"no spec folder in {run}")
-    for fault, root in roots:
+    for fault, root, moved in roots:
         for bench in sorted(folder for folder in root.iterdir() if folder.is_dir()):
             entry = table.setdefault((fault, bench.name), [0, 0.0, 0, 0])
             for folder in run_folders(bench):
-                minutes, count, devices = run_cost(folder, skip_under)
+                minutes, count, devices = run_cost(folder, skip_under, moved)
                 entry[0] += 1
                 entry[1] += minutes
                 entry[2] += count
                 entry[3] += devices
+        if stand_ins is not None and moved.get("used"):
+            stand_ins.add(fault)
     return table
 
 
@@ -161,12 +197,17 @@ def markdown(table):
 
 
 def main(argv):
-    if len(argv) != 2:
+    if len(argv) not in (2, 3):
         print(__doc__.strip().splitlines()[2].strip(), file=sys.stderr)
         return 2
     skip = [Path(os.environ.get("PDK_ROOT", "/opt/pdk"))]
+    project = Path(argv[2]) if len(argv) == 3 else Path(__file__).resolve().parent.parent
+    stand_ins = set()
     try:
-        print(markdown(bench_costs(argv[1], skip)))
+        print(markdown(bench_costs(argv[1], skip, project, stand_ins)))
+        for fault in sorted(stand_ins):
+            print(f"\nThe runs under the fault {fault} included netlists of its patched copy, "
+                  f"which is removed; they were counted from {project}, unpatched.")
     except (CostError, converter.RampError, OSError) as error:
         print(f"cost_table: {error}", file=sys.stderr)
         return 1
