@@ -263,7 +263,7 @@ The converter with core_a drawn and extracted was reviewed by a clean-clone CI r
      - The model's DNL had 0.03 LSB of margin (0.47 LSB at ss_cold), and the flash offsets at their 20 mV budget gave 0.25 LSB of it alone, while the flash comparators measured -17 mV to +16 mV at 3 sigma, too close to tighten the budget.
      - moderate
      - The flash comparators have preamplifier pairs of 19.2 um by 2 um (four times the area, same W/L) and StrongARM devices eight times as wide, with the same transistor count and strobe load (flash offset note). The flash rows are 10 mV and the model takes 10 mV as the flash budget. Each flash input loads OTA C with more capacitance (334 fF at zero input against 109 fF), and ota_c_pm fell by about 7 degrees to 66.2 degrees at ff_cold.
-     - Comparator bench at four corners, rows ``comparator_offset_flash_f2``, ``_f1`` and ``_f0`` at 10 mV; ``model_dnl`` at four corners (0.312 LSB in run V); ``tests/test_comparator_sizes.py``; crossing runs of the comparator and loop benches.
+     - Comparator bench at four corners, rows ``comparator_offset_flash_f2``, ``_f1`` and ``_f0`` at 10 mV; ``model_dnl`` at four corners (0.3121 LSB in runs V and AA); ``tests/test_comparator_sizes.py``; crossing runs of the comparator and loop benches.
    * - G8
      - The model agreement was met by construction, since every ramp sample sits at a code centre.
      - moderate

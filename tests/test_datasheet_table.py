@@ -53,3 +53,13 @@ def test_missing_or_garbled_values_fail(tmp_path):
     bad.write_text("name,value\npm,1\n")
     with pytest.raises(datasheet_table.TableError):
         datasheet_table.read_values(bad)
+
+
+def test_every_bench_of_the_configuration_has_a_source():
+    # make plots stops on a row whose bench has no source, which CI does not run
+    import tomllib
+    root = Path(__file__).resolve().parent.parent
+    with open(root / "signoff" / "numpipetrim.toml", "rb") as handle:
+        benches = [bench["name"] for bench in tomllib.load(handle)["bench"]]
+    assert "comparator_timing" in benches
+    assert [name for name in benches if name not in datasheet_table.SOURCES] == []

@@ -17,6 +17,7 @@ SOURCES = {
     "trim_mc": "transistors, core_a extracted",
     "trim_steps": "transistors, core_a extracted",
     "comparator": "schematic",
+    "comparator_timing": "schematic",
     "clkgen": "schematic with estimated loads",
     "model": "model, block runs at the corner",
     "logic": "Icarus",

@@ -14,20 +14,20 @@ One fully differential two-stage Miller OTA serves two consecutive stages. It am
 
 ## Results
 
-The figures of every row at every corner, power by supply, the noise estimate, the trim procedure and what was not verified are in `doc/datasheet.md`. They come from run V, `.ci/run` on a clean clone of commit 999ab64 with an empty HOME, which ended `SIGNOFF PASS core_a` and `SIGNOFF PASS numpipetrim`: every one of the 32 items of the numpipetrim spec check passed and all three planted faults were caught. The ramp converts all 128 samples to the ideal code at every corner with core_a extracted, the model agrees with it on every code, every stage decision that differs is within a comparator's offset budget of its threshold, and the stage-1 residues agree within 0.011 LSB. The model's DNL is at most 0.312 LSB with no missing code, every phase margin is at least 64.6 degrees, the trim bank steps by 0.2275 % to 0.2551 % a code, and the correction logic routes with no violation and positive slack at both corners. The crossing conditions and the whole converter under mismatch, which CI does not run, are in `doc/notes/crossing-runs.md`. Run W, `.ci/run` on a clean clone of commit a32c2b9, whose product and benches differ from run V's only by unused names, again ended SIGNOFF PASS for both configurations, with the same ramp counts and model DNL, in 30 minutes and 176 CPU minutes.
+The figures of every row at every corner, power by supply, the noise estimate, the trim procedure and what was not verified are in `doc/datasheet.md`. They come from run AA, `.ci/run` on a clean clone of commit 536a8f9 with an empty HOME, which ended `SIGNOFF PASS core_a` and `SIGNOFF PASS numpipetrim`: every one of the 32 items of the numpipetrim spec check passed and all three planted faults were caught. The ramp converts all 128 samples to the ideal code at every corner with core_a extracted, the model agrees with it on every code, every stage decision that differs is within a comparator's offset budget of its threshold, and the stage-1 residues agree within 0.0114 LSB. The model's DNL is at most 0.3121 LSB with no missing code, every phase margin is at least 64.6 degrees, the trim bank steps by 0.2275 % to 0.2551 % a code, and the correction logic routes with no violation and positive slack at both corners. The crossing conditions and the whole converter under mismatch, which CI does not run, are in `doc/notes/crossing-runs.md`. Run Z, `.ci/run` on a clean clone of commit d010c10, before the comparator's timing run had a deck of its own, also ended SIGNOFF PASS for both configurations, with the same ramp counts and model DNL, in 28 minutes and 167 core-minutes.
 
 core_a (OTA A, its sharing switches, the stage-1 summing-node switches and the common-centroid stage-1 array with the trim bank) is drawn in Magic and passes DRC, LVS and extraction in `signoff run signoff/core_a.toml` (72,144 um2, OTA A 1.29 mW at tt). Its summing-node trunks are shielded from the trim plates, so no plate couples more than 0.08 fF to the other side's summing node (`doc/notes/core_a-trim-coupling.md`). Every bench simulates its extraction (capacitance only), with the identical parallel fingers that Magic writes one by one joined into devices of m copies by `layout/reduce.py`, which keeps their currents and charges exactly. The other cells are schematics with estimated wire loads. The layout is shown in `doc/core_a.png` and described in `doc/notes/core_a-layout.md`.
 
-| Ramp run cost in run V | tt | ss_cold | ss_hot | ff_cold | Plan's budget |
+| Ramp run cost in run AA | tt | ss_cold | ss_hot | ff_cold | Plan's budget |
 |---|---|---|---|---|---|
 | Newton iterations a cycle | 1159 | 1162 | 1108 | 1231 | 800 |
 | rejected timepoints (%) | 14.5 | 13.8 | 14.4 | 16.4 | 10 |
 | transistors evaluated | 745 | 745 | 745 | 745 | 940 |
 | device-iterations of the whole ramp | 1.23e8 | 1.23e8 | 1.17e8 | 1.30e8 | 1.0e8 |
 | reltol that completed | 1e-3 | 1e-3 | 1e-3 | 1e-3 | |
-| CPU minutes, trim search (and at tt the model's block runs) included | 18.3 | 14.9 | 14.2 | 16.0 | |
+| CPU minutes, trim run at code 8 (and at tt the model's block runs) included | 15.6 | 12.9 | 12.6 | 13.3 | |
 
-Against the clean-clone run of commit 5c0f20a (1.74e8 device-iterations at tt), the joined fingers, the clock generator of one receiver a phase and the two-cycle trim points took the ramp to 0.70 of its cost and the stage-1 trim deck to 0.44. The iteration, rejection and device-iteration budgets are still not met and stay in `signoff/pending` with their best figure (`doc/notes/ramp-runtime.md`, `doc/notes/clocking-solver-cost.md`). The ramp bench's time-out is 60 minutes, a little over three times its 18.3 minutes at tt in run V.
+Against the clean-clone run of commit 5c0f20a (1.74e8 device-iterations at tt), the joined fingers, the clock generator of one receiver a phase and the two-cycle trim points took the ramp to 0.70 of its cost and the stage-1 trim deck to 0.44. The iteration, rejection and device-iteration budgets are still not met and stay in `signoff/pending` with their best figure (`doc/notes/ramp-runtime.md`, `doc/notes/clocking-solver-cost.md`). The ramp bench's time-out is 60 minutes, more than three times its 15.6 minutes at tt in run AA, the fastest recorded, and three times the 18.6 minutes of run Z on a slower day.
 
 ## Set-up and use
 
@@ -60,26 +60,22 @@ make crossing
 make mismatch
 ```
 
-In run V, `.ci/run` took 31 minutes on eight cores and 175 CPU minutes. Each simulation runs on one thread, so the core-minutes below are the summed run times of each bench's runs, taken from the times of their run folders.
+In run AA, `.ci/run` took 24 minutes on eight cores and 138 CPU minutes. Each simulation runs on one thread, so the core-minutes below are the summed run times of each bench's runs, taken from the times of their run folders, and the device-iterations are the Newton iterations that every ngspice run prints times the transistors of its netlist, both by `python3 tools/cost_table.py build/signoff/numpipetrim` on that run's folders. The table is that output grouped by the plan's simulation-time table, with core_a's times from its own sign-off report.
 
-| Bench | Runs | Core-minutes in run V |
-|---|---|---|
-| ramp (trim search and whole converter, model block runs at tt) | 4 corners | 63.8 |
-| trim_mc | 20 mismatch samples | 21.6 |
-| comparator | 20 samples and a nominal run at each of 4 corners | 18.2 |
-| model (block runs and model) | 4 corners | 16.7 |
-| settle | 4 corners | 11.2 |
-| memory | 4 corners | 9.5 |
-| loop | 4 corners | 5.4 |
-| clkgen | 4 corners | 3.4 |
-| trim_steps | tt | 1.2 |
-| flow (OpenROAD on 2 threads) | | 1.1 |
-| logic | | under 0.1 |
-| planted faults (loop and model at 4 corners each, logic) | | 23.7 |
-| core_a: DRC, LVS, extraction, supply bench, planted layout fault | | under 0.5 |
-| in all | | about 176 |
+| Bench | Runs | Core-minutes in run AA | Device-iterations | Plan's core-minutes |
+|---|---|---|---|---|
+| ramp (trim run at code 8 and whole converter, model block runs at tt) | 4 corners | 54.5 | 5.51e8 | 60 |
+| trim_mc | 20 mismatch samples | 18.9 | 2.05e8 | 25 |
+| comparator (threshold search) and comparator_timing | 20 samples and a nominal timing run at each of 4 corners | 8.6 | 8.82e7 | 12 |
+| loop, settle, memory, clkgen | 4 corners each | 19.9 | 2.07e8 | 25 |
+| model (block runs and model) | 4 corners | 15.3 | 1.46e8 | 12 |
+| trim_steps | tt | 1.3 | 1.50e7 | 4 |
+| planted faults (model and loop at 4 corners each, logic) | | 18.6 | 1.71e8 | 20 |
+| flow (OpenROAD on 2 threads), logic | | 1.0 | | |
+| core_a: DRC, LVS, extraction, supply bench, planted layout fault | | under 0.5 | | |
+| in all | | about 139 | 1.38e9 | about 170 |
 
-This is above the plan's 170 core-minutes for the fastest recorded day, and stays in `signoff/pending`. On two cores it would take about 90 minutes.
+This is within the plan's 170 core-minutes. The model bench is over its share and stays in `signoff/pending` with the ramp's counts. On a day three times slower the same run would take about 72 minutes on eight cores, and on two cores about 70 minutes on a day like run AA's; both are estimates from run AA's times, and neither was run. The planted fault model_flash_tap runs in a patched copy that signoff removes afterwards, so its transistors were counted from the unpatched netlists, which the patch, a moved ladder tap, leaves with the same transistors.
 
 ## Macro ports
 
@@ -112,7 +108,7 @@ p1 is high while clk is high and p2 while clk is low. The early phases p1e and p
 | flow | OpenROAD flow configuration and constraints of the correction logic |
 | benches | ngspice decks and command benches of `signoff` |
 | numpipetrim | Python trim procedure, ramp judgement, the model's parameter runs and its measurements |
-| tools | crossing table, datasheet table and plots |
+| tools | crossing table, datasheet table, plots and the cost table of a sign-off run |
 | signoff | sign-off configurations of the converter and of core_a, the locked limits, the crossing configuration and the pending list |
 | tests | pytest cases, the Icarus bench of the correction logic, planted faults |
 | doc | design review, notes on design failures, the core_a layout plot |

@@ -39,7 +39,7 @@ The input is sampled by bootstrapped NMOS switches directly onto the stage-1 cap
 | d and valid | registered on the rise of clk, 4 cycles after the sample |
 | start-up | correct codes within 10 clock cycles of a supply ramp with every capacitor discharged |
 
-The decision times are the spread over every raw edge of the whole-converter ramp of run V at the slow corners (latest) and the fast corner (earliest). The correction logic's constraints take them as input delays from an earlier run, as its section says. After rst_n is released, valid rises on the fourth rising edge of clk, and the codes before it must be discarded.
+The decision times are the spread over every raw edge of the whole-converter ramp of run AA at the slow corners (latest) and the fast corner (earliest). The correction logic's constraints take them as input delays from an earlier run, as its section says. After rst_n is released, valid rises on the fourth rising edge of clk, and the codes before it must be discarded.
 
 ## Operating conditions
 
@@ -55,7 +55,7 @@ CI judges every row at four corners: tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, w
 
 ## Specified figures
 
-Every figure below comes from run V, `.ci/run` on a clean clone of commit 999ab64 (`signoff run signoff/numpipetrim.toml`, SIGNOFF PASS, with every row met and every planted fault caught), and the table is the output of `tools/datasheet_table.py` on that run's values (`make plots RUN=...`, which also writes it to `doc/plots/figures.md`). "core_a extracted" means that the drawn core (OTA A, its sharing switches, the stage-1 summing-node switches and the stage-1 capacitor array with the trim bank) is simulated from its capacitance extraction and every other cell from its schematic with estimated wire loads. A comparator row gives the mean minus and plus 3 sigma of 20 mismatch samples, and a trim row the range over 20 mismatch samples at tt. The model rows are the real-number model with the parameters of that corner's block runs, every random part at 3 sigma or its budget with the sign that gives the largest DNL. Every row is met.
+Every figure below comes from run AA, `.ci/run` on a clean clone of commit 536a8f9 with an empty HOME (`signoff run signoff/numpipetrim.toml`, SIGNOFF PASS, with every row met and every planted fault caught), and the table is the output of `tools/datasheet_table.py` on that run's values (`make plots RUN=...`, which also writes it to `doc/plots/figures.md`). "core_a extracted" means that the drawn core (OTA A, its sharing switches, the stage-1 summing-node switches and the stage-1 capacitor array with the trim bank) is simulated from its capacitance extraction and every other cell from its schematic with estimated wire loads. A comparator row gives the mean minus and plus 3 sigma of 20 mismatch samples, and a trim row the range over 20 mismatch samples at tt. The model rows are the real-number model with the parameters of that corner's block runs, every random part at 3 sigma or its budget with the sign that gives the largest DNL. Every row is met.
 
 | Row | Limit | Unit | tt | ss_cold | ss_hot | ff_cold | Source |
 |---|---|---|---|---|---|---|---|
@@ -68,13 +68,13 @@ Every figure below comes from run V, `.ci/run` on a clean clone of commit 999ab6
 | ota_b_pm | ≥ 55 | deg | 83.94 | 95.68 | 83.33 | 83.68 | transistors, core_a extracted |
 | ota_c_pm | ≥ 55 | deg | 67.54 | 77.55 | 67.26 | 66.21 | transistors, core_a extracted |
 | cmfb_pm | ≥ 55 | deg | 98.72 | 100.8 | 99.68 | 98 | transistors, core_a extracted |
-| residue_settling | ≤ 0.1 | % | 0.0003693 | 0.01069 | 0.0005985 | 0.0002689 | transistors, core_a extracted |
+| residue_settling | ≤ 0.1 | % | 0.0003581 | 0.01073 | 0.0005985 | 0.0002689 | transistors, core_a extracted |
 | gain_error_trimmed | ≤ 0.15 | % | 0.0199 to 0.1201 | not judged | not judged | not judged | transistors, core_a extracted, 20 mismatch samples |
 | gain_error_untrimmed (stretch) | none | % | 0.0668 to 0.2683 | not judged | not judged | not judged | transistors, core_a extracted, 20 mismatch samples |
 | model_dnl | ≤ 0.5 | LSB | 0.3121 | 0.3119 | 0.3119 | 0.312 | model, block runs at the corner |
 | model_missing_codes | ≤ 0 | codes | 0 | 0 | 0 | 0 | model, block runs at the corner |
-| model_sndr (stretch) | ≥ 46 | dB | 48.1 | 48.03 | 48.09 | 48.17 | model, block runs at the corner |
-| model_sfdr (stretch) | ≥ 54 | dB | 68.74 | 69.12 | 68.41 | 68.9 | model, block runs at the corner |
+| model_sndr (stretch) | ≥ 46 | dB | 48.11 | 48.05 | 48.09 | 48.18 | model, block runs at the corner |
+| model_sfdr (stretch) | ≥ 54 | dB | 68.77 | 69.23 | 68.41 | 69.08 | model, block runs at the corner |
 | logic_bench | ≤ 0 | samples | 0 | not judged | not judged | not judged | Icarus |
 | logic_reset | ≤ 0 | bits | 0 | not judged | not judged | not judged | Icarus |
 | flow_setup | ≥ 0 | ns | 29.24 | not judged | not judged | not judged | OpenROAD, sg13g2_stdcell |
@@ -91,15 +91,15 @@ Every figure below comes from run V, `.ci/run` on a clean clone of commit 999ab6
 | stage2_sample_delay | ≥ 42 | ns | 45.26 | 44.87 | 44.87 | 45.56 | schematic with estimated loads |
 | trim_step_min | ≥ 0.15 | % | 0.2275 | not judged | not judged | not judged | transistors, core_a extracted |
 | trim_step_max | ≤ 0.3 | % | 0.2551 | not judged | not judged | not judged | transistors, core_a extracted |
-| memory_stage1 | ≤ 0.1 | LSB | 0.01454 | 0.04863 | 0.02333 | 0.007622 | transistors, core_a extracted |
+| memory_stage1 | ≤ 0.1 | LSB | 0.01447 | 0.04869 | 0.02332 | 0.007632 | transistors, core_a extracted |
 | model_decisions | ≤ 0 | decisions | 0 | not judged | not judged | not judged | transistors, core_a extracted |
-| model_residue | ≤ 0.1 | LSB | 0.0113 | not judged | not judged | not judged | transistors, core_a extracted |
+| model_residue | ≤ 0.1 | LSB | 0.0114 | not judged | not judged | not judged | transistors, core_a extracted |
 
 The whole-converter ramp chose trim code 9 at every corner and converted every one of its 128 samples, each at the centre of a code, to the ideal code. The model, run on the same samples with the parameters of the typical block runs and no noise, gave the same 128 codes. Of its stage decisions, 20 differ from those of the transistors, each where the model's input to that stage lies within the comparator's offset budget of its threshold, and its stage-1 residue agrees within 0.071 mV.
 
 ## Power
 
-Power of the transistor circuit during the typical ramp (run V, tt, 1.2 V, 27 C), by supply, with the correction logic from its flow:
+Power of the transistor circuit during the typical ramp (run AA, tt, 1.2 V, 27 C), by supply, with the correction logic from its flow:
 
 | Source | Power (mW) | What draws it |
 |---|---|---|
@@ -110,17 +110,17 @@ Power of the transistor circuit during the typical ramp (run V, tt, 1.2 V, 27 C)
 | correction logic | 0.033 | routed sg13g2_stdcell netlist, typical Liberty, activity of the logic bench |
 | in all | 2.703 | against 7 mW |
 
-OTA A with its bias draws 1.29 mW from vdda at tt (core_a's own row in run V, static in the stage-2 amplifying phase). At the other corners the transistor circuit draws 2.234 mW (ss_cold), 2.199 mW (ss_hot) and 3.224 mW (ff_cold). The references see only the switched charge of the DACs, but every bench drives them through 10 ohm from ideal sources, so your reference buffers must settle that charge within a phase.
+OTA A with its bias draws 1.29 mW from vdda at tt (core_a's own row in run AA, static in the stage-2 amplifying phase). At the other corners the transistor circuit draws 2.234 mW (ss_cold), 2.199 mW (ss_hot) and 3.224 mW (ff_cold). The references see only the switched charge of the DACs, but every bench drives them through 10 ohm from ideal sources, so your reference buffers must settle that charge within a phase.
 
 ## Area
 
-core_a, the only drawn part, covers 72,144 um2 (run V, `signoff run signoff/core_a.toml`, SIGNOFF PASS with zero DRC errors and an LVS match). The correction logic was placed on a 134.5 um square die by its flow at 25 % utilization. The other cells are not drawn, so the area of the whole macro is not known.
+core_a, the only drawn part, covers 72,144 um2 (run AA, `signoff run signoff/core_a.toml`, SIGNOFF PASS with zero DRC errors and an LVS match). The correction logic was placed on a 134.5 um square die by its flow at 25 % utilization. The other cells are not drawn, so the area of the whole macro is not known.
 
 ## Gain trim
 
-The stage-1 gain sets the residue gap at the two stage-1 transitions (inputs of -100 mV and +100 mV, between codes 95 and 96 and between codes 159 and 160). A gain error e of stage 1 moves that transition by e times 200 mV at the input, which is 64 e LSB, so 0.15 % of gain error is about 0.1 LSB of DNL at those codes. Capacitor mismatch gave gain errors of 0.067 % to 0.268 % at code 8 over the 20 mismatch samples of run V, and the trim bank takes them back in steps of 0.2275 % to 0.2551 % (about 0.16 LSB at those codes).
+The stage-1 gain sets the residue gap at the two stage-1 transitions (inputs of -100 mV and +100 mV, between codes 95 and 96 and between codes 159 and 160). A gain error e of stage 1 moves that transition by e times 200 mV at the input, which is 64 e LSB, so 0.15 % of gain error is about 0.1 LSB of DNL at those codes. Capacitor mismatch gave gain errors of 0.067 % to 0.268 % at code 8 over the 20 mismatch samples of run AA, and the trim bank takes them back in steps of 0.2275 % to 0.2551 % (about 0.16 LSB at those codes).
 
-The bank's weights on the extraction at tt (`trim_steps` in run V) are below. Each is a little over its drawn share (the unit over Cf is 0.2166 %), because each plate's wiring also couples to its own summing node, and the four add up linearly within 0.0001 %.
+The bank's weights on the extraction at tt (`trim_steps` in run AA) are below. Each is a little over its drawn share (the unit over Cf is 0.2166 %), because each plate's wiring also couples to its own summing node, and the four add up linearly within 0.0001 %.
 
 | Bit | Weight | Weight a unit |
 |---|---|---|
@@ -144,11 +144,11 @@ On silicon the residue is not a pin, so you trim from the output codes. Apply a 
 
 ## Noise
 
-The noise figures are estimates. ngspice has no periodic noise analysis and its devices are silent in transient, so the model bench runs .noise on each stage's sampling network with its switches on, and on each OTA open loop, and gives the model a sampled noise at each stage input from those runs (the noise parameters in the model note). At tt the model bench of run V gave 65 uV rms at the stage-1 input and 441 uV, 458 uV, 616 uV, 631 uV and 862 uV at the inputs of stages 2 to 6. Divided by the gain of 2 of each stage ahead, they sum to about 0.27 mV rms at the converter input (0.087 LSB), which is under a third of the quantization noise of 0.9 mV rms. Stage 2 contributes most, because its 250 fF capacitors and the noise of OTA A both count there. The transistor ramp carries no noise, so the model is compared with it without noise.
+The noise figures are estimates. ngspice has no periodic noise analysis and its devices are silent in transient, so the model bench runs .noise on each stage's sampling network with its switches on, and on each OTA open loop, and gives the model a sampled noise at each stage input from those runs (the noise parameters in the model note). At tt the model bench of run AA gave 65 uV rms at the stage-1 input and 441 uV, 458 uV, 616 uV, 631 uV and 862 uV at the inputs of stages 2 to 6. Divided by the gain of 2 of each stage ahead, they sum to about 0.27 mV rms at the converter input (0.087 LSB), which is under a third of the quantization noise of 0.9 mV rms. Stage 2 contributes most, because its 250 fF capacitors and the noise of OTA A both count there. The transistor ramp carries no noise, so the model is compared with it without noise.
 
 ## Correction logic
 
-The correction logic (rtl/correction.sv) takes odd stages and the flash on the rising edge of clk and even stages on the falling edge, half a cycle after each decision, aligns them and adds them with one bit of overlap. The sum cannot exceed 255, so the clip at the output never acts. In run V:
+The correction logic (rtl/correction.sv) takes odd stages and the flash on the rising edge of clk and even stages on the falling edge, half a cycle after each decision, aligns them and adds them with one bit of overlap. The sum cannot exceed 255, so the clip at the output never acts. In run AA:
 
 | Check | Result |
 |---|---|
@@ -159,11 +159,11 @@ The correction logic (rtl/correction.sv) takes odd stages and the flash on the r
 | detailed-route violations | 0 |
 | power, typical corner | 0.033 mW |
 
-The raw inputs are constrained by the decision times of the clean-clone CI run of commit 983020e (latest 1.602 ns after the fall of clk). Run V measured at most 1.247 ns (ss_cold), inside that constraint.
+The raw inputs are constrained by the decision times of the clean-clone CI run of commit 983020e (latest 1.602 ns after the fall of clk). Run AA measured at most 1.247 ns (ss_cold), inside that constraint.
 
 ## Plots
 
-Each plot was drawn by `make plots RUN=... MODEL_CORNER=tt` (tools/plots.py) from the run folders of run V.
+Each plot was drawn by `make plots RUN=... MODEL_CORNER=tt` (tools/plots.py) from the run folders of run AA.
 
 | Plot | Shows | Source |
 |---|---|---|
@@ -181,10 +181,10 @@ The loop gain falls below about 100 kHz because the bench closes a DC path that 
 - The noise figures are estimates from .noise, as described above. No transient noise was simulated on transistors.
 - The model's random parts (comparator offsets at their budgets, capacitor ratio errors at 3 sigma) take signs from a search for the largest DNL, which is not a proof of the worst combination.
 - Only core_a is drawn. The other cells are schematics with estimated wire loads, and no layout of the whole macro, its area or its pins exists. The extraction of core_a is of capacitance only.
-- The clock generator and comparator rows come from the schematic. The crossing conditions of the comparator and clock benches were run on the schematic only, and the whole-converter mismatch ramps were run on older cells (crossing-run note).
+- The clock generator and comparator rows come from the schematic. The crossing conditions of the comparator and clock benches were run on the schematic only, and the whole-converter mismatch ramps were run on older cells (crossing-run note). The crossing runs were not repeated since the comparator's timing run moved to a deck of its own, which gave the same comparator rows at the four corners in run AA as the single deck in run V.
 - The production trim from output codes, above, was not simulated.
 - The references, vcm, vcmi and ibias come from ideal sources through a series resistance in every bench. No reference buffer is part of the macro.
 - The correction logic assumes that rst_n is released synchronously to a rising edge of clk. Its power is at the typical Liberty corner.
 - The flash offset at ff, 1.08 V and 85 C has 0.6 mV of margin to its 10 mV budget over 20 samples (crossing-run note), and more seeds were not run there.
-- The ramp's run-cost budgets (800 Newton iterations and 10 % rejected timepoints a cycle, 1.0e8 device-iterations), the model bench's 3-minute budget and the plan's 170 CI core-minutes are not met, and stay in the pending list.
+- The ramp's run-cost budgets (800 Newton iterations and 10 % rejected timepoints a cycle, 1.0e8 device-iterations) and the model bench's 3-minute budget are not met, and stay in the pending list. The whole CI took 138 core-minutes in run AA, within the plan's 170.
 - The clock generator's rising phase edges take 0.35 ns at tt and 0.60 ns at ss_cold from 10 % to 90 % (clock generator timepoints note). Every bench runs with them, but no bench isolates their effect on the switches.

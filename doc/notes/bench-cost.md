@@ -1,6 +1,6 @@
 # Run cost of the benches beside the ramp
 
-The plan's simulation-time table gives each run of CI a share of about 170 core-minutes on the fastest recorded day. In run W (`.ci/run` on a clean clone of commit a32c2b9) CI took 176 CPU minutes: the comparator bench 18.2 against its 12, the model bench 16.7 against 12, loop, settle, memory and clkgen 29.5 against 25, and the planted faults 23.7 against 20 (run V's table, whose counts run W repeated). In run Z (`.ci/run` on a clean clone of commit d010c10, SIGNOFF PASS for both configurations, 28 minutes on eight cores) `tools/cost_table.py` gave 167.3 core-minutes: the ramp 65.0 against its 60, trim_mc 23.4 against 25, the comparator bench 17.4 against 12, the model bench 17.1 against 12, loop, settle, memory and clkgen 21.6 against 25, trim_steps 1.4 against 4, the planted faults 20.2 against 20 and the flow 1.1. The ramp's own cost is in doc/notes/ramp-runtime.md and the model bench's in doc/notes/model.md. This note holds the changes to the others, each checked against the figures of run W or run Z at the corners named.
+The plan's simulation-time table gives each run of CI a share of about 170 core-minutes on the fastest recorded day. In run W (`.ci/run` on a clean clone of commit a32c2b9) CI took 176 CPU minutes: the comparator bench 18.2 against its 12, the model bench 16.7 against 12, loop, settle, memory and clkgen 29.5 against 25, and the planted faults 23.7 against 20 (run V's table, whose counts run W repeated). In run Z (`.ci/run` on a clean clone of commit d010c10, SIGNOFF PASS for both configurations, 28 minutes on eight cores) `tools/cost_table.py` gave 167.3 core-minutes: the ramp 65.0 against its 60, trim_mc 23.4 against 25, the comparator bench 17.4 against 12, the model bench 17.1 against 12, loop, settle, memory and clkgen 21.6 against 25, trim_steps 1.4 against 4, the planted faults 20.2 against 20 and the flow 1.1. In run AA (the same on commit 536a8f9, with the comparator's timing run in a deck of its own) it gave 138.2 core-minutes in 24 minutes: the comparator search 7.9 and comparator_timing 0.7, with every comparator row at the four corners as in run V, the ramp 54.5, trim_mc 18.9, the model bench 15.3, loop, settle, memory and clkgen 19.9 and the planted faults 18.6; the README's CI table gives them by bench. The ramp's own cost is in doc/notes/ramp-runtime.md and the model bench's in doc/notes/model.md. This note holds the changes to the others, each checked against the figures of run W or run Z at the corners named.
 
 | Bench | Change | Cost before and after, one corner, this machine with other runs on it | Figures | Outcome |
 |---|---|---|---|---|

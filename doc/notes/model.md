@@ -153,4 +153,4 @@ In attempt 2 the front run at tt took 59739 Newton iterations over its 54 cycles
 
 Attempt 3 shows that the chain's fitted parameters depend on which points it fits by up to 0.06 % in the stage-3 gain. The fit rms of stage 5 (384 uV at tt) says the same: the linear stage of the model does not hold stage 5 closer than that. This is not investigated further here.
 
-What is left is set by the solver's cost a cycle, the cause of the ramp_run_cost row (doc/notes/ramp-runtime.md). A corner other than tt runs 18 + 54 stage-1 cycles and 31 chain cycles at about 1100 Newton iterations a cycle, about 2 s a cycle on this machine, and about half a minute in Icarus, so about 3.8 minutes; tt saves the 18 trim cycles. The 3-minute target stays in signoff/pending with the figure of the clean-clone run.
+What is left is set by the solver's cost a cycle, the cause of the ramp_run_cost row (doc/notes/ramp-runtime.md). A corner other than tt runs 18 + 54 stage-1 cycles and 31 chain cycles at about 1100 Newton iterations a cycle, about 2 s a cycle on this machine, and about half a minute in Icarus, so about 3.8 minutes; tt saves the 18 trim cycles. In the clean-clone runs with attempt 2 the bench took 3.66, 4.51, 4.31 and 4.51 CPU minutes at tt, ss_cold, ss_hot and ff_cold in run X (`.ci/run` on a clean clone of commit 6f5d9d7) 3.89, 4.43, 4.15 and 4.51 in run Z (the same on d010c10) and 3.36, 3.99, 3.80 and 4.05 in run AA (the same on 536a8f9), with dnl_lsb 0.3121, 0.3119, 0.3119 and 0.3120 in runs Z and AA. The 3-minute target stays in signoff/pending with these figures, after the three attempts above.

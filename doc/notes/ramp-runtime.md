@@ -130,3 +130,7 @@ The trim deck now holds each point for two cycles. The residue is read at the en
 ### Whole ramp with every change
 
 `signoff sim signoff/numpipetrim.toml ramp settle memory --corner tt,ss_cold -j 6` on commit 9259c70 (fingers joined, the rebuilt clock generator, the shielded trim bank and the 10 mV flash comparators) completed both ramps at reltol 1e-3 with every code exact. At tt it took 1159 iterations a cycle with 14.5 % rejected timepoints and 745 transistors, 1.23e8 device-iterations, and the bench 13.5 CPU minutes with its trim search and the model's block runs. At ss_cold it took 1.23e8 device-iterations with 13.8 % rejected and 11.1 CPU minutes.
+
+### The trim code from the run at code 8
+
+Since commit 6f5d9d7 the ramp bench takes the trim code from the stage-1 run at code 8 and the measured step, as the model bench does, and runs no confirming trim deck; it prints the error that it expects at the chosen code, and trim_mc keeps the full search with its confirmation. This saves one trim deck of 18 cycles at each corner where the code moves, which is every corner here (code 9). The converter run itself is unchanged: run X (`.ci/run` on a clean clone of 6f5d9d7), run Z (the same on d010c10) and run AA (the same on 536a8f9) took the same 1159, 1162, 1108 and 1231 iterations a cycle, 14.5 %, 13.8 %, 14.4 % and 16.4 % rejected timepoints and 1.23e8, 1.23e8, 1.17e8 and 1.30e8 device-iterations at tt, ss_cold, ss_hot and ff_cold as run V, with every code exact. The bench took 16.8, 14.1, 13.7 and 15.1 CPU minutes in run X, 18.6, 15.4, 15.0 and 15.8 in run Z and 15.6, 12.9, 12.6 and 13.3 in run AA, against 18.3, 14.9, 14.2 and 16.0 in run V; the tt figure includes the model's block runs. The device-iteration budget stays open in signoff/pending with the figure of run AA.

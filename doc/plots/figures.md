@@ -10,13 +10,13 @@
 | ota_b_pm | ≥ 55 | deg | 83.94 | 95.68 | 83.33 | 83.68 | transistors, core_a extracted |
 | ota_c_pm | ≥ 55 | deg | 67.54 | 77.55 | 67.26 | 66.21 | transistors, core_a extracted |
 | cmfb_pm | ≥ 55 | deg | 98.72 | 100.8 | 99.68 | 98 | transistors, core_a extracted |
-| residue_settling | ≤ 0.1 | % | 0.0003693 | 0.01069 | 0.0005985 | 0.0002689 | transistors, core_a extracted |
+| residue_settling | ≤ 0.1 | % | 0.0003581 | 0.01073 | 0.0005985 | 0.0002689 | transistors, core_a extracted |
 | gain_error_trimmed | ≤ 0.15 | % | 0.0199 to 0.1201 | not judged | not judged | not judged | transistors, core_a extracted, 20 mismatch samples |
 | gain_error_untrimmed (stretch) | none | % | 0.0668 to 0.2683 | not judged | not judged | not judged | transistors, core_a extracted, 20 mismatch samples |
 | model_dnl | ≤ 0.5 | LSB | 0.3121 | 0.3119 | 0.3119 | 0.312 | model, block runs at the corner |
 | model_missing_codes | ≤ 0 | codes | 0 | 0 | 0 | 0 | model, block runs at the corner |
-| model_sndr (stretch) | ≥ 46 | dB | 48.1 | 48.03 | 48.09 | 48.17 | model, block runs at the corner |
-| model_sfdr (stretch) | ≥ 54 | dB | 68.74 | 69.12 | 68.41 | 68.9 | model, block runs at the corner |
+| model_sndr (stretch) | ≥ 46 | dB | 48.11 | 48.05 | 48.09 | 48.18 | model, block runs at the corner |
+| model_sfdr (stretch) | ≥ 54 | dB | 68.77 | 69.23 | 68.41 | 69.08 | model, block runs at the corner |
 | logic_bench | ≤ 0 | samples | 0 | not judged | not judged | not judged | Icarus |
 | logic_reset | ≤ 0 | bits | 0 | not judged | not judged | not judged | Icarus |
 | flow_setup | ≥ 0 | ns | 29.24 | not judged | not judged | not judged | OpenROAD, sg13g2_stdcell |
@@ -33,6 +33,6 @@
 | stage2_sample_delay | ≥ 42 | ns | 45.26 | 44.87 | 44.87 | 45.56 | schematic with estimated loads |
 | trim_step_min | ≥ 0.15 | % | 0.2275 | not judged | not judged | not judged | transistors, core_a extracted |
 | trim_step_max | ≤ 0.3 | % | 0.2551 | not judged | not judged | not judged | transistors, core_a extracted |
-| memory_stage1 | ≤ 0.1 | LSB | 0.01454 | 0.04863 | 0.02333 | 0.007622 | transistors, core_a extracted |
+| memory_stage1 | ≤ 0.1 | LSB | 0.01447 | 0.04869 | 0.02332 | 0.007632 | transistors, core_a extracted |
 | model_decisions | ≤ 0 | decisions | 0 | not judged | not judged | not judged | transistors, core_a extracted |
-| model_residue | ≤ 0.1 | LSB | 0.0113 | not judged | not judged | not judged | transistors, core_a extracted |
+| model_residue | ≤ 0.1 | LSB | 0.0114 | not judged | not judged | not judged | transistors, core_a extracted |
