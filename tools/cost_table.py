@@ -36,12 +36,27 @@ class CostError(RuntimeError):
     """The run folders don't give a cost."""
 
 
-def deck_texts(path, skip_under, depth=0, moved=None):
+class Copy:
+    """A removed copy of the project (ROOT), whose files are read from PROJECT instead."""
+
+    def __init__(self, root=None, project=None):
+        self.root, self.project, self.used = root, project, False
+
+    def file(self, path):
+        """PATH, or for a file of the removed copy, the same path under PROJECT."""
+        if path.exists() or self.root is None or self.project is None:
+            return path
+        if not str(path).startswith(self.root.rstrip("/") + "/"):
+            return path
+        self.used = True
+        return Path(self.project) / Path(path).relative_to(self.root)
+
+
+def deck_texts(path, skip_under, depth=0, copy=None):
     """The deck at PATH as netlist texts: its top level wrapped in a subcircuit deck_top,
     its own subcircuits, and every file it includes (files under SKIP_UNDER, the kit's
-    models, left out). MOVED maps a removed copy's root to the folder whose files stand in
-    for it; each stand-in used is added to MOVED["used"]."""
-    moved = {} if moved is None else moved
+    models, left out). A file of a removed COPY is read where the copy says."""
+    copy = Copy() if copy is None else copy
     path = Path(path)
     if depth > 10:
         raise CostError(f"{path}: includes nest too deep")
@@ -64,9 +79,9 @@ def deck_texts(path, skip_under, depth=0, moved=None):
             included = Path(words[1].strip("'\""))
             if not included.is_absolute():
                 included = path.parent / included
-            included = stand_in(included, moved)
+            included = copy.file(included)
             if not any(str(included).startswith(str(base)) for base in skip_under):
-                texts += deck_texts(included, skip_under, depth + 1, moved)
+                texts += deck_texts(included, skip_under, depth + 1, copy)
             continue
         if keyword == ".subckt":
             nesting += 1
@@ -81,19 +96,6 @@ def deck_texts(path, skip_under, depth=0, moved=None):
     return ["\n".join(own)] + texts
 
 
-def stand_in(path, moved):
-    """PATH, or where a removed copy's file is, the same path under the folder standing in."""
-    if path.exists():
-        return path
-    for root, project in moved.items():
-        if root == "used":
-            continue
-        if str(path).startswith(root.rstrip("/") + "/"):
-            moved.setdefault("used", set()).add(root)
-            return Path(project) / Path(path).relative_to(root)
-    return path
-
-
 def copy_root(fault):
     """Root of the patched copy that a fault folder's commands ran in ("cd ROOT && ...")."""
     for command in sorted(Path(fault).glob("*.cmd")):
@@ -103,8 +105,8 @@ def copy_root(fault):
     raise CostError(f"{fault}: no command names the patched copy it ran in")
 
 
-def deck_transistors(path, skip_under, moved=None):
-    return converter.transistor_count(deck_texts(path, skip_under, moved=moved), "deck_top")
+def deck_transistors(path, skip_under, copy=None):
+    return converter.transistor_count(deck_texts(path, skip_under, copy=copy), "deck_top")
 
 
 def iterations(log):
@@ -131,7 +133,7 @@ def run_folders(bench_folder):
     return folders
 
 
-def run_cost(folder, skip_under, moved=None):
+def run_cost(folder, skip_under, copy=None):
     """Core-minutes, Newton iterations and device-iterations of one run folder."""
     folder = Path(folder)
     start = min(path.stat().st_mtime for path in folder.glob("*.cmd"))
@@ -144,22 +146,22 @@ def run_cost(folder, skip_under, moved=None):
             continue
         count = iterations(log)
         total_iterations += count
-        device_iterations += count * deck_transistors(deck, skip_under, moved)
+        device_iterations += count * deck_transistors(deck, skip_under, copy)
     return (end - start) / 60.0, total_iterations, device_iterations
 
 
 def bench_costs(run, skip_under, project=None, stand_ins=None):
     """{(fault or '', bench): [runs, core-minutes, iterations, device-iterations]}. A fault's
-    removed copy is read from PROJECT; the copies that were, go into the set STAND_INS."""
+    removed copy is read from PROJECT; the faults whose copies were, go into the set STAND_INS."""
     run = Path(run)
-    roots = [("", run / "spec", {})]
+    roots = [("", run / "spec", Copy())]
     table = {}
     if (run / "faults").is_dir():
         for fault in sorted(folder for folder in (run / "faults").iterdir() if folder.is_dir()):
             if not (fault / "run" / "spec").is_dir():
                 raise CostError(f"{fault}: no run/spec folder")
-            roots.append((fault.name, fault / "run" / "spec",
-                          {copy_root(fault): project} if project else {}))
+            copy = Copy(copy_root(fault), project) if project else Copy()
+            roots.append((fault.name, fault / "run" / "spec", copy))
             # the patched copy's build, from its first command (the patch) to its last (the
             # run, which starts when the build has ended; its log grows to the run's end)
             commands = list(fault.glob("*.cmd"))
@@ -170,16 +172,16 @@ def bench_costs(run, skip_under, project=None, stand_ins=None):
             table[(fault.name, "patch and build")] = [1, (end - start) / 60.0, 0, 0]
     if not (run / "spec").is_dir():
         raise CostError(f"no spec folder in {run}")
-    for fault, root, moved in roots:
+    for fault, root, copy in roots:
         for bench in sorted(folder for folder in root.iterdir() if folder.is_dir()):
             entry = table.setdefault((fault, bench.name), [0, 0.0, 0, 0])
             for folder in run_folders(bench):
-                minutes, count, devices = run_cost(folder, skip_under, moved)
+                minutes, count, devices = run_cost(folder, skip_under, copy)
                 entry[0] += 1
                 entry[1] += minutes
                 entry[2] += count
                 entry[3] += devices
-        if stand_ins is not None and moved.get("used"):
+        if stand_ins is not None and copy.used:
             stand_ins.add(fault)
     return table
 
