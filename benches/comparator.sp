@@ -7,6 +7,11 @@
 .include $ROOT/benches/comparator_fixture.spice
 
 .control
+* The spans, +-64 mV for the sub-ADC and +-32 mV for the flash, are beyond their 50 mV
+* and 10 mV budgets; eight halvings end in 0.5 mV and 0.25 mV intervals.
+set sub_span = 0.064
+set flash_span = 0.032
+set halvings = 8
 .include $ROOT/benches/comparator_search.ctl
 
 * Newton iterations of every analysis of the run, for tools/cost_table.py

@@ -1,7 +1,11 @@
 * Threshold search of the comparator fixture (control commands), included inside the
-* .control sections of the comparator and comparator_timing decks. It leaves
-* offset_subadc_high_mv, offset_subadc_low_mv and offset_flash_f*_mv, printed only
-* where every threshold was found. The saved vectors serve the timing run as well.
+* .control sections of the comparator, comparator_timing and model_thresholds decks,
+* each of which sets first, in volts and halvings:
+*   set sub_span = ...     the sub-ADC searches span -sub_span to +sub_span
+*   set flash_span = ...   the flash searches span -flash_span to +flash_span
+*   set halvings = ...     the number of search transients
+* It leaves offset_subadc_high_mv, offset_subadc_low_mv and offset_flash_f*_mv, printed
+* only where every threshold was found. The saved vectors serve the timing run as well.
 set num_threads=1
 save v(qh) v(xsub.qhb) v(lowql) v(xsublow.qlb) v(strobe) v(vddsub)
 save v(f2) v(xflash.f2_b) v(midf1) v(xflashmid.f1_b) v(lowf0) v(xflashlow.f0_b)
@@ -10,19 +14,18 @@ set failed = 0
 
 * Search the five thresholds at once, as offsets from the ideal +100 mV and -100 mV of
 * the sub-ADC and +200 mV, 0 mV and -200 mV of the flash. Time steps longer than about
-* 50 ps across the latch edges can stall the solver. The spans, +-64 mV for the sub-ADC
-* and +-32 mV for the flash, are beyond their 50 mV and 10 mV budgets; eight halvings
-* end in 0.5 mV and 0.25 mV intervals, and a threshold outside its span gives no figure.
-set high_lo = -0.064
-set high_hi = 0.064
-set low_lo = -0.064
-set low_hi = 0.064
-set f2_lo = -0.032
-set f2_hi = 0.032
-set f1_lo = -0.032
-set f1_hi = 0.032
-set f0_lo = -0.032
-set f0_hi = 0.032
+* 50 ps across the latch edges can stall the solver. A threshold outside its span gives
+* no figure.
+set high_lo = -$sub_span
+set high_hi = $sub_span
+set low_lo = -$sub_span
+set low_hi = $sub_span
+set f2_lo = -$flash_span
+set f2_hi = $flash_span
+set f1_lo = -$flash_span
+set f1_hi = $flash_span
+set f0_lo = -$flash_span
+set f0_hi = $flash_span
 set high_ones = 0
 set high_zeros = 0
 set low_ones = 0
@@ -34,8 +37,8 @@ set f1_zeros = 0
 set f0_ones = 0
 set f0_zeros = 0
 set steps = 0
-echo threshold search: eight steps
-while $steps < 8
+echo threshold search: $halvings steps
+while $steps < $halvings
   let high_x = ($high_lo + $high_hi) / 2
   let low_x = ($low_lo + $low_hi) / 2
   let f2_x = ($f2_lo + $f2_hi) / 2

@@ -84,19 +84,14 @@ def startup_inputs(level=0.39):
     return [level if index % 2 else -level for index in range(STARTUP_CYCLES)]
 
 
-def trim_sources(code):
-    return "\n".join(
-        f"vtrim{bit} trim{bit}_src 0 {{{'vdd' if value else '0'}}}\nrtrim{bit} trim{bit}_src trim{bit} 1k"
-        for bit, value in enumerate(trim.code_bits(code)))
-
-
-def transient_control(stop, period, columns, reltol, table, usage=True):
+def transient_control(stop, period, columns, reltol, table):
     return f"""{spice.pacer_source(stop, period)}
 .option method=gear reltol={reltol:g} itl4=100
 .control
 save {" ".join(columns[1:])}
 tran 1n {stop:.4e} 0 {spice.MAX_STEP} uic
-{'rusage totiter' + chr(10) if usage else ''}set wr_singlescale
+rusage totiter
+set wr_singlescale
 set wr_vecnames
 wrdata {table} {" ".join(columns[1:])}
 .endc
@@ -205,11 +200,6 @@ def front_deck(header, netlist, codes=trim.WEIGHT_CODES, reltol=1e-3, period=lev
     inputs = [vin for _, vin in rows]
     # clock: p2 of the settling cycle and the p1 after it last 150 ns
     stop = (long_cycle + 3) * period + 0.56 * period
-    sources = []
-    for bit in range(4):
-        bits = [trim.code_bits(code)[bit] for code, _ in rows]
-        sources.append(f"vtrim{bit} trim{bit}_src 0 pwl({trim.bit_pwl(bits, period)})\n"
-                       f"rtrim{bit} trim{bit}_src trim{bit} 1k")
     return f"""* model parameters: trim weights at codes {' '.join(str(c) for c in codes)}, then stages 1
 * and 2 on the stage-1 bench at trim code {FRONT_CODE}
 {header}
@@ -225,13 +215,13 @@ vinp vinp_src 0 pwl({trim.staircase(inputs, 1, period)})
 rinp vinp_src vinp 50
 vinn vinn_src 0 pwl({trim.staircase(inputs, -1, period)})
 rinn vinn_src vinn 50
-{chr(10).join(sources)}
+{trim.stepped_trim_sources(rows, period)}
 
 xdut vinp vinn clk vrefp vrefn vcm vcmi ibias trim0 trim1 trim2 trim3 outp outn qh ql
 + vdda vddd 0 stage1_fixture
 
 * Pace the solver across the clock edges, as the trim bench does
-{transient_control(stop, period, FRONT_COLUMNS, reltol, "front.txt", usage=True)}"""
+{transient_control(stop, period, FRONT_COLUMNS, reltol, "front.txt")}"""
 
 
 def read_stage12(table, vdd, inputs, first, long_cycle, period=levels.PERIOD):

@@ -80,7 +80,7 @@ def trim_sources(code):
         for bit, value in enumerate(code_bits(code)))
 
 
-def fixture_deck(header, netlist, title, pwl_p, pwl_n, sources, stop, reltol, table, usage=True):
+def fixture_deck(header, netlist, title, pwl_p, pwl_n, sources, stop, reltol, table):
     """Deck of the stage-1 bench, loaded by stage 2, with the given inputs and trim sources."""
     root = spice.project_root()
     period = levels.PERIOD
@@ -114,7 +114,8 @@ xdut vinp vinn clk vrefp vrefn vcm vcmi ibias trim0 trim1 trim2 trim3 outp outn 
 .control
 save v(outp) v(outn) v(qh) v(ql) v(xdut.p2e)
 tran 1n {stop:.4e} 0 {spice.MAX_STEP} uic
-{'rusage totiter' + chr(10) if usage else ''}set wr_singlescale
+rusage totiter
+set wr_singlescale
 set wr_vecnames
 wrdata {table} v(outp) v(outn) v(qh) v(ql) v(xdut.p2e)
 .endc
@@ -284,21 +285,27 @@ def bit_pwl(bits, period=levels.PERIOD, edge=1e-9):
     return " ".join(f"{time:.6e} {value}" for time, value in rows)
 
 
+def stepped_trim_sources(schedule, period=levels.PERIOD):
+    """Trim bits that follow the code of each cycle of SCHEDULE ((code, input) rows), each
+    through 1 kohm."""
+    sources = []
+    for bit in range(4):
+        levels_of_bit = [code_bits(code)[bit] for code, _ in schedule]
+        sources.append(f"vtrim{bit} trim{bit}_src 0 pwl({bit_pwl(levels_of_bit, period)})\n"
+                       f"rtrim{bit} trim{bit}_src trim{bit} 1k")
+    return "\n".join(sources)
+
+
 def weights_deck(header, netlist, codes=WEIGHT_CODES, reltol=1e-3, period=levels.PERIOD):
     """Deck of the stage-1 bench that steps the trim code, with a point each side of the
     transition at every code."""
     schedule = weight_schedule(codes)
     inputs = [vin for _, vin in schedule]
     stop = len(schedule) * period + 5e-9
-    sources = []
-    for bit in range(4):
-        levels_of_bit = [code_bits(code)[bit] for code, _ in schedule]
-        sources.append(f"vtrim{bit} trim{bit}_src 0 pwl({bit_pwl(levels_of_bit, period)})\n"
-                       f"rtrim{bit} trim{bit}_src trim{bit} 1k")
     title = f"stage-1 trim weights at codes {' '.join(str(code) for code in codes)}"
     return fixture_deck(header, netlist, title, staircase(inputs, 1, period),
-                        staircase(inputs, -1, period), "\n".join(sources), stop, reltol,
-                        "weights.txt", usage=True)
+                        staircase(inputs, -1, period), stepped_trim_sources(schedule, period),
+                        stop, reltol, "weights.txt")
 
 
 def read_code_points(table, vdd, codes=WEIGHT_CODES, period=levels.PERIOD):

@@ -30,7 +30,7 @@ The reference ladder has eight rppd units of 1 um by 11 um (2.93 kohm) between v
 
 ## Results
 
-The comparator bench runs two sub-ADCs and one flash on a ladder, with the inputs through 1 kohm and 500 fF and the strobe through 50 ohm with 100 ps edges. One sub-ADC is searched at its upper threshold and the other at its lower threshold. A binary search over DC inputs, short transients that test every judged comparator at once, finds each threshold to 0.5 mV for the sub-ADC and 0.25 mV for the flash. It spans +-64 mV for the sub-ADC and +-32 mV for the flash in eight transients; it spanned twice that in nine transients in run W, the clean-clone run of a32c2b9, and on the same 20 samples at tt (`signoff sim signoff/numpipetrim.toml comparator --corner tt -j 2`) the narrower spans gave every bound exactly as run W did. A threshold outside its span gives no figure, so the bench fails. The offsets include the ladder. The fixture and the search are shared files (benches/comparator_fixture.spice and benches/comparator_search.ctl). The comparator deck runs the search alone on each mismatch sample. The comparator_timing deck, run without mismatch only because no row judges a decision time under mismatch, repeats the search and then runs a last transient over one clock cycle and one more strobe, with every SR latch starting at q = 0, decides 2 mV above each threshold and then, after a 50 ns reset, 2 mV below it. A decision time runs from the strobe at half supply until q and qb are both within 10 % of the supply of their rails. decision_ns is the slowest of the four sub-ADC decisions (two comparators, two directions), and decision_flash_ns the slower of the two flash decisions. The power is taken over the first clock cycle.
+The comparator bench runs two sub-ADCs and one flash on a ladder, with the inputs through 1 kohm and 500 fF and the strobe through 50 ohm with 100 ps edges. One sub-ADC is searched at its upper threshold and the other at its lower threshold. A binary search over DC inputs, short transients that test every judged comparator at once, finds each threshold to 0.5 mV for the sub-ADC and 0.25 mV for the flash. It spans +-64 mV for the sub-ADC and +-32 mV for the flash in eight transients; it spanned twice that in nine transients in run W, the clean-clone run of a32c2b9, and on the same 20 samples at tt (`signoff sim signoff/numpipetrim.toml comparator --corner tt -j 2`) the narrower spans gave every bound exactly as run W did. A threshold outside its span gives no figure, so the bench fails. The offsets include the ladder. The fixture and the search are shared files (benches/comparator_fixture.spice and benches/comparator_search.ctl); the model's threshold deck runs the same search with spans of 128 mV and nine halvings, so that a ladder tap one segment off is still found. The comparator deck runs the search alone on each mismatch sample. The comparator_timing deck, run without mismatch only because no row judges a decision time under mismatch, repeats the search and then runs a last transient over one clock cycle and one more strobe, with every SR latch starting at q = 0, decides 2 mV above each threshold and then, after a 50 ns reset, 2 mV below it. A decision time runs from the strobe at half supply until q and qb are both within 10 % of the supply of their rails. decision_ns is the slowest of the four sub-ADC decisions (two comparators, two directions), and decision_flash_ns the slower of the two flash decisions. The power is taken over the first clock cycle.
 
 The figures below come from `signoff sim signoff/numpipetrim.toml comparator` on the schematic with 20 mismatch samples at each corner, on the cell before its latch and preamplifier nets carried estimated wiring (see the closing paragraph for the present cell). Offsets are given as mean and standard deviation, followed by the 3 sigma bounds.
 
